@@ -1,14 +1,28 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK = ihp-sg13g2
+export TMPDIR = /tmp
+
+CONFIG := signoff/thermometer.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(addprefix build/cells/,$(addsuffix .spice,$(CELLS)))
+RTL := rtl/sequencer.sv rtl/decoder.sv
 
-.PHONY: netlists
+MODE ?= fast
+TEMP ?= 25
+VDD ?= 1.08
+CONVERT_BENCH = $(if $(filter fine,$(MODE)),convert_fine,$(if $(filter fast,$(MODE)),convert,$(error MODE is fast or fine)))
+PROCESS_CORNERS := typical,slow,fast,sf,fs
+
+.PHONY: all netlists cosim test typical corners mc freeze slope clean
+
+all: netlists cosim
+
+# LEAF CELLS
 netlists: $(CELL_NETLISTS) build/cells/all.spice
 
-# xschem needs its own folder under HOME, and parallel runs share nothing else
+# xschem wants its own folder under HOME, and undo in memory when several start at once
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
@@ -17,3 +31,36 @@ build/cells/%.spice: cells/%.sch
 
 build/cells/all.spice: $(CELL_NETLISTS)
 	cat $^ >$@
+
+# CO-SIMULATED LOGIC
+COSIM := build/cosim/convert_top.vvp build/cosim/convert_fine_top.vvp build/cosim/convert_ref_top.vvp
+cosim: $(COSIM)
+
+build/cosim/convert_top.vvp: DEFINES :=
+build/cosim/convert_fine_top.vvp: DEFINES := -DCONVERT_FINE
+build/cosim/convert_ref_top.vvp: DEFINES := -DCONVERT_REF
+$(COSIM): benches/cosim/convert_top.sv $(RTL)
+	@mkdir -p build/cosim
+	iverilog -g2012 $(DEFINES) -o $@ $^
+
+# TESTS AND SIGN-OFF
+test: all
+	python3 -m pytest -q tests
+	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "signoff run $$config"; signoff run $$config || exit 1; \
+	done
+
+# WHOLE-CIRCUIT RUNS OUTSIDE CI
+typical: all
+	signoff sim $(CONFIG) $(CONVERT_BENCH) --corner typical --at temp=$(TEMP) \
+	  --out build/runs/typical
+
+corners: all
+	signoff sim $(CONFIG) $(CONVERT_BENCH) --corner $(PROCESS_CORNERS) --samples 0 \
+	  --at vdd=1.08,1.2,1.32 --at temp=0,25,50,75,100 --out build/runs/corners
+
+mc: all
+	signoff sim $(CONFIG) convert --corner slow --samples 30 --at vdd=$(VDD) --out build/runs/mc
+
+clean:
+	rm -rf build

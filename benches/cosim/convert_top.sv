@@ -1,0 +1,62 @@
+`timescale 1ns/1ps
+
+// Compile with -DCONVERT_FINE for a fine conversion or -DCONVERT_REF for a reference one.
+`ifdef CONVERT_FINE
+  `define CONVERT_MODE 1'b1
+`else
+  `define CONVERT_MODE 1'b0
+`endif
+`ifdef CONVERT_REF
+  `define CONVERT_REF_SELECT 1'b1
+`else
+  `define CONVERT_REF_SELECT 1'b0
+`endif
+
+// The Icarus shim of d_cosim passes at most 32 bits through one port, so the
+// inputs are split in two. The node list still runs clk, done, count_a,
+// count_b, phase, because ports are taken in order and each from its MSB.
+module convert_top (
+  input  wire [23:0] control_in,  // clk, done, count_a, count_b from the MSB
+  input  wire [31:0] phase,
+  output wire [22:0] core_out     // arm, start, mode, ref, converted, error, raw_code from the MSB
+);
+
+  wire        clk     = control_in[23];
+  wire        done    = control_in[22];
+  wire [10:0] count_a = control_in[21:11];
+  wire [10:0] count_b = control_in[10:0];
+
+  wire        arm, start, mode, ref_conversion;
+  wire        busy, captured, error, timeout;
+  wire [16:0] raw_code;
+
+  // POWER-ON RESET AND ONE REQUEST
+  reg rst_n     = 1'b0;
+  reg requested = 1'b0;
+  reg converted = 1'b0;
+  reg failed    = 1'b0;
+
+  always @(posedge clk) begin
+    rst_n <= 1'b1;
+    if (rst_n)
+      requested <= 1'b1;
+    if (captured && !error)
+      converted <= 1'b1;
+    if (captured && error)
+      failed <= 1'b1;
+  end
+
+  sequencer sequence_control (
+    .clk, .rst_n,
+    .convert     (rst_n && !requested),
+    .mode_request(`CONVERT_MODE),
+    .ref_request (`CONVERT_REF_SELECT),
+    .busy, .captured, .raw_code, .error, .timeout,
+    .arm, .start, .mode, .ref_conversion,
+    .done, .count_a, .count_b, .phase
+  );
+
+  // The flops reset on the first clk edge only, so the outputs are held low until then.
+  assign core_out = rst_n ? {arm, start, mode, ref_conversion, converted, failed, raw_code} : 23'd0;
+
+endmodule

@@ -1,0 +1,27 @@
+* whole-circuit power of one fast conversion and the idle core after it
+
+.include $ROOT/benches/whole_circuit.inc
+.model controller d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/cosim/convert_top.vvp"]
+
+.save v(arm) v(start) v(done) v(converted) i(vcore)
+
+.control
+set num_threads=1
+tran 10p 1.6u
+let half = 0.5*vdd
+meas tran t_arm_rise when v(arm)=half rise=1
+meas tran t_start_fall when v(start)=half fall=1
+meas tran t_converted when v(converted)=half rise=1
+
+* The window closes 100 ns after start falls, when the rings have stopped, and the idle current is taken over
+* the four whole clk periods after it, because the reference gate's flip-flops are clocked all the time.
+let t_window_end = t_start_fall + 100n
+let t_idle_end = t_window_end + 400n
+meas tran supply_charge integ i(vcore) from=t_arm_rise to=t_window_end
+meas tran idle_charge integ i(vcore) from=t_window_end to=t_idle_end
+let charge_pc = -supply_charge*1e12
+let idle_na = -idle_charge/400n*1e9
+let window_ns = (t_window_end - t_arm_rise)*1e9
+print charge_pc idle_na window_ns
+.endc
+.end

@@ -1,0 +1,104 @@
+.include $ROOT/blocks/core.spice
+.include $ROOT/blocks/sense_ring.spice
+.include $ROOT/blocks/lap_counter.spice
+.include $ROOT/blocks/pulse_former.spice
+.include $ROOT/blocks/ref_gate.spice
+.include $ROOT/blocks/pulse_select.spice
+.include $ROOT/blocks/tdc_ring.spice
+.include $ROOT/blocks/latch_bank.spice
+.include $ROOT/blocks/strobe_done.spice
+.include $ROOT/blocks/coarse_counters.spice
+
+* SUPPLIES
+* The core has its own supply source, so its current is not mixed with the bench buffers.
+vcore vdd_core 0 {vdd}
+vbench vdd 0 {vdd}
+vground vss 0 0
+
+* CLOCK
+vclock clk_source 0 pulse(0 {vdd} 5n 50p 50p 49.95n 100n)
+rclock clk_source clk_in 1k
+xclock_buf clk clk_in vdd vss sg13g2_buf_2
+
+* CORE
+xcore clk arm start mode ref done a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 
++ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 
++ vdd_core vss core
+
+* INPUT DRIVERS
+xarm_buf arm arm_logic vdd vss sg13g2_buf_2
+xstart_buf start start_logic vdd vss sg13g2_buf_2
+xmode_buf mode mode_logic vdd vss sg13g2_buf_2
+xref_buf ref ref_logic vdd vss sg13g2_buf_2
+
+* OUTPUT LOADS
+
+xload_done done_buf done vdd vss sg13g2_buf_1
+xload_a10 a10_buf a10 vdd vss sg13g2_buf_1
+xload_a9 a9_buf a9 vdd vss sg13g2_buf_1
+xload_a8 a8_buf a8 vdd vss sg13g2_buf_1
+xload_a7 a7_buf a7 vdd vss sg13g2_buf_1
+xload_a6 a6_buf a6 vdd vss sg13g2_buf_1
+xload_a5 a5_buf a5 vdd vss sg13g2_buf_1
+xload_a4 a4_buf a4 vdd vss sg13g2_buf_1
+xload_a3 a3_buf a3 vdd vss sg13g2_buf_1
+xload_a2 a2_buf a2 vdd vss sg13g2_buf_1
+xload_a1 a1_buf a1 vdd vss sg13g2_buf_1
+xload_a0 a0_buf a0 vdd vss sg13g2_buf_1
+xload_b10 b10_buf b10 vdd vss sg13g2_buf_1
+xload_b9 b9_buf b9 vdd vss sg13g2_buf_1
+xload_b8 b8_buf b8 vdd vss sg13g2_buf_1
+xload_b7 b7_buf b7 vdd vss sg13g2_buf_1
+xload_b6 b6_buf b6 vdd vss sg13g2_buf_1
+xload_b5 b5_buf b5 vdd vss sg13g2_buf_1
+xload_b4 b4_buf b4 vdd vss sg13g2_buf_1
+xload_b3 b3_buf b3 vdd vss sg13g2_buf_1
+xload_b2 b2_buf b2 vdd vss sg13g2_buf_1
+xload_b1 b1_buf b1 vdd vss sg13g2_buf_1
+xload_b0 b0_buf b0 vdd vss sg13g2_buf_1
+xload_q31 q31_buf q31 vdd vss sg13g2_buf_1
+xload_q30 q30_buf q30 vdd vss sg13g2_buf_1
+xload_q29 q29_buf q29 vdd vss sg13g2_buf_1
+xload_q28 q28_buf q28 vdd vss sg13g2_buf_1
+xload_q27 q27_buf q27 vdd vss sg13g2_buf_1
+xload_q26 q26_buf q26 vdd vss sg13g2_buf_1
+xload_q25 q25_buf q25 vdd vss sg13g2_buf_1
+xload_q24 q24_buf q24 vdd vss sg13g2_buf_1
+xload_q23 q23_buf q23 vdd vss sg13g2_buf_1
+xload_q22 q22_buf q22 vdd vss sg13g2_buf_1
+xload_q21 q21_buf q21 vdd vss sg13g2_buf_1
+xload_q20 q20_buf q20 vdd vss sg13g2_buf_1
+xload_q19 q19_buf q19 vdd vss sg13g2_buf_1
+xload_q18 q18_buf q18 vdd vss sg13g2_buf_1
+xload_q17 q17_buf q17 vdd vss sg13g2_buf_1
+xload_q16 q16_buf q16 vdd vss sg13g2_buf_1
+xload_q15 q15_buf q15 vdd vss sg13g2_buf_1
+xload_q14 q14_buf q14 vdd vss sg13g2_buf_1
+xload_q13 q13_buf q13 vdd vss sg13g2_buf_1
+xload_q12 q12_buf q12 vdd vss sg13g2_buf_1
+xload_q11 q11_buf q11 vdd vss sg13g2_buf_1
+xload_q10 q10_buf q10 vdd vss sg13g2_buf_1
+xload_q9 q9_buf q9 vdd vss sg13g2_buf_1
+xload_q8 q8_buf q8 vdd vss sg13g2_buf_1
+xload_q7 q7_buf q7 vdd vss sg13g2_buf_1
+xload_q6 q6_buf q6 vdd vss sg13g2_buf_1
+xload_q5 q5_buf q5 vdd vss sg13g2_buf_1
+xload_q4 q4_buf q4 vdd vss sg13g2_buf_1
+xload_q3 q3_buf q3 vdd vss sg13g2_buf_1
+xload_q2 q2_buf q2 vdd vss sg13g2_buf_1
+xload_q1 q1_buf q1 vdd vss sg13g2_buf_1
+xload_q0 q0_buf q0 vdd vss sg13g2_buf_1
+
+* SEQUENCER AND DECODER
+aclock_bridge [clk_in] [clk_d] bridge_in
+aoutput_bridge [done_buf a10_buf a9_buf a8_buf a7_buf a6_buf a5_buf a4_buf a3_buf a2_buf a1_buf a0_buf b10_buf b9_buf b8_buf b7_buf b6_buf b5_buf b4_buf b3_buf b2_buf b1_buf b0_buf q31_buf q30_buf q29_buf q28_buf q27_buf q26_buf q25_buf q24_buf q23_buf q22_buf q21_buf q20_buf q19_buf q18_buf q17_buf q16_buf q15_buf q14_buf q13_buf q12_buf q11_buf q10_buf q9_buf q8_buf q7_buf q6_buf q5_buf q4_buf q3_buf q2_buf q1_buf q0_buf]
++ [done_d a10_d a9_d a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d b10_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d q31_d q30_d q29_d q28_d q27_d q26_d q25_d q24_d q23_d q22_d q21_d q20_d q19_d q18_d q17_d q16_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] bridge_in
+acontroller [clk_d done_d a10_d a9_d a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
++ b10_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
++ q31_d q30_d q29_d q28_d q27_d q26_d q25_d q24_d q23_d q22_d q21_d q20_d q19_d q18_d q17_d q16_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
++ [arm_d start_d mode_d ref_d converted_d error_d r16_d r15_d r14_d r13_d r12_d r11_d r10_d r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d] controller
+ainput_bridge [arm_d start_d mode_d ref_d converted_d error_d r16_d r15_d r14_d r13_d r12_d r11_d r10_d r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d]
++ [arm_logic start_logic mode_logic ref_logic converted error r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0] bridge_out
+.model bridge_in adc_bridge in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=10p fall_delay=10p
+.model bridge_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p

@@ -1,0 +1,108 @@
+"""Whole-circuit runs for the command benches, and the arithmetic of their figures."""
+
+import concurrent.futures
+import os
+import re
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# NGSPICE OUTPUT
+
+def read_figures(text, names):
+    """Return the last value printed as `name = number` for each name; a missing one is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise BenchError(f"unreadable figure line: {line!r}") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError("figures not printed: " + ", ".join(missing))
+    return found
+
+
+# DECKS
+
+def whole_circuit_deck(body, header, netlist, root, temp=None, vdd=None, controller=None):
+    """Turn a bench deck into one that a command bench runs, with its own header, temperature and supply.
+
+    The temperature and supply lines follow the header, because ngspice keeps the last .temp and .param.
+    """
+    lines = body.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError("a deck starts with its title line")
+    text = "\n".join(lines[1:]).replace("$ROOT", str(root))
+    if controller is not None:
+        if "convert_top.vvp" not in text:
+            raise BenchError("the deck names no controller to replace")
+        text = text.replace("convert_top.vvp", controller)
+    settings = [f".include {header}", f".include {netlist}"]
+    if temp is not None:
+        settings.append(f".temp {temp:g}")
+    if vdd is not None:
+        settings.append(f".param vdd={vdd:g}")
+    return "\n".join([lines[0], *settings, text]) + "\n"
+
+
+def run_deck(deck_text, folder, name, minutes):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                                text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired as error:
+        raise BenchError(f"{name}: ngspice passed {minutes} minutes") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}")
+    return log
+
+
+def run_decks(decks, folder, minutes, jobs=None):
+    """Run {name: text} decks in parallel, one ngspice thread each; returns {name: log}."""
+    jobs = jobs or min(len(decks), os.cpu_count() or 1)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {name: pool.submit(run_deck, text, folder, name, minutes) for name, text in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+# FIGURES
+
+def rise_min_lsb(codes):
+    """Smallest rise of the raw code from each temperature to the next warmer one."""
+    if len(codes) < 2:
+        raise BenchError("a rise needs two temperatures")
+    ordered = [codes[temp] for temp in sorted(codes)]
+    return min(warmer - colder for colder, warmer in zip(ordered, ordered[1:]))
+
+
+def c_per_lsb(temp_low, code_low, temp_high, code_high):
+    """Temperature step of one LSB from two conversions; a falling or flat code is an error."""
+    if temp_high <= temp_low:
+        raise BenchError("the second temperature must be the warmer")
+    if code_high <= code_low:
+        raise BenchError(f"the code does not rise: {code_low} at {temp_low} C, {code_high} at {temp_high} C")
+    return (temp_high - temp_low) / (code_high - code_low)
+
+
+def average_power_uw(vdd, charge_c, idle_a, conversion_s, period_s, controller_uw):
+    """Core power from one conversion's charge and the idle current, plus the controller's."""
+    if not 0 < conversion_s < period_s:
+        raise BenchError("the conversion must fit inside one sample period")
+    if charge_c < 0 or idle_a < 0 or controller_uw < 0:
+        raise BenchError("charge, idle current and controller power must not be negative")
+    core_w = vdd * (charge_c + idle_a * (period_s - conversion_s)) / period_s
+    return core_w * 1e6 + controller_uw

@@ -1,0 +1,157 @@
+// Runs one conversion of the core and captures its decoded result.
+module sequencer #(
+  parameter int FAST_TIMEOUT = 16,  // cycles from start to give up on done
+  parameter int FINE_TIMEOUT = 64
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+
+  input  logic        convert,            // request, taken when idle
+  input  logic        mode_request,
+  input  logic        ref_request,
+  output logic        busy,
+  output logic        captured,           // one cycle, with every new raw_code
+  output logic [16:0] raw_code,
+  output logic        error,              // decode error or time-out, valid with captured
+  output logic        timeout,
+
+  output logic        arm,
+  output logic        start,
+  output logic        mode,
+  output logic        ref_conversion,     // core port ref
+  input  logic        done,
+  input  logic [10:0] count_a,
+  input  logic [10:0] count_b,
+  input  logic [31:0] phase
+);
+
+  typedef enum logic [2:0] {
+    IDLE,
+    ARMED,
+    WAIT,
+    DECODE,
+    RELEASE
+  } state_t;
+
+  state_t      state;
+  logic [1:0]  done_sync;
+  logic [5:0]  cycles;
+  logic        expired;
+  logic        timed_out;
+  logic [31:0] phase_held;
+  logic [10:0] count_a_held;
+  logic [10:0] count_b_held;
+  logic [16:0] decoded_code;
+  logic        decoded_error;
+
+  // DONE SYNCHRONISER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      done_sync <= '0;
+    else
+      done_sync <= {done_sync[0], done};
+  end
+
+  // STATE AND CORE CONTROL
+  assign expired = cycles == 6'(mode ? FINE_TIMEOUT - 1 : FAST_TIMEOUT - 1);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state          <= IDLE;
+      arm            <= 1'b0;
+      start          <= 1'b0;
+      mode           <= 1'b0;
+      ref_conversion <= 1'b0;
+      cycles         <= '0;
+      timed_out      <= 1'b0;
+    end else begin
+      case (state)
+        IDLE:
+          if (convert) begin
+            state          <= ARMED;
+            arm            <= 1'b1;
+            mode           <= mode_request;
+            ref_conversion <= ref_request;
+          end
+
+        ARMED: begin
+          state     <= WAIT;
+          start     <= 1'b1;
+          cycles    <= '0;
+          timed_out <= 1'b0;
+        end
+
+        WAIT:
+          if (done_sync[1]) begin
+            state <= DECODE;
+          end else if (expired) begin
+            state     <= DECODE;
+            timed_out <= 1'b1;
+          end else begin
+            cycles <= cycles + 6'd1;
+          end
+
+        // Arm falls a cycle ahead of start, because start falling while stop is
+        // still high makes a second pulse in the XOR pulse former.
+        DECODE: begin
+          state <= RELEASE;
+          arm   <= 1'b0;
+        end
+
+        RELEASE: begin
+          state <= IDLE;
+          start <= 1'b0;
+        end
+
+        default: begin
+          state <= IDLE;
+          arm   <= 1'b0;
+          start <= 1'b0;
+        end
+      endcase
+    end
+  end
+
+  assign busy = state != IDLE;
+
+  // CAPTURE
+  // The core outputs are asynchronous to clk and are only sampled once the
+  // synchronised done shows them settled.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase_held   <= '0;
+      count_a_held <= '0;
+      count_b_held <= '0;
+    end else if (state == WAIT && done_sync[1]) begin
+      phase_held   <= phase;
+      count_a_held <= count_a;
+      count_b_held <= count_b;
+    end
+  end
+
+  decoder result_decoder (
+    .phase    (phase_held),
+    .count_a  (count_a_held),
+    .count_b  (count_b_held),
+    .raw_code (decoded_code),
+    .error    (decoded_error)
+  );
+
+  // RESULT
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      captured <= 1'b0;
+      raw_code <= '0;
+      error    <= 1'b0;
+      timeout  <= 1'b0;
+    end else begin
+      captured <= state == DECODE;
+      if (state == DECODE) begin
+        raw_code <= timed_out ? 17'd0 : decoded_code;
+        error    <= timed_out || decoded_error;
+        timeout  <= timed_out;
+      end
+    end
+  end
+
+endmodule

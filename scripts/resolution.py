@@ -1,0 +1,41 @@
+#!/usr/bin/env python3
+"""Fast-mode temperature step of one LSB from whole-circuit conversions at 15 and 35 C."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from fundelaythermometer import bench  # noqa: E402
+
+TEMP_LOW, TEMP_HIGH = 15, 35
+
+
+def main():
+    root = Path.cwd()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/resolution"))
+    if not header or not netlist:
+        raise bench.BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    body = (root / "benches/convert.sp").read_text()
+    decks = {f"convert_{temp}c": bench.whole_circuit_deck(body, header, netlist, root, temp=temp)
+             for temp in (TEMP_LOW, TEMP_HIGH)}
+    logs = bench.run_decks(decks, folder, minutes=25)
+    codes = {}
+    for temp in (TEMP_LOW, TEMP_HIGH):
+        figures = bench.read_figures(logs[f"convert_{temp}c"], ("converted", "raw_code"))
+        if figures["converted"] != 1:
+            raise bench.BenchError(f"the conversion at {temp} C did not finish")
+        codes[temp] = figures["raw_code"]
+        print(f"# {temp} C: raw code {codes[temp]:g}")
+    print(f"c_per_lsb = {bench.c_per_lsb(TEMP_LOW, codes[TEMP_LOW], TEMP_HIGH, codes[TEMP_HIGH]):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except bench.BenchError as error:
+        print(f"resolution: {error}", file=sys.stderr)
+        sys.exit(1)

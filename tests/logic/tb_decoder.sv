@@ -1,0 +1,121 @@
+`timescale 1ns/1ps
+
+module tb_decoder;
+
+  localparam int TOP_VALID = 64 * 2046;
+  localparam logic [31:0] ODD_CELLS = 32'haaaa_aaaa;
+
+  logic [31:0] phase;
+  logic [10:0] count_a, count_b;
+  logic [16:0] raw_code;
+  logic        error;
+  int          passed = 0;
+  int          failed = 0;
+
+  decoder dut (.phase, .count_a, .count_b, .raw_code, .error);
+
+  // CORE STATE AFTER A NUMBER OF FLIPS
+  function automatic int rising_edges(int flips, int edge_flip);
+    return flips < edge_flip ? 0 : (flips - edge_flip) / 64 + 1;
+  endfunction
+
+  task automatic load(input int flips);
+    int p;
+    logic [31:0] cells;
+    p = flips % 64;
+    if (p <= 32)
+      cells = 32'((64'd1 << p) - 1);
+    else
+      cells = ~32'((64'd1 << (p - 32)) - 1);
+    phase   = cells ^ ODD_CELLS;
+    count_a = 11'(rising_edges(flips, 1));
+    count_b = 11'(rising_edges(flips, 17));
+    #1;
+  endtask
+
+  task automatic expect_code(input int flips);
+    if (!error && raw_code == 17'(flips)) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL flips %0d: raw_code %0d error %b", flips, raw_code, error);
+    end
+  endtask
+
+  task automatic expect_error(input string what);
+    if (error && raw_code == 17'd0) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s: raw_code %0d error %b", what, raw_code, error);
+    end
+  endtask
+
+  initial begin
+    // KNOWN ANSWERS
+    for (int flips = 0; flips <= 4000; flips++) begin
+      load(flips);
+      expect_code(flips);
+    end
+    for (int flips = TOP_VALID - 70; flips <= TOP_VALID; flips++) begin
+      load(flips);
+      expect_code(flips);
+    end
+    for (int flips = TOP_VALID + 1; flips < 131072; flips++) begin
+      load(flips);
+      expect_error($sformatf("past full scale, flips %0d", flips));
+    end
+
+    // BUBBLES
+    for (int p = 0; p < 64; p++) begin
+      load(640 + p);
+      phase[(p + 6) % 32] = ~phase[(p + 6) % 32];
+      #1;
+      expect_error($sformatf("bubble at p %0d", p));
+    end
+
+    // FULL SCALE
+    load(1000);
+    count_a = 11'h7ff;
+    #1;
+    expect_error("count_a full scale");
+    load(1000);
+    count_b = 11'h7ff;
+    #1;
+    expect_error("count_b full scale");
+
+    // NEGATIVE COARSE
+    load(12);
+    count_a = 0;
+    #1;
+    expect_error("count_a short");
+    load(30);
+    count_b = 0;
+    #1;
+    expect_error("count_b short");
+
+    // UNEQUAL COUNTS IN BOTH ORDERS
+    load(640 + 20);
+    count_b = count_b + 1;
+    #1;
+    expect_code(640 + 20);
+    load(640 + 20);
+    count_b = count_b - 1;
+    #1;
+    expect_code(640 + 20);
+    load(640 + 30);
+    count_a = count_a + 1;
+    #1;
+    expect_code(640 + 30);
+    load(640 + 30);
+    count_a = count_a - 1;
+    #1;
+    expect_code(640 + 30);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0)
+      $fatal(1);
+    $finish;
+  end
+
+endmodule

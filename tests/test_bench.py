@@ -1,0 +1,104 @@
+import pytest
+
+from fundelaythermometer import bench
+
+
+# FIGURE PARSING
+
+def test_read_figures_takes_the_last_value():
+    text = "noise\nraw_code = 12\nconverted = 1\nraw_code = 1.734e+03\n"
+    assert bench.read_figures(text, ("raw_code", "converted")) == {"raw_code": 1734.0, "converted": 1.0}
+
+
+def test_read_figures_missing_name_fails():
+    with pytest.raises(bench.BenchError, match="t_conv_ns"):
+        bench.read_figures("raw_code = 3\n", ("raw_code", "t_conv_ns"))
+
+
+def test_read_figures_garbled_line_is_not_a_value():
+    with pytest.raises(bench.BenchError):
+        bench.read_figures("raw_code = 1.2.3e\n", ("raw_code",))
+
+
+# DECK ASSEMBLY
+
+def test_deck_gets_header_temperature_supply_and_controller():
+    body = "* title\n.include $ROOT/benches/measure.inc\n.model c d_cosim sim_args=[\"$ROOT/build/cosim/convert_top.vvp\"]\n"
+    deck = bench.whole_circuit_deck(body, "h.spice", "n.spice", "/project", temp=75, vdd=1.14,
+                                    controller="convert_ref_top.vvp")
+    lines = deck.splitlines()
+    assert lines[:5] == ["* title", ".include h.spice", ".include n.spice", ".temp 75", ".param vdd=1.14"]
+    assert ".include /project/benches/measure.inc" in lines
+    assert "/project/build/cosim/convert_ref_top.vvp" in deck
+
+
+def test_deck_without_controller_to_replace_fails():
+    with pytest.raises(bench.BenchError):
+        bench.whole_circuit_deck("* title\nr1 a 0 1\n", "h", "n", "/p", controller="convert_ref_top.vvp")
+
+
+def test_deck_without_title_fails():
+    with pytest.raises(bench.BenchError):
+        bench.whole_circuit_deck(".control\n.endc\n", "h", "n", "/p")
+
+
+# RISE
+
+def test_rise_min_known_answer():
+    assert bench.rise_min_lsb({0: 1000, 25: 1100, 50: 1190, 75: 1300, 100: 1420}) == 90
+
+
+@pytest.mark.parametrize("codes, expected", [
+    ({0: 100, 25: 200, 50: 250}, 50),
+    ({0: 100, 25: 150, 50: 250}, 50),
+])
+def test_rise_min_picks_the_smaller_step_in_either_place(codes, expected):
+    assert bench.rise_min_lsb(codes) == expected
+
+
+def test_rise_min_orders_by_temperature_not_by_insertion():
+    assert bench.rise_min_lsb({50: 300, 0: 100, 25: 180}) == 80
+
+
+def test_rise_min_sees_a_falling_code():
+    assert bench.rise_min_lsb({0: 500, 25: 480, 50: 520}) == -20
+
+
+def test_rise_min_needs_two_points():
+    with pytest.raises(bench.BenchError):
+        bench.rise_min_lsb({25: 1000})
+
+
+# RESOLUTION
+
+def test_c_per_lsb_known_answer():
+    assert bench.c_per_lsb(15, 1000, 35, 1080) == pytest.approx(0.25)
+
+
+def test_c_per_lsb_swapped_temperatures_fail():
+    with pytest.raises(bench.BenchError):
+        bench.c_per_lsb(35, 1080, 15, 1000)
+
+
+def test_c_per_lsb_falling_code_fails():
+    with pytest.raises(bench.BenchError):
+        bench.c_per_lsb(15, 1080, 35, 1000)
+
+
+# POWER
+
+def test_average_power_known_answer():
+    # 12 pC a conversion and 100 nA idle at 1.2 V over 20 us, plus 5 uW of logic
+    power = bench.average_power_uw(1.2, 12e-12, 100e-9, 1e-6, 20e-6, 5.0)
+    assert power == pytest.approx(1.2 * (12e-12 + 100e-9 * 19e-6) / 20e-6 * 1e6 + 5.0)
+    assert power == pytest.approx(5.834, abs=1e-3)
+
+
+def test_average_power_rejects_a_conversion_longer_than_the_period():
+    with pytest.raises(bench.BenchError):
+        bench.average_power_uw(1.2, 1e-12, 1e-9, 30e-6, 20e-6, 0.0)
+
+
+def test_average_power_rejects_negative_charge():
+    with pytest.raises(bench.BenchError):
+        bench.average_power_uw(1.2, -1e-12, 1e-9, 1e-6, 20e-6, 0.0)

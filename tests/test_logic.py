@@ -1,0 +1,95 @@
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = [ROOT / "rtl" / "sequencer.sv", ROOT / "rtl" / "decoder.sv"]
+SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+
+
+def run_bench(bench, sources, folder):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    compiled = folder / f"{bench}.vvp"
+    subprocess.run(
+        ["iverilog", "-g2012", "-o", str(compiled), str(ROOT / "tests" / "logic" / f"{bench}.sv"),
+         *map(str, sources)],
+        check=True, capture_output=True, text=True,
+    )
+    result = subprocess.run(["vvp", "-n", str(compiled)], cwd=folder,
+                            capture_output=True, text=True, timeout=120)
+    return result
+
+
+@pytest.mark.parametrize("bench, sources", [
+    ("tb_decoder", RTL[1:]),
+    ("tb_sequencer", RTL),
+])
+def test_bench(bench, sources, tmp_path):
+    result = run_bench(bench, sources, tmp_path)
+    found = SUMMARY.findall(result.stdout)
+    assert found, result.stdout + result.stderr
+    passed, failed = map(int, found[-1])
+    assert result.returncode == 0 and failed == 0, result.stdout
+    assert passed > 0
+
+
+def test_sequencer_reset_leaves_nothing_unknown(tmp_path):
+    result = run_bench("tb_sequencer", RTL, tmp_path)
+    assert "unknown_outputs = 0" in result.stdout, result.stdout
+
+
+# D_COSIM
+WRAPPERS = {
+    "convert_top": [],
+    "convert_ref_top": ["-DCONVERT_REF"],
+    "convert_fine_top": ["-DCONVERT_FINE"],
+}
+RESULT = re.compile(r"^(raw_code|converted|error|mode|ref) = (\S+)$", re.MULTILINE)
+MEASURE = re.compile(r"^(t_\w+)\s+=\s+(\S+)$", re.MULTILINE)
+
+
+def run_cosim(folder, wrapper, done_delay="130n", stop="900n"):
+    for tool in ("iverilog", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    build = folder / "build" / "cosim"
+    build.mkdir(parents=True, exist_ok=True)
+    subprocess.run(
+        ["iverilog", "-g2012", *WRAPPERS[wrapper], "-o", str(build / f"{wrapper}.vvp"),
+         str(ROOT / "benches" / "cosim" / "convert_top.sv"), *map(str, RTL)],
+        check=True, capture_output=True, text=True,
+    )
+    deck = (ROOT / "benches" / "cosim" / "cosim_check.sp").read_text()
+    deck = deck.replace("$ROOT/build/cosim/convert_top.vvp", str(build / f"{wrapper}.vvp"))
+    deck = deck.replace("rise_delay=130n", f"rise_delay={done_delay}")
+    deck = deck.replace("tran 1n 900n", f"tran 1n {stop}")
+    (folder / "check.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder,
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    values = {name: float(value) for name, value in RESULT.findall(result.stdout)}
+    times = {name: float(value) for name, value in MEASURE.findall(result.stdout)}
+    assert len(values) == 5, result.stdout
+    return values, times
+
+
+@pytest.mark.parametrize("wrapper, mode, ref", [
+    ("convert_top", 0, 0), ("convert_ref_top", 0, 1), ("convert_fine_top", 1, 0),
+])
+def test_cosim_conversion(wrapper, mode, ref, tmp_path):
+    values, times = run_cosim(tmp_path, wrapper)
+    assert values == {"raw_code": 3270, "converted": 1, "error": 0, "mode": mode, "ref": ref}
+    # clk rises at 5 ns and every 100 ns after
+    assert times["t_arm"] == pytest.approx(105e-9, abs=1e-9)
+    assert times["t_start"] == pytest.approx(205e-9, abs=1e-9)
+    assert times["t_arm_fall"] == pytest.approx(705e-9, abs=1e-9)
+    assert times["t_start_fall"] == pytest.approx(805e-9, abs=1e-9)
+
+
+def test_cosim_time_out(tmp_path):
+    values, times = run_cosim(tmp_path, "convert_top", done_delay="5u", stop="2200n")
+    assert values["converted"] == 0 and values["error"] == 1 and values["raw_code"] == 0
+    assert times["t_arm_fall"] == pytest.approx(1905e-9, abs=1e-9)
