@@ -52,7 +52,7 @@ test: all
 
 # WHOLE-CIRCUIT RUNS OUTSIDE CI
 typical: all
-	signoff sim $(CONFIG) $(CONVERT_BENCH) --corner typical --at temp=$(TEMP) \
+	signoff sim $(CONFIG) $(CONVERT_BENCH) --corner typical --samples 0 --at temp=$(TEMP) \
 	  --out build/runs/typical
 
 corners: all
@@ -61,6 +61,12 @@ corners: all
 
 mc: all
 	signoff sim $(CONFIG) convert --corner slow --samples 30 --at vdd=$(VDD) --out build/runs/mc
+
+freeze: all
+	python3 scripts/freeze_sweep.py build/freeze --jobs 4
+
+slope: all
+	signoff sim $(CONFIG) slope --corner typical --samples 0 --out build/runs/slope
 
 clean:
 	rm -rf build

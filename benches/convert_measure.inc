@@ -1,18 +1,22 @@
-.save v(start) v(done) v(converted) v(error) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12) v(r13) v(r14) v(r15) v(r16) 
+.save v(vdd) v(start) v(done) v(converted) v(error) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12) v(r13) v(r14) v(r15) v(r16) 
 
 .control
 set num_threads=1
+
+* XSPICE would cut trtol to 1 for the whole circuit, which triples the time points of the rings, so the
+* SPICE default is kept. The run starts from uic, because arm is low from t = 0 and resets every state.
+set xtrtol=7
 stop when v(converted) > 0.6
-tran 10p 1.5u
-let half = 0.5*vdd
-meas tran t_start when v(start)=half rise=1
-meas tran t_done when v(done)=half rise=1
+tran 1n 1.5u uic
+let half = 0.5*v(vdd)[0]
+meas tran t_start when v(start)=$&half rise=1
+meas tran t_done when v(done)=$&half rise=1
 let t_conv_ns = (t_done - t_start)*1e9
 let last = length(time) - 1
-let converted = v(converted)[last] > half
+let converted = v(converted)[last] gt half
 let raw_code = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let raw_code = raw_code + 2^$bit*(v(r$bit)[last] > half)
+  let raw_code = raw_code + 2^$bit*(v(r$bit)[last] gt half)
 end
 print converted raw_code t_conv_ns
 .endc

@@ -3,15 +3,19 @@
 .include $ROOT/benches/whole_circuit.inc
 .model controller d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/cosim/convert_top.vvp"]
 
-.save v(arm) v(start) v(done) v(converted) i(vcore)
+.save v(vdd) v(arm) v(start) v(done) v(converted) i(vcore)
 
 .control
 set num_threads=1
-tran 10p 1.6u
-let half = 0.5*vdd
-meas tran t_arm_rise when v(arm)=half rise=1
-meas tran t_start_fall when v(start)=half fall=1
-meas tran t_converted when v(converted)=half rise=1
+
+* XSPICE would cut trtol to 1 for the whole circuit, which triples the time points of the rings, so the
+* SPICE default is kept. The run starts from uic, because arm is low from t = 0 and resets every state.
+set xtrtol=7
+tran 1n 1.6u uic
+let half = 0.5*v(vdd)[0]
+meas tran t_arm_rise when v(arm)=$&half rise=1
+meas tran t_start_fall when v(start)=$&half fall=1
+meas tran t_converted when v(converted)=$&half rise=1
 
 * The window closes 100 ns after start falls, when the rings have stopped, and the idle current is taken over
 * the four whole clk periods after it, because the reference gate's flip-flops are clocked all the time.

@@ -34,65 +34,65 @@ xref_buf ref ref_logic vdd vss sg13g2_buf_2
 
 * OUTPUT LOADS
 
-xload_done done_buf done vdd vss sg13g2_buf_1
-xload_a10 a10_buf a10 vdd vss sg13g2_buf_1
-xload_a9 a9_buf a9 vdd vss sg13g2_buf_1
-xload_a8 a8_buf a8 vdd vss sg13g2_buf_1
-xload_a7 a7_buf a7 vdd vss sg13g2_buf_1
-xload_a6 a6_buf a6 vdd vss sg13g2_buf_1
-xload_a5 a5_buf a5 vdd vss sg13g2_buf_1
-xload_a4 a4_buf a4 vdd vss sg13g2_buf_1
-xload_a3 a3_buf a3 vdd vss sg13g2_buf_1
-xload_a2 a2_buf a2 vdd vss sg13g2_buf_1
-xload_a1 a1_buf a1 vdd vss sg13g2_buf_1
-xload_a0 a0_buf a0 vdd vss sg13g2_buf_1
-xload_b10 b10_buf b10 vdd vss sg13g2_buf_1
-xload_b9 b9_buf b9 vdd vss sg13g2_buf_1
-xload_b8 b8_buf b8 vdd vss sg13g2_buf_1
-xload_b7 b7_buf b7 vdd vss sg13g2_buf_1
-xload_b6 b6_buf b6 vdd vss sg13g2_buf_1
-xload_b5 b5_buf b5 vdd vss sg13g2_buf_1
-xload_b4 b4_buf b4 vdd vss sg13g2_buf_1
-xload_b3 b3_buf b3 vdd vss sg13g2_buf_1
-xload_b2 b2_buf b2 vdd vss sg13g2_buf_1
-xload_b1 b1_buf b1 vdd vss sg13g2_buf_1
-xload_b0 b0_buf b0 vdd vss sg13g2_buf_1
-xload_q31 q31_buf q31 vdd vss sg13g2_buf_1
-xload_q30 q30_buf q30 vdd vss sg13g2_buf_1
-xload_q29 q29_buf q29 vdd vss sg13g2_buf_1
-xload_q28 q28_buf q28 vdd vss sg13g2_buf_1
-xload_q27 q27_buf q27 vdd vss sg13g2_buf_1
-xload_q26 q26_buf q26 vdd vss sg13g2_buf_1
-xload_q25 q25_buf q25 vdd vss sg13g2_buf_1
-xload_q24 q24_buf q24 vdd vss sg13g2_buf_1
-xload_q23 q23_buf q23 vdd vss sg13g2_buf_1
-xload_q22 q22_buf q22 vdd vss sg13g2_buf_1
-xload_q21 q21_buf q21 vdd vss sg13g2_buf_1
-xload_q20 q20_buf q20 vdd vss sg13g2_buf_1
-xload_q19 q19_buf q19 vdd vss sg13g2_buf_1
-xload_q18 q18_buf q18 vdd vss sg13g2_buf_1
-xload_q17 q17_buf q17 vdd vss sg13g2_buf_1
-xload_q16 q16_buf q16 vdd vss sg13g2_buf_1
-xload_q15 q15_buf q15 vdd vss sg13g2_buf_1
-xload_q14 q14_buf q14 vdd vss sg13g2_buf_1
-xload_q13 q13_buf q13 vdd vss sg13g2_buf_1
-xload_q12 q12_buf q12 vdd vss sg13g2_buf_1
-xload_q11 q11_buf q11 vdd vss sg13g2_buf_1
-xload_q10 q10_buf q10 vdd vss sg13g2_buf_1
-xload_q9 q9_buf q9 vdd vss sg13g2_buf_1
-xload_q8 q8_buf q8 vdd vss sg13g2_buf_1
-xload_q7 q7_buf q7 vdd vss sg13g2_buf_1
-xload_q6 q6_buf q6 vdd vss sg13g2_buf_1
-xload_q5 q5_buf q5 vdd vss sg13g2_buf_1
-xload_q4 q4_buf q4 vdd vss sg13g2_buf_1
-xload_q3 q3_buf q3 vdd vss sg13g2_buf_1
-xload_q2 q2_buf q2 vdd vss sg13g2_buf_1
-xload_q1 q1_buf q1 vdd vss sg13g2_buf_1
-xload_q0 q0_buf q0 vdd vss sg13g2_buf_1
+xload_done done_load done vdd vss sg13g2_inv_1
+xload_a10 a10_load a10 vdd vss sg13g2_inv_1
+xload_a9 a9_load a9 vdd vss sg13g2_inv_1
+xload_a8 a8_load a8 vdd vss sg13g2_inv_1
+xload_a7 a7_load a7 vdd vss sg13g2_inv_1
+xload_a6 a6_load a6 vdd vss sg13g2_inv_1
+xload_a5 a5_load a5 vdd vss sg13g2_inv_1
+xload_a4 a4_load a4 vdd vss sg13g2_inv_1
+xload_a3 a3_load a3 vdd vss sg13g2_inv_1
+xload_a2 a2_load a2 vdd vss sg13g2_inv_1
+xload_a1 a1_load a1 vdd vss sg13g2_inv_1
+xload_a0 a0_load a0 vdd vss sg13g2_inv_1
+xload_b10 b10_load b10 vdd vss sg13g2_inv_1
+xload_b9 b9_load b9 vdd vss sg13g2_inv_1
+xload_b8 b8_load b8 vdd vss sg13g2_inv_1
+xload_b7 b7_load b7 vdd vss sg13g2_inv_1
+xload_b6 b6_load b6 vdd vss sg13g2_inv_1
+xload_b5 b5_load b5 vdd vss sg13g2_inv_1
+xload_b4 b4_load b4 vdd vss sg13g2_inv_1
+xload_b3 b3_load b3 vdd vss sg13g2_inv_1
+xload_b2 b2_load b2 vdd vss sg13g2_inv_1
+xload_b1 b1_load b1 vdd vss sg13g2_inv_1
+xload_b0 b0_load b0 vdd vss sg13g2_inv_1
+xload_q31 q31_load q31 vdd vss sg13g2_inv_1
+xload_q30 q30_load q30 vdd vss sg13g2_inv_1
+xload_q29 q29_load q29 vdd vss sg13g2_inv_1
+xload_q28 q28_load q28 vdd vss sg13g2_inv_1
+xload_q27 q27_load q27 vdd vss sg13g2_inv_1
+xload_q26 q26_load q26 vdd vss sg13g2_inv_1
+xload_q25 q25_load q25 vdd vss sg13g2_inv_1
+xload_q24 q24_load q24 vdd vss sg13g2_inv_1
+xload_q23 q23_load q23 vdd vss sg13g2_inv_1
+xload_q22 q22_load q22 vdd vss sg13g2_inv_1
+xload_q21 q21_load q21 vdd vss sg13g2_inv_1
+xload_q20 q20_load q20 vdd vss sg13g2_inv_1
+xload_q19 q19_load q19 vdd vss sg13g2_inv_1
+xload_q18 q18_load q18 vdd vss sg13g2_inv_1
+xload_q17 q17_load q17 vdd vss sg13g2_inv_1
+xload_q16 q16_load q16 vdd vss sg13g2_inv_1
+xload_q15 q15_load q15 vdd vss sg13g2_inv_1
+xload_q14 q14_load q14 vdd vss sg13g2_inv_1
+xload_q13 q13_load q13 vdd vss sg13g2_inv_1
+xload_q12 q12_load q12 vdd vss sg13g2_inv_1
+xload_q11 q11_load q11 vdd vss sg13g2_inv_1
+xload_q10 q10_load q10 vdd vss sg13g2_inv_1
+xload_q9 q9_load q9 vdd vss sg13g2_inv_1
+xload_q8 q8_load q8 vdd vss sg13g2_inv_1
+xload_q7 q7_load q7 vdd vss sg13g2_inv_1
+xload_q6 q6_load q6 vdd vss sg13g2_inv_1
+xload_q5 q5_load q5 vdd vss sg13g2_inv_1
+xload_q4 q4_load q4 vdd vss sg13g2_inv_1
+xload_q3 q3_load q3 vdd vss sg13g2_inv_1
+xload_q2 q2_load q2 vdd vss sg13g2_inv_1
+xload_q1 q1_load q1 vdd vss sg13g2_inv_1
+xload_q0 q0_load q0 vdd vss sg13g2_inv_1
 
 * SEQUENCER AND DECODER
 aclock_bridge [clk_in] [clk_d] bridge_in
-aoutput_bridge [done_buf a10_buf a9_buf a8_buf a7_buf a6_buf a5_buf a4_buf a3_buf a2_buf a1_buf a0_buf b10_buf b9_buf b8_buf b7_buf b6_buf b5_buf b4_buf b3_buf b2_buf b1_buf b0_buf q31_buf q30_buf q29_buf q28_buf q27_buf q26_buf q25_buf q24_buf q23_buf q22_buf q21_buf q20_buf q19_buf q18_buf q17_buf q16_buf q15_buf q14_buf q13_buf q12_buf q11_buf q10_buf q9_buf q8_buf q7_buf q6_buf q5_buf q4_buf q3_buf q2_buf q1_buf q0_buf]
+aoutput_bridge [done a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 + [done_d a10_d a9_d a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d b10_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d q31_d q30_d q29_d q28_d q27_d q26_d q25_d q24_d q23_d q22_d q21_d q20_d q19_d q18_d q17_d q16_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] bridge_in
 acontroller [clk_d done_d a10_d a9_d a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
 + b10_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d

@@ -1,6 +1,7 @@
 """Whole-circuit runs for the command benches, and the arithmetic of their figures."""
 
 import concurrent.futures
+import math
 import os
 import re
 import subprocess
@@ -106,3 +107,24 @@ def average_power_uw(vdd, charge_c, idle_a, conversion_s, period_s, controller_u
         raise BenchError("charge, idle current and controller power must not be negative")
     core_w = vdd * (charge_c + idle_a * (period_s - conversion_s)) / period_s
     return core_w * 1e6 + controller_uw
+
+
+def supply_c_per_v(ratio, step_v, step_c):
+    """Reading change per volt, from the lap-to-LSB ratio at vdd -+ step_v and temp -+ step_c."""
+    if min(ratio.values()) <= 0:
+        raise BenchError("a ratio must be positive")
+    per_volt = (math.log(ratio["high"]) - math.log(ratio["low"])) / (2 * step_v)
+    per_kelvin = (math.log(ratio["warm"]) - math.log(ratio["cold"])) / (2 * step_c)
+    if per_kelvin <= 0:
+        raise BenchError("the ratio does not rise with temperature")
+    return abs(per_volt / per_kelvin)
+
+
+def slope_ratio(codes, temperatures):
+    """Fine over fast code slope between two temperatures, from codes named MODE_TEMPc."""
+    cold, warm = temperatures
+    fast = codes[f"fast_{warm}c"] - codes[f"fast_{cold}c"]
+    fine = codes[f"fine_{warm}c"] - codes[f"fine_{cold}c"]
+    if fast <= 0 or fine <= 0:
+        raise BenchError("a code slope is not positive")
+    return fine / fast

@@ -102,3 +102,45 @@ def test_average_power_rejects_a_conversion_longer_than_the_period():
 def test_average_power_rejects_negative_charge():
     with pytest.raises(bench.BenchError):
         bench.average_power_uw(1.2, -1e-12, 1e-9, 1e-6, 20e-6, 0.0)
+
+
+# SUPPLY
+
+def test_supply_known_answer():
+    # 0.2 %/K and -1 %/V of ratio give 5 C per volt
+    ratio = {"cold": 1 - 0.01, "warm": 1 + 0.01, "low": 1 + 0.0006, "high": 1 - 0.0006}
+    assert bench.supply_c_per_v(ratio, 0.06, 5.0) == pytest.approx(5.0, rel=1e-3)
+
+
+def test_supply_sign_of_the_supply_step_does_not_matter():
+    rising = {"cold": 0.99, "warm": 1.01, "low": 0.9994, "high": 1.0006}
+    falling = {"cold": 0.99, "warm": 1.01, "low": 1.0006, "high": 0.9994}
+    assert bench.supply_c_per_v(rising, 0.06, 5.0) == pytest.approx(bench.supply_c_per_v(falling, 0.06, 5.0))
+
+
+def test_supply_falling_with_temperature_fails():
+    with pytest.raises(bench.BenchError):
+        bench.supply_c_per_v({"cold": 1.01, "warm": 0.99, "low": 1.0, "high": 1.0}, 0.06, 5.0)
+
+
+def test_supply_missing_point_fails():
+    with pytest.raises(KeyError):
+        bench.supply_c_per_v({"cold": 0.99, "warm": 1.01, "low": 1.0}, 0.06, 5.0)
+
+
+# SLOPE RATIO
+
+def test_slope_ratio_known_answer():
+    codes = {"fast_25c": 1500, "fast_100c": 1800, "fine_25c": 12000, "fine_100c": 14400}
+    assert bench.slope_ratio(codes, (25, 100)) == pytest.approx(8.0)
+
+
+def test_slope_ratio_is_fine_over_fast():
+    codes = {"fast_25c": 1500, "fast_100c": 1900, "fine_25c": 12000, "fine_100c": 13600}
+    assert bench.slope_ratio(codes, (25, 100)) == pytest.approx(4.0)
+
+
+def test_slope_ratio_falling_code_fails():
+    codes = {"fast_25c": 1800, "fast_100c": 1500, "fine_25c": 12000, "fine_100c": 14400}
+    with pytest.raises(bench.BenchError):
+        bench.slope_ratio(codes, (25, 100))
