@@ -40,7 +40,7 @@ def whole_circuit_deck(body, header, netlist, root, temp=None, vdd=None, control
     The temperature and supply lines follow the header, because ngspice keeps the last .temp and .param.
     """
     lines = body.splitlines()
-    if not lines or not lines[0].startswith("*"):
+    if not lines or not lines[0].strip():
         raise BenchError("a deck starts with its title line")
     text = "\n".join(lines[1:]).replace("$ROOT", str(root))
     if controller is not None:

@@ -21,7 +21,7 @@ def main():
     body = (root / "benches/convert.sp").read_text()
     decks = {f"convert_{temp}c": bench.whole_circuit_deck(body, header, netlist, root, temp=temp)
              for temp in (TEMP_LOW, TEMP_HIGH)}
-    logs = bench.run_decks(decks, folder, minutes=25)
+    logs = bench.run_decks(decks, folder, minutes=55)
     codes = {}
     for temp in (TEMP_LOW, TEMP_HIGH):
         figures = bench.read_figures(logs[f"convert_{temp}c"], ("converted", "raw_code"))

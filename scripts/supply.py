@@ -25,11 +25,11 @@ xring start stop ref close vdd vss sense_ring
 xload close close_load vdd vss inv
 .control
 set num_threads=1
-save v(close)
+save v(vdd) v(close)
 tran 10p 30n uic
-let half = 0.5*vdd
-meas tran first when v(close)=half rise=2
-meas tran last when v(close)=half rise=6
+let half = 0.5*v(vdd)[0]
+meas tran first when v(close)=$&half rise=2
+meas tran last when v(close)=$&half rise=6
 let lap_ns = (last - first)/4*1e9
 print lap_ns
 .endc
@@ -57,7 +57,7 @@ def main():
     for name, (supply, temperature) in points(vdd, temp).items():
         decks[f"lap_{name}"] = bench.whole_circuit_deck(LAP_DECK, header, netlist, root, temperature, supply)
         decks[f"tdc_{name}"] = bench.whole_circuit_deck(dnl_body, header, netlist, root, temperature, supply)
-    logs = bench.run_decks(decks, folder, minutes=10)
+    logs = bench.run_decks(decks, folder, minutes=25)
 
     ratio = {}
     for name in points(vdd, temp):

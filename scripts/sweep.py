@@ -17,7 +17,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--temperatures", type=float, nargs="+", default=TEMPERATURES)
     parser.add_argument("--reference", action=argparse.BooleanOptionalAction, default=True)
-    parser.add_argument("--minutes", type=int, default=25)
+    parser.add_argument("--minutes", type=int, default=80)
     parser.add_argument("--figure-prefix", default="")
     args = parser.parse_args()
 

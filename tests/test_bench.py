@@ -39,7 +39,7 @@ def test_deck_without_controller_to_replace_fails():
 
 def test_deck_without_title_fails():
     with pytest.raises(bench.BenchError):
-        bench.whole_circuit_deck(".control\n.endc\n", "h", "n", "/p")
+        bench.whole_circuit_deck("\n.control\n.endc\n", "h", "n", "/p")
 
 
 # RISE

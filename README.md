@@ -1,0 +1,77 @@
+# fundelaythermometer
+
+A time-domain temperature sensor macro for the die of an SG13G2 CMOS image sensor. It gives the readout controller temperature codes in steps of 0.1 C for dark-current and black-level correction, from 0 to 100 C, on a 1.08 to 1.32 V core supply.
+
+A start edge launches a NAND-gated ring of long-channel sg13_lv inverters, and a lap counter ends the pulse after 16 laps (fast mode) or 128 laps (fine mode). The pulse width therefore grows with temperature. A gated ring of short-channel pseudo-differential cells, whose delay hardly moves with temperature, measures the pulse in cell delays with sense-amplifier latches and two coarse counters. The raw code is the ratio of the two delays. A reference pulse of one clk period, cut from the clock, lets the controller tell the process corner. The controller is synthesisable SystemVerilog.
+
+```
+            start ──┬──────────────────────────────┐
+                    │                              ▼
+ mode ─► lap_counter ◄─ sense_ring            pulse_former (XOR) ─► sense pulse ─┐
+              └──── stop (16 or 128 laps) ─────────┘                             ├─► pulse_select ─► tdc_enable
+ clk ──► ref_gate (one clk period when ref = 1) ─► reference pulse ───────────────┘          │
+                                                                                            ▼
+              counter A (cell 0) ◄─ tdc_ring, 32 pseudo-differential cells ─► latch_bank, 32 sense-amplifier latches
+              counter B (cell 16) ◄─┘                                                       │
+ core outputs: count_a[10:0], count_b[10:0], phase[31:0], done ─► sequencer and decoder (SystemVerilog)
+```
+
+## Results
+
+Every figure below is from the schematic (leaf cells from xschem, blocks in SPICE with estimated wire loads). Nothing is drawn yet. Runs named `make ...` are the make targets; "signoff run" is the whole sign-off of `signoff/thermometer.toml`.
+
+| figure | value | run |
+|---|---|---|
+| fast conversion at tt, 1.2 V, 25 C | raw code 1423, 68.4 ns from start to done | `make typical MODE=fast TEMP=25` |
+| lap time of the sensing ring, tt, 1.2 V, 0 / 25 / 100 C | 3.77 / 4.03 / 4.87 ns (+0.274 %/K) | benches/lap.sp at tt |
+| TDC period and LSB, tt, 1.2 V, 25 C | 2.773 ns, 43.3 ps (+0.036 %/K from 0 to 100 C) | dnl bench, `signoff sim` at typical |
+| worst TDC bin at tt, no mismatch | 0.024 LSB | dnl bench, `signoff sim` at typical |
+| freeze sweep, 64 steps from four start phases | every code exactly once, one step at a time | `make freeze` at tt, 1.2 V, 25 C |
+
+The rows of the specification and their state are in `spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`.
+
+## Using it
+
+`signoff` is a tool the project needs: it is the project's sign-off command, installed on the design machines. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+
+On a fresh machine with the IHP SG13G2 PDK in `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog and signoff:
+
+```
+make typical MODE=fast TEMP=25    # one whole-circuit conversion, prints the raw code and conversion time
+bash .ci/run                      # installs the packages, builds everything, runs make test
+```
+
+`make test` builds the cell netlists and the co-simulated logic, runs the Python and Icarus tests, then `signoff run` on every configuration in `signoff/`.
+
+| target | what it runs |
+|---|---|
+| `make netlists` | xschem netlists of every leaf cell into `build/cells` |
+| `make cosim` | Icarus builds of the conversion wrappers (fast, fine, reference) |
+| `make typical MODE=fast TEMP=25` | one conversion at the typical corner (MODE=fine for a fine one) |
+| `make corners MODE=fast` | conversions at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V, at 0 to 100 C |
+| `make mc VDD=1.08` | 30 fixed-seed mismatch conversions at the slow corner and 0 C |
+| `make freeze` | the 64-step freeze sweep of the TDC ring and latches from four start phases |
+| `make slope` | fast and fine conversions at 25 and 100 C, and their code-slope ratio |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/` | xschem leaf cells (sg13_lv devices only) |
+| `blocks/` | hand-written SPICE blocks and the core top |
+| `benches/` | ngspice decks, the whole-circuit circuit and measures, the d_cosim wrapper |
+| `rtl/` | sequencer and decoder in SystemVerilog |
+| `scripts/` | command benches (sweep, resolution, supply, slope), the freeze sweep and the power sum |
+| `fundelaythermometer/` | the Python reference of the decoder and the bench arithmetic |
+| `tests/` | pytest and Icarus testbenches |
+| `doc/` | design review table and design notes |
+| `signoff/` | the configuration, the locked limits and the pending list |
+
+## Run time
+
+The whole-circuit decks co-simulate only the sequencer and decoder, through a bench wrapper, and run from power-up to the capture of one conversion. Each ngspice run has one thread.
+
+| run | CPU time |
+|---|---|
+| one fast conversion at typical | 4.2 minutes (`make typical`) |
+| one dnl run at typical | 1.4 minutes |
