@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -30,6 +31,26 @@ def read_figures(text, names):
     if missing:
         raise BenchError("figures not printed: " + ", ".join(missing))
     return found
+
+
+# COMMAND BENCHES
+
+def corner_files(default_folder):
+    """The project root, the corner's header and cells, and the run folder that signoff gives a command."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    return Path.cwd(), header, netlist, Path(os.environ.get("SIGNOFF_DIR", default_folder))
+
+
+def run_command(main, name):
+    """Exit non-zero with one line on any bench error, so a failed run never passes as a figure."""
+    try:
+        sys.exit(main())
+    except (BenchError, KeyError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 # DECKS

@@ -32,8 +32,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (bench.BenchError, KeyError, OSError, ValueError, IndexError) as error:
-        print(f"power: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_command(main, "power")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Fast-mode temperature step of one LSB from whole-circuit conversions at 15 and 35 C."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -12,12 +11,7 @@ TEMP_LOW, TEMP_HIGH = 15, 35
 
 
 def main():
-    root = Path.cwd()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/resolution"))
-    if not header or not netlist:
-        raise bench.BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    root, header, netlist, folder = bench.corner_files("build/resolution")
     body = (root / "benches/convert.sp").read_text()
     decks = {f"convert_{temp}c": bench.whole_circuit_deck(body, header, netlist, root, temp=temp)
              for temp in (TEMP_LOW, TEMP_HIGH)}
@@ -34,8 +28,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except bench.BenchError as error:
-        print(f"resolution: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_command(main, "resolution")

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Fine to fast code-slope ratio from whole-circuit conversions at 25 and 100 C in both modes."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -13,12 +12,7 @@ CONTROLLERS = {"fast": None, "fine": "convert_fine_top.vvp"}
 
 
 def main():
-    root = Path.cwd()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise bench.BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/slope"))
+    root, header, netlist, folder = bench.corner_files("build/slope")
     body = (root / "benches/convert.sp").read_text()
     decks = {f"{mode}_{temp}c": bench.whole_circuit_deck(body, header, netlist, root, temp=temp, controller=controller)
              for mode, controller in CONTROLLERS.items() for temp in TEMPERATURES}
@@ -35,8 +29,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except bench.BenchError as error:
-        print(f"slope: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_command(main, "slope")

@@ -43,12 +43,7 @@ def points(vdd, temp):
 
 
 def main():
-    root = Path.cwd()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise bench.BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/supply"))
+    root, header, netlist, folder = bench.corner_files("build/supply")
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     dnl_body = (root / "benches/dnl.sp").read_text()
@@ -70,8 +65,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (bench.BenchError, KeyError, ValueError) as error:
-        print(f"supply: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_command(main, "supply")

@@ -2,7 +2,6 @@
 """Fast conversions at 0 to 100 C and one reference conversion, as parallel whole-circuit runs."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -21,12 +20,7 @@ def main():
     parser.add_argument("--figure-prefix", default="")
     args = parser.parse_args()
 
-    root = Path.cwd()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/sweep"))
-    if not header or not netlist:
-        raise bench.BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
+    root, header, netlist, folder = bench.corner_files("build/sweep")
     body = (root / "benches/convert.sp").read_text()
 
     decks = {f"convert_{temp:g}c": bench.whole_circuit_deck(body, header, netlist, root, temp=temp)
@@ -56,8 +50,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except bench.BenchError as error:
-        print(f"sweep: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.run_command(main, "sweep")

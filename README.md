@@ -27,8 +27,10 @@ Every figure below is from the schematic (leaf cells from xschem, blocks in SPIC
 | TDC period and LSB, tt, 1.2 V, 25 C | 2.773 ns, 43.3 ps (+0.036 %/K from 0 to 100 C) | dnl bench, `signoff sim` at typical |
 | worst TDC bin at tt, no mismatch | 0.024 LSB | dnl bench, `signoff sim` at typical |
 | freeze sweep, 64 steps from four start phases | every code exactly once, one step at a time | `make freeze` at tt, 1.2 V, 25 C |
+| core power, fast mode at 50 kS/s, tt, 1.2 V, 25 C | 3.69 uW (56 pC a conversion, 293 nA idle); the controller is not added yet | power bench, `signoff sim` at typical |
+| supply sensitivity at 25 C (stretch row, at most 10 C/V) | 213 C/V, missed | supply bench, `signoff sim` at typical |
 
-The rows of the specification and their state are in `spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`.
+The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Using it
 
