@@ -144,3 +144,29 @@ def test_slope_ratio_falling_code_fails():
     codes = {"fast_25c": 1800, "fast_100c": 1500, "fine_25c": 12000, "fine_100c": 14400}
     with pytest.raises(bench.BenchError):
         bench.slope_ratio(codes, (25, 100))
+
+
+# COMMAND SET-UP
+
+def test_corner_files_needs_the_header(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    with pytest.raises(bench.BenchError):
+        bench.corner_files("build/x")
+
+
+def test_corner_files_takes_the_run_folder(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_DIR", "/runs/typical")
+    _, header, netlist, folder = bench.corner_files("build/x")
+    assert (header, netlist, str(folder)) == ("header.spice", "cells.spice", "/runs/typical")
+
+
+def test_run_command_turns_an_error_into_exit_1(capsys):
+    def failing():
+        raise bench.BenchError("no figure")
+    with pytest.raises(SystemExit) as stop:
+        bench.run_command(failing, "sweep")
+    assert stop.value.code == 1
+    assert "sweep: no figure" in capsys.readouterr().err
