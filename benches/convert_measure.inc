@@ -1,4 +1,4 @@
-.save v(vdd) v(start) v(done) v(converted) v(error) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12) v(r13) v(r14) v(r15) v(r16) 
+.save v(vdd) v(start) v(done) v(xcore.tdc_enable) v(converted) v(error) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12) v(r13) v(r14) v(r15) v(r16) 
 
 .control
 set num_threads=1
@@ -12,12 +12,17 @@ let half = 0.5*v(vdd)[0]
 meas tran t_start when v(start)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 let t_conv_ns = (t_done - t_start)*1e9
+
+* done must be low when start rises and stay low until the pulse into the TDC has ended.
+meas tran done_at_start find v(done) when v(start)=$&half rise=1
+meas tran t_pulse_end when v(xcore.tdc_enable)=$&half fall=1
+let done_in_order = (done_at_start lt half) and (t_done gt t_pulse_end)
 let last = length(time) - 1
-let converted = v(converted)[last] gt half
+let converted = (v(converted)[last] gt half) and done_in_order
 let raw_code = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let raw_code = raw_code + 2^$bit*(v(r$bit)[last] gt half)
 end
-print converted raw_code t_conv_ns
+print converted raw_code t_conv_ns done_in_order
 .endc
 .end

@@ -16,7 +16,7 @@ The plan was reviewed before any design work by readers who had only the require
      - A TDC ring closed through the middle node of cell 31 is 31 cells plus one tristate long. Codes 31 and 63 come out about half an LSB wide, and the mean LSB is 1.4 % short of a cell delay.
      - serious
      - 32 pseudo-differential cells with the rails crossed after cell 31, and the same tap load on every rail. The LSB is the period over 64.
-     - dnl bench at every corner, and ``make freeze`` (every code exactly once from four start phases).
+     - dnl bench at every corner (0.024 LSB at typical without mismatch), and ``make freeze`` (every code exactly once from four start phases, run at tt, 1.2 V, 25 C).
    * - R2
      - A lap counter clocked from an arbitrary tap sees its first edge a fraction of a lap after launch, so the fine to fast slope ratio is not 8 and fine readings stretch by up to 5 %.
      - serious
@@ -36,7 +36,7 @@ The plan was reviewed before any design work by readers who had only the require
      - A done that is only the delayed strobe is high before start, so conversions are captured early. A one-shot done is too short for the synchroniser.
      - serious
      - A flag set by tdc_enable and cleared by arm low. The strobe is the flag and not tdc_enable, delayed, and done is a level held until arm falls.
-     - convert deck (done low at start, through the pulse, high until capture) at every corner.
+     - The convert deck counts a conversion only when done is low as start rises and rises after tdc_enable falls, at every corner. Fine and reference conversions share its measures (``convert_fine`` and ``convert_ref`` benches) and have not been run through them yet.
    * - R6
      - Chord slopes with one breakpoint at 25 C leave 2 to 3.6 C at mid-segment, because the tempco of the code falls from 25 to 100 C.
      - serious

@@ -77,13 +77,17 @@ def whole_circuit_deck(body, header, netlist, root, temp=None, vdd=None, control
 
 
 def run_deck(deck_text, folder, name, minutes):
+    """Run one deck from the project root's point of view.
+
+    Included bench files name their own includes as $ROOT/..., which ngspice reads from the environment.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                                text=True, timeout=60 * minutes)
+                                text=True, timeout=60 * minutes, env=dict(os.environ, ROOT=str(Path.cwd())))
     except subprocess.TimeoutExpired as error:
         raise BenchError(f"{name}: ngspice passed {minutes} minutes") from error
     log = result.stdout + result.stderr

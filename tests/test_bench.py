@@ -1,3 +1,5 @@
+import os
+
 import pytest
 
 from fundelaythermometer import bench
@@ -170,3 +172,28 @@ def test_run_command_turns_an_error_into_exit_1(capsys):
         bench.run_command(failing, "sweep")
     assert stop.value.code == 1
     assert "sweep: no figure" in capsys.readouterr().err
+
+
+# DECK RUNS
+
+def test_run_deck_gives_ngspice_the_project_root(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text('#!/bin/sh\necho "root = $ROOT"\n')
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.chdir(tmp_path)
+    log = bench.run_deck("* title\n", tmp_path / "runs", "deck", minutes=1)
+    assert f"root = {tmp_path}" in log
+
+
+def test_run_deck_failure_is_an_error(tmp_path, monkeypatch):
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text("#!/bin/sh\nexit 1\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    with pytest.raises(bench.BenchError, match="exited with 1"):
+        bench.run_deck("* title\n", tmp_path / "runs", "deck", minutes=1)
