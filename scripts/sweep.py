@@ -2,6 +2,7 @@
 """Fast conversions at 0 to 100 C and one reference conversion, as parallel whole-circuit runs."""
 
 import argparse
+import resource
 import sys
 from pathlib import Path
 
@@ -36,6 +37,9 @@ def main():
         figures = results[f"convert_{temp:g}c"]
         print(f"# {temp:g} C: converted {figures['converted']:g}, raw code {figures['raw_code']:g}, "
               f"{figures['t_conv_ns']:.1f} ns")
+
+    cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"# CPU time of the {len(decks)} ngspice runs: {cpu_s / 60:.1f} minutes")
 
     prefix = args.figure_prefix
     print(f"{prefix}converted = {sum(results[f'convert_{temp:g}c']['converted'] for temp in args.temperatures):g}")
