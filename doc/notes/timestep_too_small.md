@@ -2,12 +2,21 @@
 
 ## What failed
 
-One of the 30 mismatch samples at the slow corner (seed 27, ss, 1.08 V, 0 C) stopped with `Timestep too small; time = 1.06135e-07, timestep = 1.25e-21: cause unrecorded`, 1 ns after arm rose. The other 29 samples and every corner converted. The same deck with maxord=2 or gmin=1e-11 stopped at the same instant.
+One of the 30 mismatch samples at the slow corner (seed 27, ss, 1.08 V, 0 C) stopped with `Timestep too small; time = 1.06135e-07, timestep = 1.25e-21: cause unrecorded`, 1 ns after arm rose. The other 29 samples and every corner converted.
 
 ## Cause
 
-arm releases every reset of the core within a few tens of ps. At that instant some internal nodes of the PSP devices are left with no DC path of their own while their drivers change state, and the Newton iteration at the default reltol does not settle. reltol=1e-4 also gets past it, but at about three times the run time of every whole-circuit deck.
+arm releases every reset of the core within a few tens of ps. At that instant the Newton iteration at the default reltol does not settle on some node. The cause was not isolated further.
 
-## Fix
+## Attempts
 
-Every simulation runs with `rshunt=1e12`, which puts 1 TOhm from every node to ground. At 1.2 V that is 1.2 pA a node, far below the 293 nA idle current of the core, and the seed-27 deck then runs past arm.
+| attempt | seed 27 at slow | other runs |
+|---|---|---|
+| maxord=2 | stops at the same instant | not run |
+| gmin=1e-11 | stops at the same instant | not run |
+| rshunt=1e12 on every simulation | runs past arm and converts | the fast corner convert then stopped with `time reversal in Icarus Shim VPI` at 105 ns |
+| reltol=1e-4 | not finished in the time left | about three times the run time of every whole-circuit deck |
+
+## State
+
+The decks run at the default reltol with no shunt, so seed 27 still fails, and mismatch_converts stays on the pending list with 29 of 30 samples converted. The next step is to find the node with `option ngdebug` at 106 ns, or to give arm a slower edge inside the core so that the resets are not released all at once.
