@@ -18,19 +18,26 @@ A start edge launches a NAND-gated ring of long-channel sg13_lv inverters, and a
 
 ## Results
 
-Every figure below is from the schematic (leaf cells from xschem, blocks in SPICE with estimated wire loads). Nothing is drawn yet. Runs named `make ...` are the make targets; "signoff run" is the whole sign-off of `signoff/thermometer.toml`.
+Every figure below is from the schematic (leaf cells from xschem, blocks in SPICE with estimated wire loads). Nothing is drawn yet. "signoff sim" runs are `signoff sim signoff/thermometer.toml BENCH --corner CORNER`, and the dry run is one whole `signoff run` of the same configuration on a clean clone.
 
 | figure | value | run |
 |---|---|---|
 | fast conversion at tt, 1.2 V, 25 C | raw code 1423, 68.4 ns from start to done | `make typical MODE=fast TEMP=25` |
+| fast conversion at ss 1.08 V 0 C / ff 1.32 V 100 C / sf / fs | codes 1130 / 1911 / 1439 / 1411, 87.6 / 66.2 / 67.6 / 69.1 ns | convert bench, dry run |
+| mismatch, 30 samples at ss, 1.08 V, 0 C | 29 convert (codes 1123 to 1132); seed 27 stops with a time step too small | convert bench, dry run (the same runs as `make mc`) |
+| fast codes at 0 / 25 / 50 / 75 / 100 C, slow corner | 1130 / 1201 / 1273 / 1349 / 1426, smallest rise 71 LSB, longest conversion 108 ns | sweep bench, signoff sim at slow |
+| smallest rise and longest conversion, typical / fast corner | 81 / 87 LSB, 82.6 / 66.2 ns | sweep bench, signoff sim |
+| reference code (one 100 ns clk period), typical / slow / fast | 2162 / 1361 / 3147 | sweep bench, signoff sim |
+| fast resolution at 25 C, typical / fast | 0.303 / 0.282 C per LSB | resolution bench, signoff sim |
 | lap time of the sensing ring, tt, 1.2 V, 0 / 25 / 100 C | 3.77 / 4.03 / 4.87 ns (+0.274 %/K) | benches/lap.sp at tt |
-| TDC period and LSB, tt, 1.2 V, 25 C | 2.773 ns, 43.3 ps (+0.036 %/K from 0 to 100 C) | dnl bench, `signoff sim` at typical |
-| worst TDC bin at tt, no mismatch | 0.024 LSB | dnl bench, `signoff sim` at typical |
+| TDC period and LSB, tt, 1.2 V, 25 C | 2.773 ns, 43.3 ps (+0.036 %/K from 0 to 100 C) | dnl bench, signoff sim at typical |
+| worst TDC bin at tt, no mismatch | 0.024 LSB | dnl bench, signoff sim at typical |
+| worst TDC bin, 30 mismatch samples, typical / slow / fast / sf | 0.12 / 0.14 / 0.14 / 0.14 LSB | dnl bench, dry run (typical, slow) and signoff sim (fast, sf) |
 | freeze sweep, 64 steps from four start phases | every code exactly once, one step at a time | `make freeze` at tt, 1.2 V, 25 C |
-| core power, fast mode at 50 kS/s, tt, 1.2 V, 25 C | 3.69 uW (56 pC a conversion, 293 nA idle); the controller is not added yet | power bench, `signoff sim` at typical |
-| supply sensitivity at 25 C (stretch row, at most 10 C/V) | 213 C/V, missed | supply bench, `signoff sim` at typical |
+| core power, fast mode at 50 kS/s, tt, 1.2 V, 25 C | 3.69 uW (56 pC a conversion, 293 nA idle); the controller is not added yet | power bench, signoff sim at typical |
+| supply sensitivity at 25 C (stretch row, at most 10 C/V) | 213 C/V, missed | supply bench, signoff sim at typical |
 
-The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`.
+The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`. The fine-mode and calibrated-error rows wait for the behavioural model.
 
 ## Using it
 
@@ -73,7 +80,10 @@ bash .ci/run                      # installs the packages, builds everything, ru
 
 The whole-circuit decks co-simulate only the sequencer and decoder, through a bench wrapper, and run from power-up to the capture of one conversion. Each ngspice run has one thread.
 
-| run | CPU time |
+| run | time |
 |---|---|
-| one fast conversion at typical | 4.2 minutes (`make typical`) |
-| one dnl run at typical | 1.4 minutes |
+| one fast conversion at typical | 4.2 minutes (`make typical`, machine otherwise idle) |
+| one fast conversion at the slow corner | 4.2 minutes (dry run, eight runs sharing eight cores) |
+| one sweep at the slow corner (six conversions in parallel) | 25.5 CPU minutes, about 9 minutes of wall time (signoff sim) |
+| one dnl run | 1.4 minutes |
+| the whole sign-off, 8 cores | about 60 minutes, estimated from the dry run, which was stopped after its convert and dnl rows at typical and slow |
