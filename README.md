@@ -32,7 +32,7 @@ Every figure below is from the schematic (leaf cells from xschem, blocks in SPIC
 | lap time of the sensing ring, tt, 1.2 V, 0 / 25 / 100 C | 3.77 / 4.03 / 4.87 ns (+0.274 %/K) | benches/lap.sp at tt |
 | TDC period and LSB, tt, 1.2 V, 25 C | 2.773 ns, 43.3 ps (+0.036 %/K from 0 to 100 C) | dnl bench, signoff sim at typical |
 | worst TDC bin at tt, no mismatch | 0.024 LSB | dnl bench, signoff sim at typical |
-| worst TDC bin, 30 mismatch samples, typical / slow / fast / sf | 0.12 / 0.14 / 0.14 / 0.14 LSB | dnl bench, dry run (typical, slow) and signoff sim (fast, sf) |
+| worst TDC bin, 30 mismatch samples, typical / slow / fast / sf / fs | 0.12 / 0.14 / 0.14 / 0.14 / 0.14 LSB or less | dnl bench, dry run (typical, slow) and signoff sim (fast, sf, fs) |
 | freeze sweep, 64 steps from four start phases | every code exactly once, one step at a time | `make freeze` at tt, 1.2 V, 25 C |
 | core power, fast mode at 50 kS/s, tt, 1.2 V, 25 C | 3.69 uW (56 pC a conversion, 293 nA idle); the controller is not added yet | power bench, signoff sim at typical |
 | supply sensitivity at 25 C (stretch row, at most 10 C/V) | 213 C/V, missed | supply bench, signoff sim at typical |
