@@ -107,6 +107,19 @@ def run_decks(decks, folder, minutes, jobs=None):
 
 # FIGURES
 
+def converted_codes(logs):
+    """Raw code of each run, by name; a run that did not convert is an error."""
+    codes = {}
+    for name, log in logs.items():
+        figures = read_figures(log, ("converted", "raw_code"))
+        if figures["converted"] != 1:
+            raise BenchError(f"{name} did not convert")
+        codes[name] = figures["raw_code"]
+        print(f"# {name}: raw code {figures['raw_code']:g}")
+    return codes
+
+
+
 def rise_min_lsb(codes):
     """Smallest rise of the raw code from each temperature to the next warmer one."""
     if len(codes) < 2:

@@ -16,13 +16,8 @@ def main():
     decks = {f"convert_{temp}c": bench.whole_circuit_deck(body, header, netlist, root, temp=temp)
              for temp in (TEMP_LOW, TEMP_HIGH)}
     logs = bench.run_decks(decks, folder, minutes=55)
-    codes = {}
-    for temp in (TEMP_LOW, TEMP_HIGH):
-        figures = bench.read_figures(logs[f"convert_{temp}c"], ("converted", "raw_code"))
-        if figures["converted"] != 1:
-            raise bench.BenchError(f"the conversion at {temp} C did not finish")
-        codes[temp] = figures["raw_code"]
-        print(f"# {temp} C: raw code {codes[temp]:g}")
+    runs = bench.converted_codes(logs)
+    codes = {temp: runs[f"convert_{temp}c"] for temp in (TEMP_LOW, TEMP_HIGH)}
     print(f"c_per_lsb = {bench.c_per_lsb(TEMP_LOW, codes[TEMP_LOW], TEMP_HIGH, codes[TEMP_HIGH]):.4f}")
     return 0
 

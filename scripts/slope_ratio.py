@@ -17,13 +17,7 @@ def main():
     decks = {f"{mode}_{temp}c": bench.whole_circuit_deck(body, header, netlist, root, temp=temp, controller=controller)
              for mode, controller in CONTROLLERS.items() for temp in TEMPERATURES}
     logs = bench.run_decks(decks, folder, minutes=90)
-    codes = {}
-    for name, log in logs.items():
-        figures = bench.read_figures(log, ("converted", "raw_code"))
-        if figures["converted"] != 1:
-            raise bench.BenchError(f"{name} did not convert")
-        codes[name] = figures["raw_code"]
-        print(f"# {name}: raw code {figures['raw_code']:g}")
+    codes = bench.converted_codes(logs)
     print(f"slope_ratio = {bench.slope_ratio(codes, TEMPERATURES):.5f}")
     return 0
 

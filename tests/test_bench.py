@@ -197,3 +197,13 @@ def test_run_deck_failure_is_an_error(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
     with pytest.raises(bench.BenchError, match="exited with 1"):
         bench.run_deck("* title\n", tmp_path / "runs", "deck", minutes=1)
+
+
+def test_converted_codes_reads_each_run():
+    logs = {"convert_15c": "converted = 1\nraw_code = 1460\n", "convert_35c": "converted = 1\nraw_code = 1540\n"}
+    assert bench.converted_codes(logs) == {"convert_15c": 1460, "convert_35c": 1540}
+
+
+def test_converted_codes_rejects_a_run_that_did_not_convert():
+    with pytest.raises(bench.BenchError, match="convert_35c"):
+        bench.converted_codes({"convert_35c": "converted = 0\nraw_code = 0\n"})
