@@ -43,19 +43,30 @@ xlatches 0 arm
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + supply 0 latch_bank
-cload_clka clka 0 2f
 cload_clkb clkb 0 2f
+
+* END OF THE RUN
+* Three toggle flip-flops count clka, so lap 3 has ended by the fourth rising edge whatever the
+* corner; the first stage is also the load that counter A puts on clka in the core.
+xlaps0 clka arm laps0 laps0_n supply 0 tff
+xlaps1 laps0_n arm laps1 laps1_n supply 0 tff
+xlaps2 laps1_n arm laps2 laps2_n supply 0 tff
 
 .control
 set num_threads=1
-save v(supply) v(tdc_enable)
+save v(supply) v(tdc_enable) v(laps2)
 + v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15)
 + v(p16) v(p17) v(p18) v(p19) v(p20) v(p21) v(p22) v(p23) v(p24) v(p25) v(p26) v(p27) v(p28) v(p29) v(p30) v(p31)
 + v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15)
 + v(n16) v(n17) v(n18) v(n19) v(n20) v(n21) v(n22) v(n23) v(n24) v(n25) v(n26) v(n27) v(n28) v(n29) v(n30) v(n31)
 + v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11) v(en12) v(en13) v(en14) v(en15)
 + v(en16) v(en17) v(en18) v(en19) v(en20) v(en21) v(en22) v(en23) v(en24) v(en25) v(en26) v(en27) v(en28) v(en29) v(en30) v(en31)
-tran 5p 15n uic
+* The 5 ps step bounds the error of each crossing; 20 ps stretches the LSB by 4 %.
+* The run stops at the fourth clka edge (0.5 V lies between the rails at every supply of the runs),
+* and 40 ns is only a bound. The first nanosecond is left out, because at the uic start the supply
+* step couples laps2 and arm up to 0.7 V before arm's reset pulls them down.
+stop when v(laps2) > 0.5 when time > 1e-9
+tran 5p 40n uic
 
 * ENABLE ARRIVAL
 let half = v(supply)[0] / 2

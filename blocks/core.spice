@@ -5,39 +5,46 @@
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + vdd_core vss
 
+* ARM BUFFER
+* arm resets over a hundred cells across the core. Driven straight from the controller's output cell its
+* edge took 1.1 ns at tt, and slow-corner mismatch runs stopped with a time step too small during that edge.
+xarm_in arm arm_b vdd_core vss tdc_leaf
+xarm_drive arm_b arm_core vdd_core vss tdc_buf
+cw_arm_core arm_core vss 20f
+
 * LAUNCH GATING
 * start is held by arm, so the ring and the XOR stay quiet from arm falling until start falls.
-xlaunch_nand start arm launch_b vdd_core vss nand2
+xlaunch_nand start arm_core launch_b vdd_core vss nand2
 xlaunch_inv launch_b launch vdd_core vss inv
 cw_launch launch vss 3f
 
 * SENSING PULSE
 xsense_ring launch stop ref close vdd_core vss sense_ring
-xlap_counter close mode arm stop vdd_core vss lap_counter
+xlap_counter close mode arm_core stop vdd_core vss lap_counter
 xpulse_former launch stop sensepulse vdd_core vss pulse_former
 cw_stop stop vss 3f
 cw_sensepulse sensepulse vss 3f
 
 * REFERENCE PULSE
-xref_gate clk launch ref arm refpulse vdd_core vss ref_gate
+xref_gate clk launch ref arm_core refpulse vdd_core vss ref_gate
 cw_refpulse refpulse vss 3f
 
 * TDC
-xpulse_select arm ref refpulse sensepulse tdc_enable
+xpulse_select arm_core ref refpulse sensepulse tdc_enable
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
 + vdd_core vss pulse_select
-xtdc_ring arm
+xtdc_ring arm_core
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15 en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31
 + clka clkb vdd_core vss tdc_ring
-xlatch_bank strobe arm
+xlatch_bank strobe arm_core
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + vdd_core vss latch_bank
-xstrobe_done tdc_enable arm strobe done vdd_core vss strobe_done
-xcoarse_counters clka clkb arm a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10
+xstrobe_done tdc_enable arm_core strobe done vdd_core vss strobe_done
+xcoarse_counters clka clkb arm_core a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10
 + b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10
 + vdd_core vss coarse_counters
 .ends core

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the requirements and the plan. Each finding below was worked by hand from the kit's data, with a failing case. A second reading of the plan added the two cases at the end. The table keeps the fix and the test or run that covers it. Where the test is not in yet, the pending row that says so is named.
+Findings R1 to R8 are the faults listed in the Design review of the architecture, and S1 and S2 come from a second reading of the plan. Each is stated here in the project's own words with its failing case, its fix in the built design, and the test or run that covers it. Where the test is not in yet, the pending row that says so is named.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ The plan was reviewed before any design work by readers who had only the require
      - A 2 ps skew budget does not hold under mismatch, and the cells freeze on tdc_enable, so its skew sets the bins while the first DNL bench timed the strobe.
      - moderate
      - tdc_enable skew is budgeted at 3 sigma within 0.1 LSB at the fast corner, and the DNL bench times each crossing against that cell's own tdc_enable arrival.
-     - dnl bench, 30 samples at every corner.
+     - dnl bench, 30 samples at every corner. Its bin arithmetic is run on ideal rails with known bins and a late enable in tests/test_dnl_arithmetic.py.
    * - R8
      - Counter B on cell 16 rises only a quarter period after counter A, which leaves the decoder one code of margin.
      - moderate

@@ -52,7 +52,7 @@ RESULT = re.compile(r"^(raw_code|converted|error|mode|ref) = (\S+)$", re.MULTILI
 MEASURE = re.compile(r"^(t_\w+)\s+=\s+(\S+)$", re.MULTILINE)
 
 
-def run_cosim(folder, wrapper, done_delay="130n", stop="900n"):
+def run_cosim(folder, wrapper, done_delay="130n", stop="900n", clk_edge="10p"):
     for tool in ("iverilog", "ngspice"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     build = folder / "build" / "cosim"
@@ -66,6 +66,7 @@ def run_cosim(folder, wrapper, done_delay="130n", stop="900n"):
     deck = deck.replace("$ROOT/build/cosim/convert_top.vvp", str(build / f"{wrapper}.vvp"))
     deck = deck.replace("rise_delay=130n", f"rise_delay={done_delay}")
     deck = deck.replace("tran 1n 900n", f"tran 1n {stop}")
+    deck = deck.replace("pulse(0 1.2 5n 10p 10p 50n 100n)", f"pulse(0 1.2 5n {clk_edge} {clk_edge} 50n 100n)")
     (folder / "check.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder,
                             capture_output=True, text=True, timeout=120)
@@ -93,3 +94,10 @@ def test_cosim_time_out(tmp_path):
     values, times = run_cosim(tmp_path, "convert_top", done_delay="5u", stop="2200n")
     assert values["converted"] == 0 and values["error"] == 1 and values["raw_code"] == 0
     assert times["t_arm_fall"] == pytest.approx(1905e-9, abs=1e-9)
+
+
+def test_cosim_slow_clk_edge_is_one_edge(tmp_path):
+    """A 20 ns clk edge puts time points between the bridge thresholds, where the bridge gives x."""
+    values, times = run_cosim(tmp_path, "convert_top", clk_edge="20n")
+    assert values["converted"] == 1 and values["raw_code"] == 3270
+    assert times["t_start"] - times["t_arm"] == pytest.approx(100e-9, abs=1e-9)

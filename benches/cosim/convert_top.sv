@@ -21,7 +21,15 @@ module convert_top (
   output wire [22:0] core_out     // arm, start, mode, ref, converted, error, raw_code from the MSB
 );
 
-  wire        clk     = control_in[23];
+  // CLOCK LEVEL
+  // An adc bridge gives x while its input is between the thresholds, and 0 to x counts as a clk edge,
+  // so clk keeps its last known level.
+  reg clk = 1'b0;
+
+  always @(control_in[23])
+    if (control_in[23] === 1'b0 || control_in[23] === 1'b1)
+      clk = control_in[23];
+
   wire        done    = control_in[22];
   wire [10:0] count_a = control_in[21:11];
   wire [10:0] count_b = control_in[10:0];

@@ -20,3 +20,7 @@ The operating point also took about 2.5 minutes, because gmin stepping fails on 
 - `set xtrtol=7` keeps the SPICE default of trtol with the bridges present.
 - The whole-circuit decks run at the default reltol. The dnl bench keeps a 5 ps step, because its bins are differences of crossing times.
 - The run starts from uic. arm is low from t = 0, so every counter, latch, flip-flop and TDC cell is held in reset until the first clk edge after power-up.
+
+## Solver
+
+A later profile of one typical conversion (`rusage all`, schematic) gave 2,798 accepted time points and 12,857 Newton iterations, 92 % of the time in the device load and 4 % in the factorisation. abstol of 1e-10 and vntol of 1e-5 did not change the iteration count. KLU in place of Sparse 1.3 cut the run from 235 s to 208 s with the same code and conversion time, so the configuration's options are `method=gear klu`. The trapezoidal method stopped at the typical corner with a time step too small 0.7 ns after arm rose, and is not used.

@@ -20,3 +20,9 @@ arm releases every reset of the core within a few tens of ps. At that instant th
 ## State
 
 The decks run at the default reltol with no shunt, so seed 27 still fails, and mismatch_converts stays on the pending list with 29 of 30 samples converted. The next step is to find the node with `option ngdebug` at 106 ns, or to give arm a slower edge inside the core so that the resets are not released all at once.
+
+## With KLU
+
+After the solver was changed to KLU for the run time, seed 27 was run again on its own and converted (raw code 1118 in 86.4 ns). The whole mismatch run at the slow corner (`make mc`) then stopped in seeds 13 and 19 instead, both at 605.86 ns, while arm fell after the capture. Every stop so far fell about 1 ns after a clk edge that moved arm, so the arm edge itself was measured next (see the note on the arm edge).
+
+A run of the trapezoidal method at the typical corner also stops 0.7 ns after arm rises. Its node voltages ring from step to step, the known ringing of that method, so it is not used.
