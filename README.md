@@ -18,26 +18,27 @@ A start edge launches a NAND-gated ring of long-channel sg13_lv inverters, and a
 
 ## Results
 
-Every figure below is from the schematic (leaf cells from xschem, blocks in SPICE with estimated wire loads). Nothing is drawn yet. "signoff sim" runs are `signoff sim signoff/thermometer.toml BENCH --corner CORNER`, and the dry run is one whole `signoff run` of the same configuration on a clean clone.
+Every figure below is from the schematic (leaf cells from xschem, blocks in SPICE with estimated wire loads). Nothing is drawn yet. "CI run" is one whole `.ci/run` of the released sources on a clean clone with an empty HOME, and "signoff sim" runs are `signoff sim signoff/thermometer.toml BENCH --corner CORNER`.
 
 | figure | value | run |
 |---|---|---|
-| fast conversion at tt, 1.2 V, 25 C | raw code 1423, 68.4 ns from start to done | `make typical MODE=fast TEMP=25` |
-| fast conversion at ss 1.08 V 0 C / ff 1.32 V 100 C / sf / fs | codes 1130 / 1911 / 1439 / 1411, 87.6 / 66.2 / 67.6 / 69.1 ns | convert bench, dry run |
-| mismatch, 30 samples at ss, 1.08 V, 0 C | 29 convert (codes 1123 to 1132); seed 27 stops with a time step too small | convert bench, dry run (the same runs as `make mc`) |
-| fast codes at 0 / 25 / 50 / 75 / 100 C, slow corner | 1130 / 1201 / 1273 / 1349 / 1426, smallest rise 71 LSB, longest conversion 108 ns | sweep bench, signoff sim at slow |
-| smallest rise and longest conversion, typical / fast corner | 81 / 87 LSB, 82.6 / 66.2 ns | sweep bench, signoff sim |
-| reference code (one 100 ns clk period), typical / slow / fast | 2162 / 1361 / 3147 | sweep bench, signoff sim |
-| fast resolution at 25 C, typical / fast | 0.303 / 0.282 C per LSB | resolution bench, signoff sim |
+| fast conversion at tt, 1.2 V, 25 C | raw code 1423, 68.3 ns from start to done | convert bench, CI run |
+| fast conversion at ss 1.08 V 0 C / ff 1.32 V 100 C / sf / fs | codes 1129 / 1911 / 1439 / 1411, 86.6 / 65.8 / 67.6 / 69.1 ns | convert bench, CI run |
+| mismatch, 30 samples at ss, 1.08 V, 0 C | all 30 convert, codes 1122 to 1136 (3.6 LSB sigma), 86.2 to 87.0 ns | convert bench, CI run and `make mc` |
+| fast codes at 0 / 25 / 50 / 75 / 100 C, typical | 1342 / 1423 / 1505 / 1589 / 1673, smallest rise 81 LSB, longest conversion 82.1 ns | sweep bench, CI run |
+| fast codes at 0 / 25 / 50 / 75 / 100 C, slow corner | 1129 / 1201 / 1273 / 1349 / 1428, smallest rise 72 LSB, longest conversion 108.2 ns | sweep bench, CI run |
+| fast codes at 0 / 25 / 50 / 75 / 100 C, fast corner | 1558 / 1646 / 1734 / 1823 / 1911, smallest rise 88 LSB, longest conversion 65.8 ns | sweep bench, CI run |
+| reference code (one 100 ns clk period), typical / slow / fast | 2161 / 1361 / 3147 | sweep bench, CI run |
+| fast resolution at 25 C, typical | 0.308 C per LSB | resolution bench, CI run |
 | lap time of the sensing ring, tt, 1.2 V, 0 / 25 / 100 C | 3.77 / 4.03 / 4.87 ns (+0.274 %/K) | benches/lap.sp at tt |
-| TDC period and LSB, tt, 1.2 V, 25 C | 2.773 ns, 43.3 ps (+0.036 %/K from 0 to 100 C) | dnl bench, signoff sim at typical |
+| TDC period and LSB, tt, 1.2 V, 25 C | 2.773 ns, 43.3 ps | dnl bench, signoff sim at typical |
 | worst TDC bin at tt, no mismatch | 0.024 LSB | dnl bench, signoff sim at typical |
-| worst TDC bin, 30 mismatch samples, typical / slow / fast / sf / fs | 0.12 / 0.14 / 0.14 / 0.14 / 0.14 LSB or less | dnl bench, dry run (typical, slow) and signoff sim (fast, sf, fs) |
+| worst TDC bin, 30 mismatch samples, typical / slow / fast / sf / fs | 0.119 / 0.138 / 0.137 / 0.128 / 0.112 LSB | dnl bench, CI run |
 | freeze sweep, 64 steps from four start phases | every code exactly once, one step at a time | `make freeze` at tt, 1.2 V, 25 C |
-| core power, fast mode at 50 kS/s, tt, 1.2 V, 25 C | 3.69 uW (56 pC a conversion, 293 nA idle); the controller is not added yet | power bench, signoff sim at typical |
-| supply sensitivity at 25 C (stretch row, at most 10 C/V) | 213 C/V, missed | supply bench, signoff sim at typical |
+| core power, fast mode at 50 kS/s, tt, 1.2 V, 25 C | 3.71 uW (56.2 pC a conversion, 293 nA idle). The controller is not added yet | power bench, CI run |
+| supply sensitivity at 25 C (stretch row, at most 10 C/V), typical / slow / fast / sf / fs | 213 / 303 / 154 / 219 / 217 C/V, missed | supply bench, CI run |
 
-The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`. The fine-mode and calibrated-error rows wait for the behavioural model.
+The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`. The fine-mode and calibrated-error rows wait for the behavioural model. The runs of `make mc`, `make corners` and `make slope` are recorded in doc/runs.md.
 
 ## Using it
 
@@ -78,12 +79,12 @@ bash .ci/run                      # installs the packages, builds everything, ru
 
 ## Run time
 
-The whole-circuit decks co-simulate only the sequencer and decoder, through a bench wrapper, and run from power-up to the capture of one conversion. Each ngspice run has one thread.
+The whole-circuit decks co-simulate only the sequencer and decoder, through a bench wrapper, and run from power-up to the capture of one conversion. Each ngspice run has one thread, and the solver is KLU.
 
 | run | time |
 |---|---|
-| one fast conversion at typical | 4.2 minutes (`make typical`, machine otherwise idle) |
-| one fast conversion at the slow corner | 4.2 minutes (dry run, eight runs sharing eight cores) |
-| one sweep at the slow corner (six conversions in parallel) | 25.5 CPU minutes, about 9 minutes of wall time (signoff sim) |
-| one dnl run | 1.4 minutes |
-| the whole sign-off, 8 cores | about 60 minutes, estimated from the dry run, which was stopped after its convert and dnl rows at typical and slow |
+| one fast conversion at typical | 208 s (the typical convert deck with KLU, one other run beside it) |
+| one fast conversion, mean of the 35 convert runs of the CI run | 5.0 minutes (eight runs sharing eight cores) |
+| one sweep at the slow corner (six conversions in parallel) | 21.2 CPU minutes (CI run) |
+| one dnl run, mean of 150 in the CI run | 65 s |
+| the whole `.ci/run`, 8 cores | 3,261 s (54 minutes), with `make corners` and `make slope` running at nice 19 beside it |
