@@ -6,7 +6,10 @@ set num_threads=1
 * XSPICE would cut trtol to 1 for the whole circuit, which triples the time points of the rings, so the
 * SPICE default is kept. The run starts from uic, because arm is low from t = 0 and resets every state.
 set xtrtol=7
-stop when v(converted) > 0.6
+
+* The stop level is above half the highest supply (0.66 V at 1.32 V), so the last point reads converted
+* as high wherever it lands on the bridge's edge.
+stop when v(converted) > 0.9
 tran 1n 1.5u uic
 let half = 0.5*v(vdd)[0]
 meas tran t_start when v(start)=$&half rise=1

@@ -21,7 +21,7 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - A lap counter clocked from an arbitrary tap sees its first edge a fraction of a lap after launch, so the fine to fast slope ratio is not 8 and fine readings stretch by up to 5 %.
      - serious
      - The lap counter is clocked by the closing node of the sensing ring, and stop is retimed by one flip-flop in both modes.
-     - ``make slope`` (fine and fast pulse widths at 0 and 100 C). The model test of the ratio is pending (``model``).
+     - ``make slope`` at tt, 1.2 V gave fast codes 1423 and 1673 and fine codes 11308 and 13308 at 25 and 100 C, a slope ratio of 8.000. The model test of the ratio is pending (``model``).
    * - R3
      - Co-simulating the whole controller puts the reset calibration in front of every transistor conversion, 30 to 50 minutes a run.
      - serious

@@ -34,6 +34,8 @@ Every figure below is from the schematic (leaf cells from xschem, blocks in SPIC
 | TDC period and LSB, tt, 1.2 V, 25 C | 2.773 ns, 43.3 ps | dnl bench, signoff sim at typical |
 | worst TDC bin at tt, no mismatch | 0.024 LSB | dnl bench, signoff sim at typical |
 | worst TDC bin, 30 mismatch samples, typical / slow / fast / sf / fs | 0.119 / 0.138 / 0.137 / 0.128 / 0.112 LSB | dnl bench, CI run |
+| fast conversions at tt, ss, ff, sf, fs, 1.08 to 1.32 V, 0 to 100 C | 67 of 75 finished with a code and done in order, and the 8 that timed out at nice 19 converted when run again. Ten at 1.32 V read as not converted through the deck's old stop level (doc/runs.md). Codes rise with temperature everywhere, longest conversion 108.2 ns | `make corners MODE=fast` |
+| fine to fast code-slope ratio, tt, 1.2 V, 25 and 100 C | 8.000 (fine codes 11308 and 13308 in 526 and 633 ns) | `make slope` |
 | freeze sweep, 64 steps from four start phases | every code exactly once, one step at a time | `make freeze` at tt, 1.2 V, 25 C |
 | core power, fast mode at 50 kS/s, tt, 1.2 V, 25 C | 3.71 uW (56.2 pC a conversion, 293 nA idle). The controller is not added yet | power bench, CI run |
 | supply sensitivity at 25 C (stretch row, at most 10 C/V), typical / slow / fast / sf / fs | 213 / 303 / 154 / 219 / 217 C/V, missed | supply bench, CI run |

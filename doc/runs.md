@@ -13,3 +13,128 @@ row mismatch_converts, met on the schematic: 1 (at least 1) at slow vdd=1.08 sam
 ```
 
 Two earlier runs of the same target stopped in some samples with a time step too small (see the notes on the arm edge and on the unknown clk).
+
+## Corners
+
+`make corners MODE=fast` runs one fast conversion at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V, and at 0, 25, 50, 75 and 100 C, 75 runs in all. It was run once, with its first eight runs at nice 19 beside a whole `.ci/run`.
+
+- 57 runs converted, with done in order and a valid code.
+- The first eight runs (tt at 0, 25 and 50 C) had not finished after the bench's 45 minutes, because they got little of the machine while the sign-off ran. They were run again alone (below).
+- The ten runs at ss and sf with 1.32 V printed converted = 0 with a raw code and done in order. The decks stopped at 0.6 V on the converted flag but judged it against half the supply, 0.66 V at 1.32 V (doc/notes/converted_stop_level.md). The stop level is now 0.9 V, and two of them were run again with it (below).
+
+Over the runs that converted, the code rises with temperature at every corner and supply, and the longest conversion is 108.2 ns (ss, 1.08 V, 100 C). At 25 C the code moves by 177 to 190 LSB from 1.08 to 1.32 V at ss, ff, sf and fs, which is the supply sensitivity of the stretch row. It printed:
+
+```
+convert typical temp=0.0 vdd=1.08: ngspice had not finished after 45 minutes (patience = 3 triples every time-out); see build/runs/corners/spec/convert/typical_temp_0.0_vdd_1.08/run.log
+convert typical temp=0.0 vdd=1.2: ngspice had not finished after 45 minutes (patience = 3 triples every time-out); see build/runs/corners/spec/convert/typical_temp_0.0_vdd_1.2/run.log
+convert typical temp=0.0 vdd=1.32: ngspice had not finished after 45 minutes (patience = 3 triples every time-out); see build/runs/corners/spec/convert/typical_temp_0.0_vdd_1.32/run.log
+convert typical temp=25.0 vdd=1.08: ngspice had not finished after 45 minutes (patience = 3 triples every time-out); see build/runs/corners/spec/convert/typical_temp_25.0_vdd_1.08/run.log
+convert typical temp=25.0 vdd=1.2: ngspice had not finished after 45 minutes (patience = 3 triples every time-out); see build/runs/corners/spec/convert/typical_temp_25.0_vdd_1.2/run.log
+convert typical temp=25.0 vdd=1.32: ngspice had not finished after 45 minutes (patience = 3 triples every time-out); see build/runs/corners/spec/convert/typical_temp_25.0_vdd_1.32/run.log
+convert typical temp=50.0 vdd=1.08: ngspice had not finished after 45 minutes (patience = 3 triples every time-out); see build/runs/corners/spec/convert/typical_temp_50.0_vdd_1.08/run.log
+convert typical temp=50.0 vdd=1.2: ngspice had not finished after 45 minutes (patience = 3 triples every time-out); see build/runs/corners/spec/convert/typical_temp_50.0_vdd_1.2/run.log
+convert typical temp=50.0 vdd=1.32: t_start=2.051e-07, t_done=2.6897e-07, done_at_start=2.7313e-07, t_pulse_end=2.672e-07, converted=1, raw_code=1584, t_conv_ns=63.869, done_in_order=1
+convert typical temp=75.0 vdd=1.08: t_start=2.0512e-07, t_done=2.9551e-07, done_at_start=7.3933e-07, t_pulse_end=2.9305e-07, converted=1, raw_code=1493, t_conv_ns=90.388, done_in_order=1
+convert typical temp=75.0 vdd=1.2: t_start=2.0511e-07, t_done=2.8251e-07, done_at_start=7.0504e-07, t_pulse_end=2.8039e-07, converted=1, raw_code=1589, t_conv_ns=77.403, done_in_order=1
+convert typical temp=75.0 vdd=1.32: t_start=2.051e-07, t_done=2.7319e-07, done_at_start=7.0568e-07, t_pulse_end=2.713e-07, converted=1, raw_code=1665, t_conv_ns=68.086, done_in_order=1
+convert typical temp=100.0 vdd=1.08: t_start=2.0512e-07, t_done=3.0058e-07, done_at_start=1.9982e-06, t_pulse_end=2.98e-07, converted=1, raw_code=1581, t_conv_ns=95.457, done_in_order=1
+convert typical temp=100.0 vdd=1.2: t_start=2.0511e-07, t_done=2.8718e-07, done_at_start=1.8805e-06, t_pulse_end=2.8494e-07, converted=1, raw_code=1673, t_conv_ns=82.073, done_in_order=1
+convert typical temp=100.0 vdd=1.32: t_start=2.051e-07, t_done=2.7752e-07, done_at_start=1.8455e-06, t_pulse_end=2.7552e-07, converted=1, raw_code=1747, t_conv_ns=72.415, done_in_order=1
+convert slow temp=0.0 vdd=1.08: t_start=2.0513e-07, t_done=2.9172e-07, done_at_start=9.978e-09, t_pulse_end=2.8922e-07, converted=1, raw_code=1129, t_conv_ns=86.591, done_in_order=1
+convert slow temp=0.0 vdd=1.2: t_start=2.0512e-07, t_done=2.7681e-07, done_at_start=1.1966e-08, t_pulse_end=2.7476e-07, converted=1, raw_code=1236, t_conv_ns=71.694, done_in_order=1
+convert slow temp=0.0 vdd=1.32: t_start=2.0511e-07, t_done=2.6688e-07, done_at_start=1.5162e-08, t_pulse_end=2.6512e-07, converted=0, raw_code=1325, t_conv_ns=61.775, done_in_order=1
+convert slow temp=25.0 vdd=1.08: t_start=2.0513e-07, t_done=2.9698e-07, done_at_start=1.5099e-08, t_pulse_end=2.9437e-07, converted=1, raw_code=1201, t_conv_ns=91.848, done_in_order=1
+convert slow temp=25.0 vdd=1.2: t_start=2.0512e-07, t_done=2.8159e-07, done_at_start=1.7344e-08, t_pulse_end=2.7941e-07, converted=1, raw_code=1305, t_conv_ns=76.466, done_in_order=1
+convert slow temp=25.0 vdd=1.32: t_start=2.0511e-07, t_done=2.7114e-07, done_at_start=2.1331e-08, t_pulse_end=2.6926e-07, converted=0, raw_code=1390, t_conv_ns=66.034, done_in_order=1
+convert slow temp=50.0 vdd=1.08: t_start=2.0514e-07, t_done=3.0236e-07, done_at_start=3.1431e-08, t_pulse_end=2.996e-07, converted=1, raw_code=1273, t_conv_ns=97.226, done_in_order=1
+convert slow temp=50.0 vdd=1.2: t_start=2.0512e-07, t_done=2.865e-07, done_at_start=3.3044e-08, t_pulse_end=2.8419e-07, converted=1, raw_code=1377, t_conv_ns=81.375, done_in_order=1
+convert slow temp=50.0 vdd=1.32: t_start=2.0511e-07, t_done=2.7554e-07, done_at_start=3.7617e-08, t_pulse_end=2.7355e-07, converted=0, raw_code=1459, t_conv_ns=70.429, done_in_order=1
+convert slow temp=75.0 vdd=1.08: t_start=2.0514e-07, t_done=3.0781e-07, done_at_start=8.7705e-08, t_pulse_end=3.0494e-07, converted=1, raw_code=1349, t_conv_ns=102.68, done_in_order=1
+convert slow temp=75.0 vdd=1.2: t_start=2.0512e-07, t_done=2.9149e-07, done_at_start=8.5223e-08, t_pulse_end=2.8907e-07, converted=1, raw_code=1450, t_conv_ns=86.37, done_in_order=1
+convert slow temp=75.0 vdd=1.32: t_start=2.0511e-07, t_done=2.8014e-07, done_at_start=8.8976e-08, t_pulse_end=2.7802e-07, converted=0, raw_code=1530, t_conv_ns=75.027, done_in_order=1
+convert slow temp=100.0 vdd=1.08: t_start=2.0514e-07, t_done=3.1332e-07, done_at_start=2.8044e-07, t_pulse_end=3.1033e-07, converted=1, raw_code=1428, t_conv_ns=108.18, done_in_order=1
+convert slow temp=100.0 vdd=1.2: t_start=2.0512e-07, t_done=2.965e-07, done_at_start=2.6193e-07, t_pulse_end=2.9396e-07, converted=1, raw_code=1526, t_conv_ns=91.379, done_in_order=1
+convert slow temp=100.0 vdd=1.32: t_start=2.0511e-07, t_done=2.8475e-07, done_at_start=2.591e-07, t_pulse_end=2.8252e-07, converted=0, raw_code=1603, t_conv_ns=79.639, done_in_order=1
+convert fast temp=0.0 vdd=1.08: t_start=2.0511e-07, t_done=2.7161e-07, done_at_start=2.916e-07, t_pulse_end=2.6978e-07, converted=1, raw_code=1377, t_conv_ns=66.496, done_in_order=1
+convert fast temp=0.0 vdd=1.2: t_start=2.051e-07, t_done=2.6229e-07, done_at_start=3.0879e-07, t_pulse_end=2.607e-07, converted=1, raw_code=1476, t_conv_ns=57.189, done_in_order=1
+convert fast temp=0.0 vdd=1.32: t_start=2.051e-07, t_done=2.5573e-07, done_at_start=3.45e-07, t_pulse_end=2.5431e-07, converted=1, raw_code=1558, t_conv_ns=50.634, done_in_order=1
+convert fast temp=25.0 vdd=1.08: t_start=2.0511e-07, t_done=2.7598e-07, done_at_start=7.452e-07, t_pulse_end=2.7405e-07, converted=1, raw_code=1468, t_conv_ns=70.868, done_in_order=1
+convert fast temp=25.0 vdd=1.2: t_start=2.051e-07, t_done=2.6628e-07, done_at_start=7.5085e-07, t_pulse_end=2.6459e-07, converted=1, raw_code=1566, t_conv_ns=61.177, done_in_order=1
+convert fast temp=25.0 vdd=1.32: t_start=2.051e-07, t_done=2.5932e-07, done_at_start=7.9353e-07, t_pulse_end=2.578e-07, converted=1, raw_code=1646, t_conv_ns=54.223, done_in_order=1
+convert fast temp=50.0 vdd=1.08: t_start=2.0511e-07, t_done=2.8045e-07, done_at_start=1.9325e-06, t_pulse_end=2.7841e-07, converted=1, raw_code=1561, t_conv_ns=75.337, done_in_order=1
+convert fast temp=50.0 vdd=1.2: t_start=2.051e-07, t_done=2.7039e-07, done_at_start=1.8963e-06, t_pulse_end=2.686e-07, converted=1, raw_code=1657, t_conv_ns=65.291, done_in_order=1
+convert fast temp=50.0 vdd=1.32: t_start=2.051e-07, t_done=2.6312e-07, done_at_start=1.9384e-06, t_pulse_end=2.6151e-07, converted=1, raw_code=1734, t_conv_ns=58.025, done_in_order=1
+convert fast temp=75.0 vdd=1.08: t_start=2.0511e-07, t_done=2.851e-07, done_at_start=4.8434e-06, t_pulse_end=2.8295e-07, converted=1, raw_code=1656, t_conv_ns=79.992, done_in_order=1
+convert fast temp=75.0 vdd=1.2: t_start=2.051e-07, t_done=2.746e-07, done_at_start=4.6902e-06, t_pulse_end=2.727e-07, converted=1, raw_code=1748, t_conv_ns=69.496, done_in_order=1
+convert fast temp=75.0 vdd=1.32: t_start=2.051e-07, t_done=2.6699e-07, done_at_start=4.7074e-06, t_pulse_end=2.6528e-07, converted=1, raw_code=1823, t_conv_ns=61.892, done_in_order=1
+convert fast temp=100.0 vdd=1.08: t_start=2.0511e-07, t_done=2.8977e-07, done_at_start=1.1563e-05, t_pulse_end=2.875e-07, converted=1, raw_code=1751, t_conv_ns=84.654, done_in_order=1
+convert fast temp=100.0 vdd=1.2: t_start=2.051e-07, t_done=2.7888e-07, done_at_start=1.112e-05, t_pulse_end=2.7687e-07, converted=1, raw_code=1839, t_conv_ns=73.778, done_in_order=1
+convert fast temp=100.0 vdd=1.32: t_start=2.051e-07, t_done=2.7094e-07, done_at_start=1.1044e-05, t_pulse_end=2.6912e-07, converted=1, raw_code=1911, t_conv_ns=65.838, done_in_order=1
+convert sf temp=0.0 vdd=1.08: t_start=2.0512e-07, t_done=2.8007e-07, done_at_start=1.1472e-07, t_pulse_end=2.7792e-07, converted=1, raw_code=1253, t_conv_ns=74.948, done_in_order=1
+convert sf temp=0.0 vdd=1.2: t_start=2.0511e-07, t_done=2.686e-07, done_at_start=1.1707e-07, t_pulse_end=2.6678e-07, converted=1, raw_code=1360, t_conv_ns=63.492, done_in_order=1
+convert sf temp=0.0 vdd=1.32: t_start=2.051e-07, t_done=2.6067e-07, done_at_start=1.2682e-07, t_pulse_end=2.5907e-07, converted=0, raw_code=1446, t_conv_ns=55.571, done_in_order=1
+convert sf temp=25.0 vdd=1.08: t_start=2.0512e-07, t_done=2.8481e-07, done_at_start=2.8975e-07, t_pulse_end=2.8256e-07, converted=1, raw_code=1333, t_conv_ns=79.686, done_in_order=1
+convert sf temp=25.0 vdd=1.2: t_start=2.0511e-07, t_done=2.7276e-07, done_at_start=2.799e-07, t_pulse_end=2.7084e-07, converted=1, raw_code=1439, t_conv_ns=67.647, done_in_order=1
+convert sf temp=25.0 vdd=1.32: t_start=2.051e-07, t_done=2.6442e-07, done_at_start=2.8659e-07, t_pulse_end=2.6272e-07, converted=0, raw_code=1523, t_conv_ns=59.318, done_in_order=1
+convert sf temp=50.0 vdd=1.08: t_start=2.0512e-07, t_done=2.8958e-07, done_at_start=7.8291e-07, t_pulse_end=2.8722e-07, converted=1, raw_code=1417, t_conv_ns=84.452, done_in_order=1
+convert sf temp=50.0 vdd=1.2: t_start=2.0511e-07, t_done=2.7712e-07, done_at_start=7.3427e-07, t_pulse_end=2.7509e-07, converted=1, raw_code=1520, t_conv_ns=72.01, done_in_order=1
+convert sf temp=50.0 vdd=1.32: t_start=2.051e-07, t_done=2.6836e-07, done_at_start=7.2572e-07, t_pulse_end=2.6656e-07, converted=0, raw_code=1601, t_conv_ns=63.261, done_in_order=1
+convert sf temp=75.0 vdd=1.08: t_start=2.0512e-07, t_done=2.9445e-07, done_at_start=2.0797e-06, t_pulse_end=2.9198e-07, converted=1, raw_code=1503, t_conv_ns=89.331, done_in_order=1
+convert sf temp=75.0 vdd=1.2: t_start=2.0511e-07, t_done=2.8161e-07, done_at_start=1.9254e-06, t_pulse_end=2.7947e-07, converted=1, raw_code=1603, t_conv_ns=76.496, done_in_order=1
+convert sf temp=75.0 vdd=1.32: t_start=2.051e-07, t_done=2.7246e-07, done_at_start=1.8686e-06, t_pulse_end=2.7054e-07, converted=0, raw_code=1680, t_conv_ns=67.353, done_in_order=1
+convert sf temp=100.0 vdd=1.08: t_start=2.0512e-07, t_done=2.9945e-07, done_at_start=5.2766e-06, t_pulse_end=2.9686e-07, converted=1, raw_code=1589, t_conv_ns=94.327, done_in_order=1
+convert sf temp=100.0 vdd=1.2: t_start=2.0511e-07, t_done=2.8623e-07, done_at_start=4.8601e-06, t_pulse_end=2.8398e-07, converted=1, raw_code=1686, t_conv_ns=81.117, done_in_order=1
+convert sf temp=100.0 vdd=1.32: t_start=2.051e-07, t_done=2.7665e-07, done_at_start=4.6733e-06, t_pulse_end=2.7463e-07, converted=0, raw_code=1760, t_conv_ns=71.549, done_in_order=1
+convert fs temp=0.0 vdd=1.08: t_start=2.0512e-07, t_done=2.8175e-07, done_at_start=2.4759e-08, t_pulse_end=2.7965e-07, converted=1, raw_code=1234, t_conv_ns=76.632, done_in_order=1
+convert fs temp=0.0 vdd=1.2: t_start=2.0511e-07, t_done=2.6976e-07, done_at_start=3.2879e-08, t_pulse_end=2.6797e-07, converted=1, raw_code=1331, t_conv_ns=64.651, done_in_order=1
+convert fs temp=0.0 vdd=1.32: t_start=2.051e-07, t_done=2.6148e-07, done_at_start=4.5649e-08, t_pulse_end=2.5992e-07, converted=1, raw_code=1413, t_conv_ns=56.376, done_in_order=1
+convert fs temp=25.0 vdd=1.08: t_start=2.0512e-07, t_done=2.8664e-07, done_at_start=4.1566e-08, t_pulse_end=2.8442e-07, converted=1, raw_code=1315, t_conv_ns=81.518, done_in_order=1
+convert fs temp=25.0 vdd=1.2: t_start=2.0511e-07, t_done=2.7418e-07, done_at_start=5.1201e-08, t_pulse_end=2.723e-07, converted=1, raw_code=1411, t_conv_ns=69.076, done_in_order=1
+convert fs temp=25.0 vdd=1.32: t_start=2.051e-07, t_done=2.655e-07, done_at_start=6.7216e-08, t_pulse_end=2.6384e-07, converted=1, raw_code=1492, t_conv_ns=60.403, done_in_order=1
+convert fs temp=50.0 vdd=1.08: t_start=2.0512e-07, t_done=2.917e-07, done_at_start=9.1857e-08, t_pulse_end=2.8935e-07, converted=1, raw_code=1399, t_conv_ns=86.576, done_in_order=1
+convert fs temp=50.0 vdd=1.2: t_start=2.0511e-07, t_done=2.7878e-07, done_at_start=1.0174e-07, t_pulse_end=2.7678e-07, converted=1, raw_code=1493, t_conv_ns=73.668, done_in_order=1
+convert fs temp=50.0 vdd=1.32: t_start=2.051e-07, t_done=2.6964e-07, done_at_start=1.2119e-07, t_pulse_end=2.6788e-07, converted=1, raw_code=1571, t_conv_ns=64.543, done_in_order=1
+convert fs temp=75.0 vdd=1.08: t_start=2.0512e-07, t_done=2.9681e-07, done_at_start=2.4498e-07, t_pulse_end=2.9435e-07, converted=1, raw_code=1485, t_conv_ns=91.695, done_in_order=1
+convert fs temp=75.0 vdd=1.2: t_start=2.0511e-07, t_done=2.8349e-07, done_at_start=2.503e-07, t_pulse_end=2.8137e-07, converted=1, raw_code=1577, t_conv_ns=78.378, done_in_order=1
+convert fs temp=75.0 vdd=1.32: t_start=2.051e-07, t_done=2.7398e-07, done_at_start=2.7218e-07, t_pulse_end=2.7211e-07, converted=1, raw_code=1652, t_conv_ns=68.877, done_in_order=1
+convert fs temp=100.0 vdd=1.08: t_start=2.0512e-07, t_done=3.0199e-07, done_at_start=6.9548e-07, t_pulse_end=2.9941e-07, converted=1, raw_code=1573, t_conv_ns=96.872, done_in_order=1
+convert fs temp=100.0 vdd=1.2: t_start=2.0511e-07, t_done=2.8827e-07, done_at_start=6.8134e-07, t_pulse_end=2.8604e-07, converted=1, raw_code=1661, t_conv_ns=83.162, done_in_order=1
+convert fs temp=100.0 vdd=1.32: t_start=2.051e-07, t_done=2.7843e-07, done_at_start=7.0043e-07, t_pulse_end=2.7644e-07, converted=1, raw_code=1734, t_conv_ns=73.323, done_in_order=1
+```
+
+The eight typical runs were run again alone with `signoff sim signoff/thermometer.toml convert --corner typical --samples 0 --at vdd=1.08,1.2,1.32 --at temp=0,25,50`, which also repeats tt at 50 C and 1.32 V, and all nine converted. At 25 C the typical code moves by 182 LSB from 1.08 to 1.32 V. They printed:
+
+```
+convert typical temp=0.0 vdd=1.08: t_start=2.0512e-07, t_done=2.8082e-07, done_at_start=4.53e-08, t_pulse_end=2.7871e-07, converted=1, raw_code=1240, t_conv_ns=75.698, done_in_order=1
+convert typical temp=0.0 vdd=1.2: t_start=2.0511e-07, t_done=2.6906e-07, done_at_start=5.1274e-08, t_pulse_end=2.6727e-07, converted=1, raw_code=1342, t_conv_ns=63.954, done_in_order=1
+convert typical temp=0.0 vdd=1.32: t_start=2.051e-07, t_done=2.6096e-07, done_at_start=6.1532e-08, t_pulse_end=2.5939e-07, converted=1, raw_code=1426, t_conv_ns=55.862, done_in_order=1
+convert typical temp=25.0 vdd=1.08: t_start=2.0512e-07, t_done=2.8557e-07, done_at_start=1.0064e-07, t_pulse_end=2.8333e-07, converted=1, raw_code=1322, t_conv_ns=80.447, done_in_order=1
+convert typical temp=25.0 vdd=1.2: t_start=2.0511e-07, t_done=2.7345e-07, done_at_start=1.05e-07, t_pulse_end=2.7156e-07, converted=1, raw_code=1423, t_conv_ns=68.346, done_in_order=1
+convert typical temp=25.0 vdd=1.32: t_start=2.051e-07, t_done=2.6489e-07, done_at_start=1.1679e-07, t_pulse_end=2.6322e-07, converted=1, raw_code=1504, t_conv_ns=59.791, done_in_order=1
+convert typical temp=50.0 vdd=1.08: t_start=2.0512e-07, t_done=2.9052e-07, done_at_start=2.6704e-07, t_pulse_end=2.8818e-07, converted=1, raw_code=1408, t_conv_ns=85.404, done_in_order=1
+convert typical temp=50.0 vdd=1.2: t_start=2.0511e-07, t_done=2.7782e-07, done_at_start=2.6245e-07, t_pulse_end=2.7582e-07, converted=1, raw_code=1505, t_conv_ns=72.715, done_in_order=1
+convert typical temp=50.0 vdd=1.32: t_start=2.051e-07, t_done=2.6897e-07, done_at_start=2.7313e-07, t_pulse_end=2.672e-07, converted=1, raw_code=1584, t_conv_ns=63.869, done_in_order=1
+```
+
+Two of the runs that had read converted = 0 (ss at 25 C and sf at 0 C, both at 1.32 V) were run again with the 0.9 V stop level. Both converted, with the same codes as before:
+
+```
+convert slow temp=25.0 vdd=1.32: t_start=2.0511e-07, t_done=2.7114e-07, done_at_start=2.1331e-08, t_pulse_end=2.6926e-07, converted=1, raw_code=1390, t_conv_ns=66.034, done_in_order=1
+convert sf temp=0.0 vdd=1.32: t_start=2.051e-07, t_done=2.6067e-07, done_at_start=1.2682e-07, t_pulse_end=2.5907e-07, converted=1, raw_code=1446, t_conv_ns=55.571, done_in_order=1
+```
+
+The other eight runs at ss and sf with 1.32 V have not been run again with the new stop level.
+
+## Slope of fine against fast codes
+
+`make slope` runs fast and fine conversions at tt, 1.2 V, at 25 and 100 C, and prints the ratio of the fine code step to the fast one. The first run stopped because its fine conversion at 100 C passed the bench's 90 minutes while it ran at nice 19 beside a whole `.ci/run`. Run again alone, it printed:
+
+```
+# fast_25c: raw code 1423
+# fast_100c: raw code 1673
+# fine_25c: raw code 11308
+# fine_100c: raw code 13308
+slope_ratio = 8.00000
+```
+
+The fine conversions took 525.6 ns at 25 C and 632.9 ns at 100 C. The ratio is the lap ratio of 128 to 16, so neither pulse carries a fraction of a lap that moves with temperature.
