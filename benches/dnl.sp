@@ -46,8 +46,8 @@ xlatches 0 arm
 cload_clkb clkb 0 2f
 
 * END OF THE RUN
-* Three toggle flip-flops count clka, so lap 3 has ended by the fourth rising edge whatever the
-* corner; the first stage is also the load that counter A puts on clka in the core.
+* Three toggle flip-flops count clka, so lap 3 has ended by the fourth rising edge at any corner.
+* The first stage is also the load that counter A puts on clka in the core.
 xlaps0 clka arm laps0 laps0_n supply 0 tff
 xlaps1 laps0_n arm laps1 laps1_n supply 0 tff
 xlaps2 laps1_n arm laps2 laps2_n supply 0 tff
@@ -61,10 +61,10 @@ save v(supply) v(tdc_enable) v(laps2)
 + v(n16) v(n17) v(n18) v(n19) v(n20) v(n21) v(n22) v(n23) v(n24) v(n25) v(n26) v(n27) v(n28) v(n29) v(n30) v(n31)
 + v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11) v(en12) v(en13) v(en14) v(en15)
 + v(en16) v(en17) v(en18) v(en19) v(en20) v(en21) v(en22) v(en23) v(en24) v(en25) v(en26) v(en27) v(en28) v(en29) v(en30) v(en31)
-* The 5 ps step bounds the error of each crossing; 20 ps stretches the LSB by 4 %.
+* A 20 ps step stretched the LSB by 4 %, so the step is 5 ps.
 * The run stops at the fourth clka edge (0.5 V lies between the rails at every supply of the runs),
 * and 40 ns is only a bound. The first nanosecond is left out, because at the uic start the supply
-* step couples laps2 and arm up to 0.7 V before arm's reset pulls them down.
+* step couples laps2 up to 0.7 V before the reset from arm pulls it down.
 stop when v(laps2) > 0.5 when time > 1e-9
 tran 5p 40n uic
 

@@ -18,7 +18,7 @@ A start edge launches a NAND-gated ring of long-channel sg13_lv inverters, and a
 
 ## Results
 
-Every figure below is from the schematic (leaf cells from xschem, blocks in SPICE with estimated wire loads). Nothing is drawn yet. "CI run" is one whole `.ci/run` of the released sources on a clean clone with an empty HOME, and "signoff sim" runs are `signoff sim signoff/thermometer.toml BENCH --corner CORNER`.
+Every figure below is from the schematic (leaf cells from xschem, blocks in SPICE with estimated wire loads). Nothing is drawn yet. "CI run" is one whole `.ci/run` on a clean clone with an empty HOME, of commit 5606ed4, before the conversion decks' stop level on the converted flag was raised from 0.6 to 0.9 V (doc/notes/converted_stop_level.md), and "signoff sim" runs are `signoff sim signoff/thermometer.toml BENCH --corner CORNER`.
 
 | figure | value | run |
 |---|---|---|

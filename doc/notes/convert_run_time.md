@@ -23,4 +23,4 @@ The operating point also took about 2.5 minutes, because gmin stepping fails on 
 
 ## Solver
 
-A later profile of one typical conversion (`rusage all`, schematic) gave 2,798 accepted time points and 12,857 Newton iterations, 92 % of the time in the device load and 4 % in the factorisation. abstol of 1e-10 and vntol of 1e-5 did not change the iteration count. KLU in place of Sparse 1.3 cut the run from 235 s to 208 s with the same code and conversion time, so the configuration's options are `method=gear klu`. The trapezoidal method stopped at the typical corner with a time step too small 0.7 ns after arm rose, and is not used.
+A later profile of the typical convert deck (`rusage all` on the deck that signoff sim wrote, schematic) gave 2,798 accepted time points and 12,857 Newton iterations, 92 % of the time in the device load and 4 % in the factorisation. abstol of 1e-10 and vntol of 1e-5 did not change the iteration count. KLU in place of Sparse 1.3 cut the same deck from 235 s to 208 s with the same code and conversion time, so the configuration's options are `method=gear klu`. The trapezoidal method stopped at the typical corner with a time step too small 0.7 ns after arm rose, and is not used.

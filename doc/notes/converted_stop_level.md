@@ -10,4 +10,4 @@ The decks stopped when v(converted) rose above 0.6 V and then judged converted a
 
 ## Fix
 
-The decks now stop at 0.9 V, above half of every supply that they run at and below the lowest supply of 1.08 V. The conversions that had failed were run again with the new level (below).
+The decks now stop at 0.9 V, above half of every supply that they run at and below the lowest supply of 1.08 V. Two of the conversions that had failed (ss at 25 C and sf at 0 C, both at 1.32 V) converted with the new level and the same codes, 1390 and 1446 (signoff sim of the convert bench at those points, schematic). The runs are in doc/runs.md.

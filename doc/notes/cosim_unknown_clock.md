@@ -10,4 +10,4 @@ An adc bridge gives x while its input lies between in_low and in_high. When a ti
 
 ## Fix
 
-The bench wrapper keeps clk at its last known level, so an x between two levels is not an edge. With this change the nominal slow deck raised arm at 105.08 ns and start at 205.06 ns. The d_cosim check in tests/test_logic.py now also runs with a 20 ns clk edge, which puts time points inside the band, and needs start exactly one period after arm. It fails with the old wrapper and passes with the new one.
+The bench wrapper keeps clk at its last known level, so an x between two levels is not an edge. With this change the nominal slow deck raised arm at 105.08 ns and start at 205.06 ns (ngspice on the deck that make mc wrote, with the new wrapper, schematic), and every one of the 30 samples of the next `make mc` started at 205.13 ns. The d_cosim check in tests/test_logic.py now also runs with a 20 ns clk edge, which puts time points inside the band, and needs start exactly one period after arm. It fails with the old wrapper and passes with the new one.
