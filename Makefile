@@ -15,9 +15,11 @@ VDD ?= 1.08
 CONVERT_BENCH = $(if $(filter fine,$(MODE)),convert_fine,$(if $(filter fast,$(MODE)),convert,$(error MODE is fast or fine)))
 PROCESS_CORNERS := typical,slow,fast,sf,fs
 
-.PHONY: all netlists cosim test typical corners mc freeze slope clean
+.PHONY: all netlists cosim test typical corners mc freeze slope convergence clean
 
 all: netlists cosim
+
+include layout/rules.mk
 
 # LEAF CELLS
 netlists: $(CELL_NETLISTS) build/cells/all.spice
@@ -67,6 +69,9 @@ freeze: all
 
 slope: all
 	signoff sim $(CONFIG) slope --corner typical --samples 0 --out build/runs/slope
+
+convergence: all
+	signoff sim $(CONFIG) convergence --corner typical,slow --samples 0 --out build/runs/convergence
 
 clean:
 	rm -rf build

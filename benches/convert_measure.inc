@@ -1,4 +1,4 @@
-.save v(vdd) v(start) v(done) v(xcore.tdc_enable) v(converted) v(error) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12) v(r13) v(r14) v(r15) v(r16) 
+.save v(vdd) v(start) v(done) v(xcore.tdc_enable) v(xcore.close) v(xcore.clka) v(converted) v(error) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(r8) v(r9) v(r10) v(r11) v(r12) v(r13) v(r14) v(r15) v(r16) 
 
 .control
 set num_threads=1
@@ -7,14 +7,30 @@ set num_threads=1
 * SPICE default is kept. The run starts from uic, because arm is low from t = 0 and resets every state.
 set xtrtol=7
 
-* The stop level is above half the highest supply (0.66 V at 1.32 V), so the last point reads converted
-* as high wherever it lands on the bridge's edge.
+* The run stops at the capture, where the controller raises converted or error. The stop level is above
+* half the highest supply (0.66 V at 1.32 V), so the last point reads the flag as high wherever it lands
+* on the bridge's edge. 3 us holds the slowest fine conversion and its capture. The 5 ns bound on the
+* step only acts while the rings are stopped, and halves the time points of the idle cycles.
 stop when v(converted) > 0.9
-tran 1n 1.5u uic
+stop when v(error) > 0.9
+tran 1n 3u 0 5n uic
 let half = 0.5*v(vdd)[0]
 meas tran t_start when v(start)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
 let t_conv_ns = (t_done - t_start)*1e9
+
+* START TO CAPTURE
+meas tran t_capture when v(converted)=$&half rise=1 from=t_start
+let t_capture_ns = (t_capture - t_start)*1e9
+
+* LAP AND LSB IN THE CIRCUIT
+* Eight laps of the sensing ring and ten periods of the TDC ring, both away from the start-up edge.
+meas tran close_first when v(xcore.close)=$&half rise=2
+meas tran close_last when v(xcore.close)=$&half rise=10
+meas tran clka_first when v(xcore.clka)=$&half rise=2
+meas tran clka_last when v(xcore.clka)=$&half rise=12
+let lap_ns = (close_last - close_first)/8*1e9
+let t_lsb_ps = (clka_last - clka_first)/10/64*1e12
 
 * done must be low when start rises and stay low until the pulse into the TDC has ended.
 meas tran done_at_start find v(done) when v(start)=$&half rise=1
@@ -26,6 +42,6 @@ let raw_code = 0
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
   let raw_code = raw_code + 2^$bit*(v(r$bit)[last] gt half)
 end
-print converted raw_code t_conv_ns done_in_order
+print converted raw_code t_conv_ns t_capture_ns lap_ns t_lsb_ps done_in_order
 .endc
 .end

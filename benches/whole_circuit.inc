@@ -1,100 +1,13 @@
-.include $ROOT/blocks/core.spice
-.include $ROOT/blocks/sense_ring.spice
-.include $ROOT/blocks/lap_counter.spice
-.include $ROOT/blocks/pulse_former.spice
-.include $ROOT/blocks/ref_gate.spice
-.include $ROOT/blocks/pulse_select.spice
-.include $ROOT/blocks/tdc_ring.spice
-.include $ROOT/blocks/latch_bank.spice
-.include $ROOT/blocks/strobe_done.spice
-.include $ROOT/blocks/coarse_counters.spice
-
-* SUPPLIES
-* The core has its own supply source, so its current is not mixed with the bench buffers.
-vcore vdd_core 0 {vdd}
-vbench vdd 0 {vdd}
-vground vss 0 0
-
-* CLOCK
-vclock clk_source 0 pulse(0 {vdd} 5n 50p 50p 49.95n 100n)
-rclock clk_source clk_in 1k
-xclock_buf clk clk_in vdd vss sg13g2_buf_2
-
-* CORE
-xcore clk arm start mode ref done a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 
-+ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 
-+ vdd_core vss core
-
-* INPUT DRIVERS
-xarm_buf arm arm_logic vdd vss sg13g2_buf_2
-xstart_buf start start_logic vdd vss sg13g2_buf_2
-xmode_buf mode mode_logic vdd vss sg13g2_buf_2
-xref_buf ref ref_logic vdd vss sg13g2_buf_2
-
-* OUTPUT LOADS
-
-xload_done done_load done vdd vss sg13g2_inv_1
-xload_a10 a10_load a10 vdd vss sg13g2_inv_1
-xload_a9 a9_load a9 vdd vss sg13g2_inv_1
-xload_a8 a8_load a8 vdd vss sg13g2_inv_1
-xload_a7 a7_load a7 vdd vss sg13g2_inv_1
-xload_a6 a6_load a6 vdd vss sg13g2_inv_1
-xload_a5 a5_load a5 vdd vss sg13g2_inv_1
-xload_a4 a4_load a4 vdd vss sg13g2_inv_1
-xload_a3 a3_load a3 vdd vss sg13g2_inv_1
-xload_a2 a2_load a2 vdd vss sg13g2_inv_1
-xload_a1 a1_load a1 vdd vss sg13g2_inv_1
-xload_a0 a0_load a0 vdd vss sg13g2_inv_1
-xload_b10 b10_load b10 vdd vss sg13g2_inv_1
-xload_b9 b9_load b9 vdd vss sg13g2_inv_1
-xload_b8 b8_load b8 vdd vss sg13g2_inv_1
-xload_b7 b7_load b7 vdd vss sg13g2_inv_1
-xload_b6 b6_load b6 vdd vss sg13g2_inv_1
-xload_b5 b5_load b5 vdd vss sg13g2_inv_1
-xload_b4 b4_load b4 vdd vss sg13g2_inv_1
-xload_b3 b3_load b3 vdd vss sg13g2_inv_1
-xload_b2 b2_load b2 vdd vss sg13g2_inv_1
-xload_b1 b1_load b1 vdd vss sg13g2_inv_1
-xload_b0 b0_load b0 vdd vss sg13g2_inv_1
-xload_q31 q31_load q31 vdd vss sg13g2_inv_1
-xload_q30 q30_load q30 vdd vss sg13g2_inv_1
-xload_q29 q29_load q29 vdd vss sg13g2_inv_1
-xload_q28 q28_load q28 vdd vss sg13g2_inv_1
-xload_q27 q27_load q27 vdd vss sg13g2_inv_1
-xload_q26 q26_load q26 vdd vss sg13g2_inv_1
-xload_q25 q25_load q25 vdd vss sg13g2_inv_1
-xload_q24 q24_load q24 vdd vss sg13g2_inv_1
-xload_q23 q23_load q23 vdd vss sg13g2_inv_1
-xload_q22 q22_load q22 vdd vss sg13g2_inv_1
-xload_q21 q21_load q21 vdd vss sg13g2_inv_1
-xload_q20 q20_load q20 vdd vss sg13g2_inv_1
-xload_q19 q19_load q19 vdd vss sg13g2_inv_1
-xload_q18 q18_load q18 vdd vss sg13g2_inv_1
-xload_q17 q17_load q17 vdd vss sg13g2_inv_1
-xload_q16 q16_load q16 vdd vss sg13g2_inv_1
-xload_q15 q15_load q15 vdd vss sg13g2_inv_1
-xload_q14 q14_load q14 vdd vss sg13g2_inv_1
-xload_q13 q13_load q13 vdd vss sg13g2_inv_1
-xload_q12 q12_load q12 vdd vss sg13g2_inv_1
-xload_q11 q11_load q11 vdd vss sg13g2_inv_1
-xload_q10 q10_load q10 vdd vss sg13g2_inv_1
-xload_q9 q9_load q9 vdd vss sg13g2_inv_1
-xload_q8 q8_load q8 vdd vss sg13g2_inv_1
-xload_q7 q7_load q7 vdd vss sg13g2_inv_1
-xload_q6 q6_load q6 vdd vss sg13g2_inv_1
-xload_q5 q5_load q5 vdd vss sg13g2_inv_1
-xload_q4 q4_load q4 vdd vss sg13g2_inv_1
-xload_q3 q3_load q3 vdd vss sg13g2_inv_1
-xload_q2 q2_load q2 vdd vss sg13g2_inv_1
-xload_q1 q1_load q1 vdd vss sg13g2_inv_1
-xload_q0 q0_load q0 vdd vss sg13g2_inv_1
+.include $ROOT/benches/core_bench.inc
 
 * SEQUENCER AND DECODER
-aclock_bridge [clk_in] [clk_d] bridge_in
+* The controller's reset falls at 0.5 ns and rises at 2 ns, so arm rises on the first clk edge at 10 ns,
+* after 10 ns of reset of the core from the uic start.
+vreset reset 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})
+aclock_bridge [reset clk_in] [reset_d clk_d] bridge_in
 aoutput_bridge [done a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]
 + [done_d a10_d a9_d a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d b10_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d q31_d q30_d q29_d q28_d q27_d q26_d q25_d q24_d q23_d q22_d q21_d q20_d q19_d q18_d q17_d q16_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d] bridge_in
-acontroller [clk_d done_d a10_d a9_d a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
+acontroller [reset_d clk_d done_d a10_d a9_d a8_d a7_d a6_d a5_d a4_d a3_d a2_d a1_d a0_d
 + b10_d b9_d b8_d b7_d b6_d b5_d b4_d b3_d b2_d b1_d b0_d
 + q31_d q30_d q29_d q28_d q27_d q26_d q25_d q24_d q23_d q22_d q21_d q20_d q19_d q18_d q17_d q16_d q15_d q14_d q13_d q12_d q11_d q10_d q9_d q8_d q7_d q6_d q5_d q4_d q3_d q2_d q1_d q0_d]
 + [arm_d start_d mode_d ref_d converted_d error_d r16_d r15_d r14_d r13_d r12_d r11_d r10_d r9_d r8_d r7_d r6_d r5_d r4_d r3_d r2_d r1_d r0_d] controller

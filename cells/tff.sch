@@ -11,7 +11,7 @@ C {opin.sym} 400 -80 0 0 {name=p4 lab=qb}
 C {iopin.sym} 400 -40 0 0 {name=p5 lab=vdd}
 C {iopin.sym} 400 0 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {local clock inverter, logic size} 40 -20 0 0 0.2 0.2 {}
+T {one clock inverter, the input is the true phase} 40 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=cn}
@@ -22,28 +22,16 @@ C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=cn}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=clk}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M3 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {logic size, drives four gates} 840 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=cn}
-C {lab_pin.sym} 820 30 0 1 {name=l11 lab=cp}
-C {lab_pin.sym} 820 0 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M4 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum logic width} 1240 -20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=cp}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=cn}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M5 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {input gate, minimum width} 40 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 170 0 1 {name=l17 lab=m1}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=cn}
-C {lab_pin.sym} 20 230 0 1 {name=l19 lab=sf}
+C {lab_pin.sym} 20 230 0 1 {name=l19 lab=qb}
 C {lab_pin.sym} 20 200 0 1 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 200 0 0 {name=M6 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {twice the nmos for an even pass} 440 180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 170 0 1 {name=l21 lab=sf}
-C {lab_pin.sym} 380 200 0 0 {name=l22 lab=cp}
+C {lab_pin.sym} 420 170 0 1 {name=l21 lab=qb}
+C {lab_pin.sym} 380 200 0 0 {name=l22 lab=clk}
 C {lab_pin.sym} 420 230 0 1 {name=l23 lab=m1}
 C {lab_pin.sym} 420 200 0 1 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 200 0 0 {name=M7 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -83,7 +71,7 @@ C {lab_pin.sym} 1220 400 0 1 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=M13 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {keeper gate, minimum width} 40 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 570 0 1 {name=l49 lab=m1}
-C {lab_pin.sym} -20 600 0 0 {name=l50 lab=cp}
+C {lab_pin.sym} -20 600 0 0 {name=l50 lab=clk}
 C {lab_pin.sym} 20 630 0 1 {name=l51 lab=mf}
 C {lab_pin.sym} 20 600 0 1 {name=l52 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -95,7 +83,7 @@ C {lab_pin.sym} 420 600 0 1 {name=l56 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=M15 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {slave gate, minimum width} 840 580 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 570 0 1 {name=l57 lab=s1}
-C {lab_pin.sym} 780 600 0 0 {name=l58 lab=cp}
+C {lab_pin.sym} 780 600 0 0 {name=l58 lab=clk}
 C {lab_pin.sym} 820 630 0 1 {name=l59 lab=m2}
 C {lab_pin.sym} 820 600 0 1 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M16 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -105,32 +93,32 @@ C {lab_pin.sym} 1180 600 0 0 {name=l62 lab=cn}
 C {lab_pin.sym} 1220 630 0 1 {name=l63 lab=s1}
 C {lab_pin.sym} 1220 600 0 1 {name=l64 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 800 0 0 {name=M17 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {twice the nmos width} 40 780 0 0 0.2 0.2 {}
+T {drives q directly, twice the nmos} 40 780 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 770 0 1 {name=l65 lab=vdd}
 C {lab_pin.sym} -20 800 0 0 {name=l66 lab=s1}
-C {lab_pin.sym} 20 830 0 1 {name=l67 lab=s2}
+C {lab_pin.sym} 20 830 0 1 {name=l67 lab=q}
 C {lab_pin.sym} 20 800 0 1 {name=l68 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M18 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {minimum logic width} 440 780 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 770 0 1 {name=l69 lab=s2}
+C {lab_pin.sym} 420 770 0 1 {name=l69 lab=q}
 C {lab_pin.sym} 380 800 0 0 {name=l70 lab=s1}
 C {lab_pin.sym} 420 830 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 420 800 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 800 0 0 {name=M19 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {parallel pull-ups, one matches inv} 840 780 0 0 0.2 0.2 {}
+T {drives qb directly, parallel pull-ups} 840 780 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 770 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 780 800 0 0 {name=l74 lab=s2}
-C {lab_pin.sym} 820 830 0 1 {name=l75 lab=sf}
+C {lab_pin.sym} 780 800 0 0 {name=l74 lab=q}
+C {lab_pin.sym} 820 830 0 1 {name=l75 lab=qb}
 C {lab_pin.sym} 820 800 0 1 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=M20 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 770 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1180 800 0 0 {name=l78 lab=rst_n}
-C {lab_pin.sym} 1220 830 0 1 {name=l79 lab=sf}
+C {lab_pin.sym} 1220 830 0 1 {name=l79 lab=qb}
 C {lab_pin.sym} 1220 800 0 1 {name=l80 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M21 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {stack of two at twice the width} 40 980 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 970 0 1 {name=l81 lab=sf}
-C {lab_pin.sym} -20 1000 0 0 {name=l82 lab=s2}
+C {lab_pin.sym} 20 970 0 1 {name=l81 lab=qb}
+C {lab_pin.sym} -20 1000 0 0 {name=l82 lab=q}
 C {lab_pin.sym} 20 1030 0 1 {name=l83 lab=fx}
 C {lab_pin.sym} 20 1000 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=M22 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -142,35 +130,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=1 m
 T {keeper gate, minimum width} 840 980 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 970 0 1 {name=l89 lab=s1}
 C {lab_pin.sym} 780 1000 0 0 {name=l90 lab=cn}
-C {lab_pin.sym} 820 1030 0 1 {name=l91 lab=sf}
+C {lab_pin.sym} 820 1030 0 1 {name=l91 lab=qb}
 C {lab_pin.sym} 820 1000 0 1 {name=l92 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=M24 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {keeper gate, minimum width} 1240 980 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 970 0 1 {name=l93 lab=sf}
-C {lab_pin.sym} 1180 1000 0 0 {name=l94 lab=cp}
+C {lab_pin.sym} 1220 970 0 1 {name=l93 lab=qb}
+C {lab_pin.sym} 1180 1000 0 0 {name=l94 lab=clk}
 C {lab_pin.sym} 1220 1030 0 1 {name=l95 lab=s1}
 C {lab_pin.sym} 1220 1000 0 1 {name=l96 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=M25 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output drive, twice the nmos} 40 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 1170 0 1 {name=l97 lab=vdd}
-C {lab_pin.sym} -20 1200 0 0 {name=l98 lab=s2}
-C {lab_pin.sym} 20 1230 0 1 {name=l99 lab=qb}
-C {lab_pin.sym} 20 1200 0 1 {name=l100 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1200 0 0 {name=M26 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum logic width} 440 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 1170 0 1 {name=l101 lab=qb}
-C {lab_pin.sym} 380 1200 0 0 {name=l102 lab=s2}
-C {lab_pin.sym} 420 1230 0 1 {name=l103 lab=vss}
-C {lab_pin.sym} 420 1200 0 1 {name=l104 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 1200 0 0 {name=M27 l=0.13u w=0.84u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {output drive, twice the nmos} 840 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 1170 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 780 1200 0 0 {name=l106 lab=sf}
-C {lab_pin.sym} 820 1230 0 1 {name=l107 lab=q}
-C {lab_pin.sym} 820 1200 0 1 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1200 0 0 {name=M28 l=0.13u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {minimum logic width} 1240 1180 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1170 0 1 {name=l109 lab=q}
-C {lab_pin.sym} 1180 1200 0 0 {name=l110 lab=sf}
-C {lab_pin.sym} 1220 1230 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 1220 1200 0 1 {name=l112 lab=vss}

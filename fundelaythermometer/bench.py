@@ -128,6 +128,20 @@ def rise_min_lsb(codes):
     return min(warmer - colder for colder, warmer in zip(ordered, ordered[1:]))
 
 
+def ideal_code(width_ns, lsb_ps):
+    """Code that a TDC of step lsb_ps gives a pulse of width_ns, before quantisation."""
+    if width_ns <= 0 or lsb_ps <= 0:
+        raise BenchError(f"W = {width_ns} ns and the LSB = {lsb_ps} ps must be positive")
+    return width_ns * 1e3 / lsb_ps
+
+
+def relative_reading_difference(ratio, reference_ratio, span_c):
+    """Reading difference in C at the warm end, where each reading scales code / code25 by the reference slope."""
+    if reference_ratio <= 1 or ratio <= 0:
+        raise BenchError("the reference code must rise from 25 C")
+    return span_c * ((ratio - 1) / (reference_ratio - 1) - 1)
+
+
 def c_per_lsb(temp_low, code_low, temp_high, code_high):
     """Temperature step of one LSB from two conversions; a falling or flat code is an error."""
     if temp_high <= temp_low:

@@ -8,6 +8,7 @@ EDGE_A = 1
 EDGE_B = 17
 WINDOW_LOW = 9
 WINDOW_HIGH = 24
+GUARD = 2
 
 
 def _check(name, value, limit):
@@ -35,20 +36,27 @@ def uses_counter_a(p, window_low=WINDOW_LOW, window_high=WINDOW_HIGH):
     return window_low <= p <= window_high or window_low + CELLS <= p <= window_high + CELLS
 
 
+def settled(p, edge, guard=GUARD):
+    """Whether position p lies at least guard codes from a counter's own edge, around the ring."""
+    distance = (p - edge) % CODES
+    return guard <= distance <= CODES - guard
+
+
 def decode(phase, count_a, count_b, edge_a=EDGE_A, edge_b=EDGE_B,
-           window_low=WINDOW_LOW, window_high=WINDOW_HIGH):
+           window_low=WINDOW_LOW, window_high=WINDOW_HIGH, guard=GUARD):
     """Return (raw_code, error); raw_code is 0 whenever error is set."""
     _check("phase", phase, (1 << CELLS) - 1)
     _check("count_a", count_a, FULL_SCALE)
     _check("count_b", count_b, FULL_SCALE)
 
     p, valid = position(phase)
-    if uses_counter_a(p, window_low, window_high):
-        coarse = count_a - 1 if p >= edge_a else count_a
-    else:
-        coarse = count_b - 1 if p >= edge_b else count_b
+    coarse_a = count_a - (p >= edge_a)
+    coarse_b = count_b - (p >= edge_b)
+    coarse = coarse_a if uses_counter_a(p, window_low, window_high) else coarse_b
+    disagree = settled(p, edge_a, guard) and settled(p, edge_b, guard) and coarse_a != coarse_b
 
-    error = not valid or count_a == FULL_SCALE or count_b == FULL_SCALE or coarse < 0
+    error = (not valid or count_a == FULL_SCALE or count_b == FULL_SCALE or coarse < 0
+             or disagree)
     if error:
         return 0, True
     return CODES * coarse + p, False

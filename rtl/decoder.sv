@@ -3,7 +3,8 @@ module decoder #(
   parameter int EDGE_A = 1,      // flip count, mod 64, of counter A's clocking edge
   parameter int EDGE_B = 17,     // flip count, mod 64, of counter B's clocking edge
   parameter int WINDOW_LOW = 9,  // counter A is used for p in LOW..HIGH and LOW+32..HIGH+32
-  parameter int WINDOW_HIGH = 24
+  parameter int WINDOW_HIGH = 24,
+  parameter int GUARD = 2        // least distance, in codes, of both counters from their edges for the check
 ) (
   input  logic [31:0] phase,
   input  logic [10:0] count_a,
@@ -22,10 +23,12 @@ module decoder #(
   logic [5:0]  position;
   logic        bubble;
   logic        use_a;
-  logic [10:0] chosen;
-  logic [5:0]  edge_position;
-  logic        behind;
+  logic [11:0] coarse_a;
+  logic [11:0] coarse_b;
   logic [11:0] coarse;
+  logic        settled_a;
+  logic        settled_b;
+  logic        disagree;
 
   // UNDO THE RAIL INVERSION
   assign cells = phase ^ ODD_CELLS;
@@ -44,17 +47,25 @@ module decoder #(
   assign ones_plus = {1'b0, ones} + 33'd1;
   assign bubble    = |({1'b0, ones} & ones_plus);
 
-  // COUNTER CHOICE
-  assign use_a = (position >= 6'(WINDOW_LOW) && position <= 6'(WINDOW_HIGH)) ||
-                 (position >= 6'(WINDOW_LOW + 32) && position <= 6'(WINDOW_HIGH + 32));
+  // EDGE CORRECTION
+  // Each counter has counted the lap that its own clock edge has already passed.
+  assign coarse_a = {1'b0, count_a} - 12'(position >= 6'(EDGE_A));
+  assign coarse_b = {1'b0, count_b} - 12'(position >= 6'(EDGE_B));
 
-  assign chosen        = use_a ? count_a : count_b;
-  assign edge_position = use_a ? 6'(EDGE_A) : 6'(EDGE_B);
-  assign behind        = position >= edge_position;
-  assign coarse        = {1'b0, chosen} - {11'd0, behind};
+  // COUNTER CHOICE
+  assign use_a  = (position >= 6'(WINDOW_LOW) && position <= 6'(WINDOW_HIGH)) ||
+                  (position >= 6'(WINDOW_LOW + 32) && position <= 6'(WINDOW_HIGH + 32));
+  assign coarse = use_a ? coarse_a : coarse_b;
+
+  // COUNTER CHECK
+  // A counter one code from its own edge may hold either count, so the two are compared only
+  // where both lie at least GUARD codes from their edges.
+  assign settled_a = 6'(position - 6'(EDGE_A) + 6'(GUARD - 1)) > 6'(2 * GUARD - 2);
+  assign settled_b = 6'(position - 6'(EDGE_B) + 6'(GUARD - 1)) > 6'(2 * GUARD - 2);
+  assign disagree  = settled_a && settled_b && coarse_a != coarse_b;
 
   // RESULT
-  assign error    = bubble || count_a == FULL_SCALE || count_b == FULL_SCALE || coarse[11];
+  assign error    = bubble || count_a == FULL_SCALE || count_b == FULL_SCALE || coarse[11] || disagree;
   assign raw_code = error ? 17'd0 : {coarse[10:0], position};
 
 endmodule

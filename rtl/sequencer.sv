@@ -29,7 +29,7 @@ module sequencer #(
     IDLE,
     ARMED,
     WAIT,
-    DECODE,
+    DISARM,
     RELEASE
   } state_t;
 
@@ -37,10 +37,7 @@ module sequencer #(
   logic [1:0]  done_sync;
   logic [5:0]  cycles;
   logic        expired;
-  logic        timed_out;
-  logic [31:0] phase_held;
-  logic [10:0] count_a_held;
-  logic [10:0] count_b_held;
+  logic        finished;
   logic [16:0] decoded_code;
   logic        decoded_error;
 
@@ -53,7 +50,8 @@ module sequencer #(
   end
 
   // STATE AND CORE CONTROL
-  assign expired = cycles == 6'(mode ? FINE_TIMEOUT - 1 : FAST_TIMEOUT - 1);
+  assign expired  = cycles == 6'(mode ? FINE_TIMEOUT - 1 : FAST_TIMEOUT - 1);
+  assign finished = state == WAIT && (done_sync[1] || expired);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -63,7 +61,6 @@ module sequencer #(
       mode           <= 1'b0;
       ref_conversion <= 1'b0;
       cycles         <= '0;
-      timed_out      <= 1'b0;
     end else begin
       case (state)
         IDLE:
@@ -75,25 +72,21 @@ module sequencer #(
           end
 
         ARMED: begin
-          state     <= WAIT;
-          start     <= 1'b1;
-          cycles    <= '0;
-          timed_out <= 1'b0;
+          state  <= WAIT;
+          start  <= 1'b1;
+          cycles <= '0;
         end
 
         WAIT:
-          if (done_sync[1]) begin
-            state <= DECODE;
-          end else if (expired) begin
-            state     <= DECODE;
-            timed_out <= 1'b1;
-          end else begin
+          if (finished)
+            state <= DISARM;
+          else
             cycles <= cycles + 6'd1;
-          end
 
-        // Arm falls a cycle ahead of start, because start falling while stop is
-        // still high makes a second pulse in the XOR pulse former.
-        DECODE: begin
+        // Arm falls one edge after the capture, so the capture never races the reset that arm sends
+        // through the core, and a cycle ahead of start, because start falling while stop is still
+        // high makes a second pulse in the XOR pulse former.
+        DISARM: begin
           state <= RELEASE;
           arm   <= 1'b0;
         end
@@ -114,30 +107,18 @@ module sequencer #(
 
   assign busy = state != IDLE;
 
-  // CAPTURE
-  // The core outputs are asynchronous to clk and are only sampled once the
-  // synchronised done shows them settled.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      phase_held   <= '0;
-      count_a_held <= '0;
-      count_b_held <= '0;
-    end else if (state == WAIT && done_sync[1]) begin
-      phase_held   <= phase;
-      count_a_held <= count_a;
-      count_b_held <= count_b;
-    end
-  end
-
+  // DECODE
+  // The core outputs are asynchronous to clk, but they are static from done rising until arm falls,
+  // so the decoder works on them directly once the synchronised done is seen.
   decoder result_decoder (
-    .phase    (phase_held),
-    .count_a  (count_a_held),
-    .count_b  (count_b_held),
+    .phase    (phase),
+    .count_a  (count_a),
+    .count_b  (count_b),
     .raw_code (decoded_code),
     .error    (decoded_error)
   );
 
-  // RESULT
+  // CAPTURE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       captured <= 1'b0;
@@ -145,11 +126,11 @@ module sequencer #(
       error    <= 1'b0;
       timeout  <= 1'b0;
     end else begin
-      captured <= state == DECODE;
-      if (state == DECODE) begin
-        raw_code <= timed_out ? 17'd0 : decoded_code;
-        error    <= timed_out || decoded_error;
-        timeout  <= timed_out;
+      captured <= finished;
+      if (finished) begin
+        raw_code <= done_sync[1] ? decoded_code : 17'd0;
+        error    <= !done_sync[1] || decoded_error;
+        timeout  <= !done_sync[1];
       end
     end
   end

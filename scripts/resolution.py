@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fast-mode temperature step of one LSB from whole-circuit conversions at 15 and 35 C."""
+"""Fast-mode temperature step of one LSB at 25 C, from figure runs of W and the TDC step at 15, 25 and 35 C."""
 
 import sys
 from pathlib import Path
@@ -7,18 +7,30 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fundelaythermometer import bench  # noqa: E402
 
-TEMP_LOW, TEMP_HIGH = 15, 35
+TEMPERATURES = (15, 25, 35)
 
 
 def main():
     root, header, netlist, folder = bench.corner_files("build/resolution")
-    body = (root / "benches/convert.sp").read_text()
-    decks = {f"convert_{temp}c": bench.whole_circuit_deck(body, header, netlist, root, temp=temp)
-             for temp in (TEMP_LOW, TEMP_HIGH)}
-    logs = bench.run_decks(decks, folder, minutes=55)
-    runs = bench.converted_codes(logs)
-    codes = {temp: runs[f"convert_{temp}c"] for temp in (TEMP_LOW, TEMP_HIGH)}
-    print(f"c_per_lsb = {bench.c_per_lsb(TEMP_LOW, codes[TEMP_LOW], TEMP_HIGH, codes[TEMP_HIGH]):.4f}")
+    width_body = (root / "benches/pulse_width.sp").read_text()
+    lsb_body = (root / "benches/tdc_lsb.sp").read_text()
+
+    decks = {}
+    for temp in TEMPERATURES:
+        decks[f"width_{temp}c"] = bench.whole_circuit_deck(width_body, header, netlist, root, temp=temp)
+        decks[f"lsb_{temp}c"] = bench.whole_circuit_deck(lsb_body, header, netlist, root, temp=temp)
+    logs = bench.run_decks(decks, folder, minutes=20)
+
+    codes = {}
+    for temp in TEMPERATURES:
+        width = bench.read_figures(logs[f"width_{temp}c"], ("w_ns",))["w_ns"]
+        lsb = bench.read_figures(logs[f"lsb_{temp}c"], ("t_lsb_ps",))["t_lsb_ps"]
+        codes[temp] = bench.ideal_code(width, lsb)
+        print(f"# {temp} C: W {width:.4f} ns, LSB {lsb:.3f} ps, code {codes[temp]:.2f}")
+
+    low, high = TEMPERATURES[0], TEMPERATURES[-1]
+    print(f"code_25c = {codes[25]:.2f}")
+    print(f"c_per_lsb = {bench.c_per_lsb(low, codes[low], high, codes[high]):.4f}")
     return 0
 
 

@@ -73,6 +73,28 @@ def test_rise_min_needs_two_points():
 
 # RESOLUTION
 
+def test_relative_reading_known_answer():
+    # a 1 % smaller rise of code / code25 reads 0.75 C low at 100 C
+    assert bench.relative_reading_difference(1.1782, 1.18, 75) == pytest.approx(-0.75)
+    assert bench.relative_reading_difference(1.18, 1.1782, 75) == pytest.approx(0.7576, abs=1e-4)
+
+
+def test_relative_reading_needs_a_rising_reference():
+    with pytest.raises(bench.BenchError):
+        bench.relative_reading_difference(1.1, 1.0, 75)
+
+
+def test_ideal_code_known_answer():
+    # 68 ns in 43.2 ps steps; a width given in ps or an LSB in ns would be off by 1e6
+    assert bench.ideal_code(68.0, 43.2) == pytest.approx(1574.07, abs=0.01)
+
+
+@pytest.mark.parametrize("width, lsb", [(0, 43.0), (68.0, 0), (-1.0, 43.0), (68.0, -43.0)])
+def test_ideal_code_rejects_a_missing_edge(width, lsb):
+    with pytest.raises(bench.BenchError):
+        bench.ideal_code(width, lsb)
+
+
 def test_c_per_lsb_known_answer():
     assert bench.c_per_lsb(15, 1000, 35, 1080) == pytest.approx(0.25)
 

@@ -1,7 +1,8 @@
 import pytest
 
 from fundelaythermometer.decode import (
-    CODES, FULL_SCALE, ODD_CELLS, core_state, decode, position, uses_counter_a,
+    CODES, EDGE_A, EDGE_B, FULL_SCALE, ODD_CELLS, core_state, decode, position, settled,
+    uses_counter_a,
 )
 
 TOP_CODE = (1 << 17) - 1
@@ -74,27 +75,49 @@ def test_window_edges():
     assert chosen_a == list(range(9, 25)) + list(range(41, 57))
 
 
+# COUNTER CHECK
+UNCHECKED = {0, 1, 2, 16, 17, 18}
+
+
+def test_check_positions():
+    checked = [p for p in range(CODES) if settled(p, EDGE_A) and settled(p, EDGE_B)]
+    assert sorted(set(range(CODES)) - set(checked)) == sorted(UNCHECKED)
+
+
 @pytest.mark.parametrize("p", range(CODES))
-def test_other_counter_is_ignored(p):
+@pytest.mark.parametrize("offset", [-1, 1])
+@pytest.mark.parametrize("slipped", ["a", "b"])
+def test_slipped_counter(p, offset, slipped):
     flips = 640 + p
     phase, count_a, count_b = core_state(flips)
-    for offset in (-1, 1):
-        if uses_counter_a(p):
-            assert decode(phase, count_a, count_b + offset) == (flips, False)
-            assert decode(phase, count_a + offset, count_b)[0] == flips + offset * CODES
-        else:
-            assert decode(phase, count_a + offset, count_b) == (flips, False)
-            assert decode(phase, count_a, count_b + offset)[0] == flips + offset * CODES
+    if slipped == "a":
+        count_a += offset
+    else:
+        count_b += offset
+    result = decode(phase, count_a, count_b)
+    chosen = "a" if uses_counter_a(p) else "b"
+    if p not in UNCHECKED:
+        assert result == (0, True)
+    elif slipped == chosen:
+        # next to the other counter's edge nothing can check the chosen one
+        assert result == (flips + offset * CODES, False)
+    else:
+        assert result == (flips, False)
 
 
 def test_unequal_counts_both_orders():
-    # p = 20 takes A, p = 30 takes B; swapping the counts must change only the one that is read
-    phase_a = core_state(640 + 20)[0]
-    phase_b = core_state(640 + 30)[0]
-    assert decode(phase_a, 11, 10) == (640 + 20, False)
-    assert decode(phase_a, 10, 11) == (640 + 20 - CODES, False)
-    assert decode(phase_b, 11, 10) == (640 + 30 - CODES, False)
-    assert decode(phase_b, 10, 11) == (640 + 30, False)
+    # p = 17 takes A, which B cannot check there; p = 1 takes B, which A cannot check there
+    for p, chosen in ((17, "a"), (1, "b")):
+        phase, count_a, count_b = core_state(640 + p)
+        high_a = decode(phase, count_a + 1, count_b)
+        high_b = decode(phase, count_a, count_b + 1)
+        wrong = (640 + p + CODES, False)
+        right = (640 + p, False)
+        assert (high_a, high_b) == ((wrong, right) if chosen == "a" else (right, wrong))
+    # p = 30 checks both, so either order is an error
+    phase, count_a, count_b = core_state(640 + 30)
+    assert decode(phase, count_a + 1, count_b) == (0, True)
+    assert decode(phase, count_a, count_b + 1) == (0, True)
 
 
 def test_moved_edges():

@@ -66,7 +66,7 @@ def run_cosim(folder, wrapper, done_delay="130n", stop="900n", clk_edge="10p"):
     deck = deck.replace("$ROOT/build/cosim/convert_top.vvp", str(build / f"{wrapper}.vvp"))
     deck = deck.replace("rise_delay=130n", f"rise_delay={done_delay}")
     deck = deck.replace("tran 1n 900n", f"tran 1n {stop}")
-    deck = deck.replace("pulse(0 1.2 5n 10p 10p 50n 100n)", f"pulse(0 1.2 5n {clk_edge} {clk_edge} 50n 100n)")
+    deck = deck.replace("pulse(0 1.2 10n 10p 10p 50n 100n)", f"pulse(0 1.2 10n {clk_edge} {clk_edge} 50n 100n)")
     (folder / "check.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder,
                             capture_output=True, text=True, timeout=120)
@@ -83,17 +83,18 @@ def run_cosim(folder, wrapper, done_delay="130n", stop="900n", clk_edge="10p"):
 def test_cosim_conversion(wrapper, mode, ref, tmp_path):
     values, times = run_cosim(tmp_path, wrapper)
     assert values == {"raw_code": 3270, "converted": 1, "error": 0, "mode": mode, "ref": ref}
-    # clk rises at 5 ns and every 100 ns after
-    assert times["t_arm"] == pytest.approx(105e-9, abs=1e-9)
-    assert times["t_start"] == pytest.approx(205e-9, abs=1e-9)
-    assert times["t_arm_fall"] == pytest.approx(705e-9, abs=1e-9)
-    assert times["t_start_fall"] == pytest.approx(805e-9, abs=1e-9)
+    # clk rises at 10 ns and every 100 ns after, and done rises 130 ns after start
+    assert times["t_arm"] == pytest.approx(10e-9, abs=1e-9)
+    assert times["t_start"] == pytest.approx(110e-9, abs=1e-9)
+    assert times["t_captured"] == pytest.approx(510e-9, abs=1e-9)
+    assert times["t_arm_fall"] == pytest.approx(610e-9, abs=1e-9)
+    assert times["t_start_fall"] == pytest.approx(710e-9, abs=1e-9)
 
 
 def test_cosim_time_out(tmp_path):
     values, times = run_cosim(tmp_path, "convert_top", done_delay="5u", stop="2200n")
     assert values["converted"] == 0 and values["error"] == 1 and values["raw_code"] == 0
-    assert times["t_arm_fall"] == pytest.approx(1905e-9, abs=1e-9)
+    assert times["t_arm_fall"] == pytest.approx(1810e-9, abs=1e-9)
 
 
 def test_cosim_slow_clk_edge_is_one_edge(tmp_path):

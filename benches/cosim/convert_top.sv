@@ -13,10 +13,10 @@
 `endif
 
 // The Icarus shim of d_cosim passes at most 32 bits through one port, so the
-// inputs are split in two. The node list still runs clk, done, count_a,
+// inputs are split in two. The node list still runs rst_n, clk, done, count_a,
 // count_b, phase, because ports are taken in order and each from its MSB.
 module convert_top (
-  input  wire [23:0] control_in,  // clk, done, count_a, count_b from the MSB
+  input  wire [24:0] control_in,  // rst_n, clk, done, count_a, count_b from the MSB
   input  wire [31:0] phase,
   output wire [22:0] core_out     // arm, start, mode, ref, converted, error, raw_code from the MSB
 );
@@ -30,6 +30,8 @@ module convert_top (
     if (control_in[23] === 1'b0 || control_in[23] === 1'b1)
       clk = control_in[23];
 
+  // The bench releases rst_n before the first clk edge, so arm rises on that edge.
+  wire        rst_n   = control_in[24] === 1'b1;
   wire        done    = control_in[22];
   wire [10:0] count_a = control_in[21:11];
   wire [10:0] count_b = control_in[10:0];
@@ -38,20 +40,23 @@ module convert_top (
   wire        busy, captured, error, timeout;
   wire [16:0] raw_code;
 
-  // POWER-ON RESET AND ONE REQUEST
-  reg rst_n     = 1'b0;
+  // ONE REQUEST
   reg requested = 1'b0;
   reg converted = 1'b0;
   reg failed    = 1'b0;
 
-  always @(posedge clk) begin
-    rst_n <= 1'b1;
-    if (rst_n)
+  always @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      requested <= 1'b0;
+      converted <= 1'b0;
+      failed    <= 1'b0;
+    end else begin
       requested <= 1'b1;
-    if (captured && !error)
-      converted <= 1'b1;
-    if (captured && error)
-      failed <= 1'b1;
+      if (captured && !error)
+        converted <= 1'b1;
+      if (captured && error)
+        failed <= 1'b1;
+    end
   end
 
   sequencer sequence_control (
@@ -64,7 +69,8 @@ module convert_top (
     .done, .count_a, .count_b, .phase
   );
 
-  // The flops reset on the first clk edge only, so the outputs are held low until then.
-  assign core_out = rst_n ? {arm, start, mode, ref_conversion, converted, failed, raw_code} : 23'd0;
+  // The flags rise with the capture itself, so a deck can stop there.
+  assign core_out = rst_n ? {arm, start, mode, ref_conversion, converted || (captured && !error),
+                             failed || (captured && error), raw_code} : 23'd0;
 
 endmodule

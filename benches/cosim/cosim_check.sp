@@ -1,7 +1,8 @@
 d_cosim check of the conversion wrapper with a fake core
 
 * CLOCK AND LEVELS
-vclk clk 0 pulse(0 1.2 5n 10p 10p 50n 100n)
+vclk clk 0 pulse(0 1.2 10n 10p 10p 50n 100n)
+vreset reset 0 pwl(0 1.2 0.5n 1.2 0.55n 0 2n 0 2.05n 1.2)
 vhigh high 0 1.2
 vlow low 0 0
 
@@ -10,7 +11,7 @@ vlow low 0 0
 .model hold_done d_buffer rise_delay=130n fall_delay=10p
 .model gate_done d_and rise_delay=10p fall_delay=10p
 
-aclk [clk high low] [clk_d hi lo] bridge_in
+aclk [reset clk high low] [reset_d clk_d hi lo] bridge_in
 
 * FAKE CORE
 * Done rises 130 ns after start and falls with arm. The held state is code 3270
@@ -20,7 +21,7 @@ adone [start_late arm_d] done_d gate_done
 
 * LOGIC
 .model convert d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/cosim/convert_top.vvp"]
-alogic [clk_d done_d
+alogic [reset_d clk_d done_d
 + lo lo lo lo lo hi hi lo hi lo lo
 + lo lo lo lo lo hi hi lo lo hi hi
 + hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo lo hi lo hi lo hi]
@@ -38,6 +39,7 @@ save arm start mode ref converted error b16 b15 b14 b13 b12 b11 b10 b9 b8 b7 b6 
 tran 1n 900n
 
 * RESULT
+meas tran t_captured when v(converted)=0.6 rise=1
 let code = 65536*(b16 gt 0.6) + 32768*(b15 gt 0.6) + 16384*(b14 gt 0.6) + 8192*(b13 gt 0.6)
 let code = code + 4096*(b12 gt 0.6) + 2048*(b11 gt 0.6) + 1024*(b10 gt 0.6) + 512*(b9 gt 0.6)
 let code = code + 256*(b8 gt 0.6) + 128*(b7 gt 0.6) + 64*(b6 gt 0.6) + 32*(b5 gt 0.6)

@@ -94,23 +94,27 @@ module tb_decoder;
     #1;
     expect_error("count_b short");
 
-    // UNEQUAL COUNTS IN BOTH ORDERS
-    load(640 + 20);
-    count_b = count_b + 1;
-    #1;
-    expect_code(640 + 20);
-    load(640 + 20);
-    count_b = count_b - 1;
-    #1;
-    expect_code(640 + 20);
-    load(640 + 30);
-    count_a = count_a + 1;
-    #1;
-    expect_code(640 + 30);
-    load(640 + 30);
-    count_a = count_a - 1;
-    #1;
-    expect_code(640 + 30);
+    // SLIPPED COUNTERS
+    // Away from both counters' edges a slip of either one is an error. At p = 0 to 2 only B is
+    // trusted and at p = 16 to 18 only A, so there a slip of the chosen counter reads 64 codes off.
+    for (int p = 0; p < 64; p++) begin
+      for (int offset = -1; offset <= 1; offset += 2) begin
+        for (int slipped = 0; slipped < 2; slipped++) begin
+          load(640 + p);
+          if (slipped == 0)
+            count_a = 11'(int'(count_a) + offset);
+          else
+            count_b = 11'(int'(count_b) + offset);
+          #1;
+          if (!(p <= 2 || (p >= 16 && p <= 18)))
+            expect_error($sformatf("counter %s slipped by %0d at p %0d", slipped ? "B" : "A", offset, p));
+          else if ((slipped == 0) == (p >= 16))
+            expect_code(640 + p + 64 * offset);
+          else
+            expect_code(640 + p);
+        end
+      end
+    end
 
     $display("%0d passed, %0d failed", passed, failed);
     if (failed != 0)

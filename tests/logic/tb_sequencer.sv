@@ -147,7 +147,7 @@ module tb_sequencer;
     check({name, ": start one cycle after arm"}, start_rise == arm_rise + 1);
     check({name, ": capture edge"}, capture_cycle == start_rise + capture_after_start);
     check({name, ": one capture"}, captures == 1);
-    check({name, ": arm falls with capture"}, arm_fall == capture_cycle);
+    check({name, ": arm falls one edge after capture"}, arm_fall == capture_cycle + 1);
     check({name, ": start falls one cycle after arm"}, start_fall == arm_fall + 1);
     check({name, ": error flag"}, error == expect_error);
     check({name, ": time-out flag"}, timeout == expect_timeout);
@@ -167,22 +167,25 @@ module tb_sequencer;
     rst_n = 1'b1;
     repeat (2) @(negedge clk);
 
-    // Done between rising edges 1 and 2 after start is seen on edge 4, so arm falls on edge 5.
-    run("fast", 1'b0, 1'b0, 3270, 130.0, 1'b1, 5, 1'b0, 1'b0);
-    run("reference", 1'b0, 1'b1, 2700, 102.0, 1'b1, 5, 1'b0, 1'b0);
-    run("fine", 1'b1, 1'b0, 26160, 1640.0, 1'b1, 20, 1'b0, 1'b0);
-    run("fast code 17", 1'b0, 1'b0, 17, 130.0, 1'b1, 5, 1'b0, 1'b0);
+    // Done between rising edges 1 and 2 after start passes the synchroniser on edges 2 and 3, so the
+    // code is registered on edge 4, within three cycles of done, and arm falls on edge 5.
+    run("fast", 1'b0, 1'b0, 3270, 130.0, 1'b1, 4, 1'b0, 1'b0);
+    run("reference", 1'b0, 1'b1, 2700, 102.0, 1'b1, 4, 1'b0, 1'b0);
+    run("fine", 1'b1, 1'b0, 26160, 1640.0, 1'b1, 19, 1'b0, 1'b0);
+    run("fast code 17", 1'b0, 1'b0, 17, 130.0, 1'b1, 4, 1'b0, 1'b0);
+    run("done just after an edge", 1'b0, 1'b0, 3270, 100.5, 1'b1, 4, 1'b0, 1'b0);
+    run("done just before an edge", 1'b0, 1'b0, 3270, 199.0, 1'b1, 4, 1'b0, 1'b0);
     bubble = 1'b1;
-    run("fast bubble", 1'b0, 1'b0, 3270, 130.0, 1'b1, 5, 1'b1, 1'b0);
+    run("fast bubble", 1'b0, 1'b0, 3270, 130.0, 1'b1, 4, 1'b1, 1'b0);
     bubble = 1'b0;
 
     // TIME-OUT
-    run("fast time-out", 1'b0, 1'b0, 3270, 0.0, 1'b0, 17, 1'b1, 1'b1);
-    run("fine time-out", 1'b1, 1'b0, 3270, 0.0, 1'b0, 65, 1'b1, 1'b1);
-    run("fast, last done in time", 1'b0, 1'b0, 3270, 1330.0, 1'b1, 17, 1'b0, 1'b0);
-    run("fast, done one cycle late", 1'b0, 1'b0, 3270, 1430.0, 1'b1, 17, 1'b1, 1'b1);
-    run("fine, done past the fast limit", 1'b1, 1'b0, 3270, 2430.0, 1'b1, 28, 1'b0, 1'b0);
-    run("fast after a time-out", 1'b0, 1'b0, 4000, 130.0, 1'b1, 5, 1'b0, 1'b0);
+    run("fast time-out", 1'b0, 1'b0, 3270, 0.0, 1'b0, 16, 1'b1, 1'b1);
+    run("fine time-out", 1'b1, 1'b0, 3270, 0.0, 1'b0, 64, 1'b1, 1'b1);
+    run("fast, last done in time", 1'b0, 1'b0, 3270, 1330.0, 1'b1, 16, 1'b0, 1'b0);
+    run("fast, done one cycle late", 1'b0, 1'b0, 3270, 1430.0, 1'b1, 16, 1'b1, 1'b1);
+    run("fine, done past the fast limit", 1'b1, 1'b0, 3270, 2430.0, 1'b1, 27, 1'b0, 1'b0);
+    run("fast after a time-out", 1'b0, 1'b0, 4000, 130.0, 1'b1, 4, 1'b0, 1'b0);
 
     // RESET DURING A CONVERSION
     @(negedge clk);
