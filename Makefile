@@ -12,14 +12,16 @@ RTL := rtl/sequencer.sv rtl/decoder.sv
 MODE ?= fast
 TEMP ?= 25
 VDD ?= 1.08
+JOBS ?=
+SIM_JOBS = $(if $(JOBS),-j $(JOBS))
 CONVERT_BENCH = $(if $(filter fine,$(MODE)),convert_fine,$(if $(filter fast,$(MODE)),convert,$(error MODE is fast or fine)))
 PROCESS_CORNERS := typical,slow,fast,sf,fs
 
-.PHONY: all netlists cosim test typical corners mc freeze slope convergence clean
+.PHONY: all netlists cosim test typical corners mc freeze slope convergence crossings clean
 
 all: netlists cosim
 
-include layout/rules.mk
+include layout/layout.mk layout/rules.mk
 
 # LEAF CELLS
 netlists: $(CELL_NETLISTS) build/cells/all.spice
@@ -46,7 +48,7 @@ $(COSIM): benches/cosim/convert_top.sv $(RTL)
 	iverilog -g2012 $(DEFINES) -o $@ $^
 
 # TESTS AND SIGN-OFF
-test: all
+test: all layout rules
 	python3 -m pytest -q tests
 	@for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "signoff run $$config"; signoff run $$config || exit 1; \
@@ -58,7 +60,7 @@ typical: all
 	  --out build/runs/typical
 
 corners: all
-	signoff sim $(CONFIG) $(CONVERT_BENCH) --corner $(PROCESS_CORNERS) --samples 0 \
+	signoff sim $(CONFIG) $(CONVERT_BENCH) $(SIM_JOBS) --corner $(PROCESS_CORNERS) --samples 0 \
 	  --at vdd=1.08,1.2,1.32 --at temp=0,25,50,75,100 --out build/runs/corners
 
 mc: all
@@ -72,6 +74,16 @@ slope: all
 
 convergence: all
 	signoff sim $(CONFIG) convergence --corner typical,slow --samples 0 --out build/runs/convergence
+
+# The crossings of the ranges beyond the locked corners: ss at 1.32 V and 0 C, ff at 1.08 V and 100 C,
+# and ff at 1.32 V and 0 C, where the TDC and its counters run fastest.
+CROSSING_BENCHES := convert convert_ref dnl
+crossings: all
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner slow --samples 0 --at vdd=1.32 --out build/runs/crossings/$$bench-ss-1v32 && \
+	  signoff sim $(CONFIG) $$bench --corner fast --samples 0 --at vdd=1.08 --out build/runs/crossings/$$bench-ff-1v08 && \
+	  signoff sim $(CONFIG) $$bench --corner fast --samples 0 --at temp=0 --out build/runs/crossings/$$bench-ff-0c || exit 1; \
+	done
 
 clean:
 	rm -rf build

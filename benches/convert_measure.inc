@@ -25,10 +25,10 @@ let t_capture_ns = (t_capture - t_start)*1e9
 
 * LAP AND LSB IN THE CIRCUIT
 * Eight laps of the sensing ring and ten periods of the TDC ring, both away from the start-up edge.
-meas tran close_first when v(xcore.close)=$&half rise=2
-meas tran close_last when v(xcore.close)=$&half rise=10
-meas tran clka_first when v(xcore.clka)=$&half rise=2
-meas tran clka_last when v(xcore.clka)=$&half rise=12
+meas tran close_first when v(xcore.close)=$&half rise=2 from=t_start
+meas tran close_last when v(xcore.close)=$&half rise=10 from=t_start
+meas tran clka_first when v(xcore.clka)=$&half rise=2 from=t_start
+meas tran clka_last when v(xcore.clka)=$&half rise=12 from=t_start
 let lap_ns = (close_last - close_first)/8*1e9
 let t_lsb_ps = (clka_last - clka_first)/10/64*1e12
 

@@ -26,10 +26,10 @@ tran 1n 400n 0 5n uic
 let half = 0.5*v(vdd)[0]
 meas tran t_start when v(start)=$&half rise=1
 meas tran t_done when v(done)=$&half rise=1
-meas tran close_first when v(xcore.close)=$&half rise=2
-meas tran close_last when v(xcore.close)=$&half rise=10
-meas tran clka_first when v(xcore.clka)=$&half rise=2
-meas tran clka_last when v(xcore.clka)=$&half rise=12
+meas tran close_first when v(xcore.close)=$&half rise=2 from=t_start
+meas tran close_last when v(xcore.close)=$&half rise=10 from=t_start
+meas tran clka_first when v(xcore.clka)=$&half rise=2 from=t_start
+meas tran clka_last when v(xcore.clka)=$&half rise=12 from=t_start
 let t_conv_ns = (t_done - t_start)*1e9
 let lap_ns = (close_last - close_first)/8*1e9
 let t_lsb_ps = (clka_last - clka_first)/10/64*1e12

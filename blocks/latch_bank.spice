@@ -9,16 +9,10 @@
 
 * STROBE TREE
 xstrobe_in strobe strobe_b vdd vss tdc_buf
-cw_strobe_b strobe_b vss 10f
 xstrobe_branch0 strobe_b strobe_leaf0 vdd vss tdc_buf
-cw_strobe_leaf0 strobe_leaf0 vss 8f
 xstrobe_branch1 strobe_b strobe_leaf1 vdd vss tdc_buf
-cw_strobe_leaf1 strobe_leaf1 vss 8f
 xstrobe_branch2 strobe_b strobe_leaf2 vdd vss tdc_buf
-cw_strobe_leaf2 strobe_leaf2 vss 8f
 xstrobe_branch3 strobe_b strobe_leaf3 vdd vss tdc_buf
-cw_strobe_leaf3 strobe_leaf3 vss 8f
-cw_arm arm vss 20f
 
 * LATCHES
 xlatch0 strobe_leaf0 p0 n0 arm q0 vdd vss sa_latch

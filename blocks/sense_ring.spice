@@ -40,37 +40,4 @@ xload11 node11 spare11 vdd vss inv
 xload12 node12 spare12 vdd vss inv
 xload13 node13 spare13 vdd vss inv
 
-* WIRE LOADS
-* The ring is to be folded into two rows, so the closing link is as short as every other link.
-cnode0 node0 vss 2f
-cnode1 node1 vss 2f
-cnode2 node2 vss 2f
-cnode3 node3 vss 2f
-cnode4 node4 vss 2f
-cnode5 node5 vss 2f
-cnode6 node6 vss 2f
-cnode7 node7 vss 2f
-cnode8 node8 vss 2f
-cnode9 node9 vss 2f
-cnode10 node10 vss 2f
-cnode11 node11 vss 2f
-cnode12 node12 vss 2f
-cnode13 node13 vss 2f
-cclose close vss 2f
-cspare0 spare0 vss 2f
-cspare1 spare1 vss 2f
-cspare2 spare2 vss 2f
-cspare3 spare3 vss 2f
-cspare4 spare4 vss 2f
-cspare5 spare5 vss 2f
-cspare6 spare6 vss 2f
-cspare7 spare7 vss 2f
-cspare8 spare8 vss 2f
-cspare9 spare9 vss 2f
-cspare10 spare10 vss 2f
-cspare11 spare11 vss 2f
-cspare12 spare12 vss 2f
-cspare13 spare13 vss 2f
-crun run vss 2f
-
 .ends

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R8 are the faults listed in the Design review of the architecture, and S1 and S2 come from a second reading of the plan. Each is stated here in the project's own words with its failing case, its fix in the built design, and the test or run that covers it. Where the test is not in yet, the pending row that says so is named.
+Findings R1 to R8 are the faults listed in the Design review of the architecture, S1 and S2 come from a second reading of the plan, and F1 to F8 and N1 to N6 from the readings of the first cut and of the changed plan. Each is stated here in the project's own words with its failing case, its fix in the built design, and the test or run that covers it. Where the test is not in yet, the pending row that says so is named.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,73 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - serious
      - The power bench adds the routed controller's power on the 50 kS/s workload to the core's, and fails when either part is missing.
      - power bench. It fails until the flow exists (pending ``thermometer:spec:power``).
+   * - F1
+     - The CI run cost about 430 CPU-minutes, 54 minutes on 8 cores and about 215 on 2, before the extracted blocks, the model, the flow and the faults were in.
+     - serious
+     - Each conversion run starts arm on the first clk edge, stops at the capture and bounds the idle step at 5 ns. The toggle flip-flop of the 29 counter stages has 22 devices in place of 28. The dnl run times two laps at the step that its convergence run allows, and resolution comes from block runs.
+     - The CPU-minutes of every bench from the last whole CI run, in doc/runs.md, against the budget of 240.
+   * - F2
+     - The truncation-controlled step of the whole-circuit runs stretches the TDC LSB by about 7 % and the lap by about 1.6 %, so raw codes are about 5 % low, and a resolution from two whole conversions is pessimistic by as much.
+     - serious
+     - Function runs keep the cheap step and state its measured scale error. Figure runs use a step within 0.5 % (W at 10 ps, the LSB at 5 ps). The calibration works on code / code25, where a uniform scale cancels.
+     - ``make convergence`` at typical and slow, 25 and 100 C, against a 2.5 ps gear step (doc/runs.md). The resolution bench takes W and the LSB from figure runs at 15 and 35 C.
+   * - F3
+     - Start to a registered raw code was t_done plus the synchroniser, a decode state and the captured flag, about 510 ns at the slow corner and 100 C.
+     - moderate
+     - The raw code is registered on the first edge that sees the synchronised done, with the decoder on the static core outputs, and arm falls on the next edge. The latency is t_done plus at most three clk cycles.
+     - tests/logic/tb_sequencer.sv checks the capture edge and the edges of arm and start for done on either side of a clk edge, and the d_cosim check places the capture at 510 ns. The convert deck prints start to capture (300 ns at every corner).
+   * - F4
+     - The fine deck's window of 1.5 us ended before a slow fine conversion was captured, and fine and reference conversions had never run at a corner.
+     - serious
+     - Every conversion deck runs to 3 us and stops at the capture, with the same done-order measures.
+     - A fine and a reference conversion at ss, 1.08 V, 100 C (doc/runs.md). ``make corners MODE=fine`` has not been run (pending ``corners_fine``).
+   * - F5
+     - The dnl bench never ended the pulse or strobed the latches, so a failed freeze still passed tdc_dnl.
+     - serious
+     - After the bins the dnl run ends the pulse at a seeded instant, strobes the latches through strobe_done and compares the latched word with the one the crossing times predict, outside a band around each cell's own freeze instant.
+     - dnl bench at every corner and sample, the project row freeze_word at typical, and the planted fault on the latch inputs.
+   * - F6
+     - A coarse counter that slips by one count gives a legal phase and a code 64 LSB off, and passes.
+     - moderate
+     - The decoder checks the two corrected counts against each other (made exact by N4).
+     - tests/test_decode.py and tests/logic/tb_decoder.sv slip each counter by one both ways at all 64 positions.
+   * - F7
+     - The rails of each TDC cell are held complementary only by a weak keeper, and no fine or reference conversion had run with mismatch.
+     - moderate
+     - None in the circuit until a run shows a fault.
+     - Fine conversions with mismatch at ss, 1.08 V, 0 and 100 C have not been run (pending ``mismatch_fine``).
+   * - F8
+     - Ten corner runs at 1.32 V read as not converted through the old stop level, and eight were never run again.
+     - moderate
+     - None in the circuit.
+     - ``make corners MODE=fast`` whole (doc/runs.md).
+   * - N1
+     - A clock gate open only from arm to capture closes before the divider has formed the gains, so locked rises early and valid stays high.
+     - serious
+     - The gate stays open until temp_out is written and while the divider runs, valid is ungated, and locked rises when the last gain is written.
+     - pending (``calibration_logic``).
+   * - N2
+     - The CPU budget was set in lone-run minutes, and a fault aimed at tdc_dnl reruns 150 runs.
+     - serious
+     - The budget is measured in the CI run, and every fault is aimed at a row or test that runs once.
+     - doc/runs.md from the last whole CI run, with the faults in.
+   * - N3
+     - A fixed pulse end freezes every run of a corner at about one phase, and a cell whose crossing falls inside its own enable's fall latches either way.
+     - serious
+     - The pulse end is drawn from the run's seed, and a band around each cell's freeze instant, measured by ``make freeze``, is left out of the comparison. The edge cell must be at full swing at the strobe.
+     - The planted fault on latch 9, away from the nominal end, fails freeze_word. ``make freeze`` at all five corners (doc/freeze_sweep.md).
+   * - N4
+     - Comparing the raw counts misses a slip, because A minus B is 1 for p from 1 to 16 and 0 elsewhere.
+     - moderate
+     - The decoder compares A minus [p >= 1] with B minus [p >= 17] wherever both counters lie at least two codes from their own edges. At p from 0 to 2 and from 16 to 18 only one counter can be trusted, so a slip of the counter in use there reads 64 codes off.
+     - tests/test_decode.py and tests/logic/tb_decoder.sv, with each counter slipped by one both ways at all 64 positions.
+   * - N5
+     - Unsigned operands and a logical shift wrap temp_out below code25.
+     - moderate
+     - Signed operands and an arithmetic shift, and the model evaluates the same integer expression.
+     - pending (``calibration_logic``).
+   * - N6
+     - Supply does not only scale the code, so readings at 1.08 and 1.32 V move by several degrees at 100 C.
+     - moderate
+     - The calibrated-error row holds at 1.2 V as specified, and the generator prints the error at 1.08 and 1.32 V for the datasheet.
+     - pending (``model``, ``datasheet``).

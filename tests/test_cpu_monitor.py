@@ -1,0 +1,39 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+import cpu_monitor  # noqa: E402
+
+
+def test_bench_from_a_deck_and_a_command_folder():
+    deck = "/tmp/x/ ngspice -b /ci/main/build/signoff/thermometer/spec/dnl/typical_sample_2/run.sp"
+    command = "/ci/main/build/signoff/thermometer/spec/resolution/typical/ ngspice -b width_15c.sp"
+    assert cpu_monitor.bench_of("ngspice", deck) == "dnl"
+    assert cpu_monitor.bench_of("ngspice", command) == "resolution"
+
+
+def test_bench_of_another_configuration_and_elsewhere():
+    block = "/ci/main/build/signoff/tdc_ring/spec/ring/tt/ ngspice -b run.sp"
+    assert cpu_monitor.bench_of("ngspice", block) == "tdc_ring (ring)"
+    assert cpu_monitor.bench_of("klayout", "/tmp/y/ klayout -b") == "other klayout"
+
+
+def test_table_sums_by_bench_largest_first():
+    seen = {
+        (1, "a"): ("ngspice", 120.0, "/r/build/signoff/thermometer/spec/convert/slow/ ngspice"),
+        (2, "b"): ("ngspice", 60.0, "/r/build/signoff/thermometer/spec/dnl/typical/ ngspice"),
+        (3, "c"): ("ngspice", 240.0, "/r/build/signoff/thermometer/spec/dnl/fast/ ngspice"),
+        (4, "d"): ("klayout", 30.0, "/r/build/signoff/tdc_ring/spec/ x"),
+    }
+    lines = cpu_monitor.table(seen).splitlines()
+    assert lines[2] == "| dnl | 2 | 5.0 |"
+    assert lines[3] == "| convert | 1 | 2.0 |"
+    assert lines[-1] == "| total | 3 | 7.5 |"
+    assert cpu_monitor.table(dict(reversed(list(seen.items())))).splitlines() == lines
+
+
+def test_read_process_of_this_process_and_of_a_gone_one():
+    name, cpu, where = cpu_monitor.read_process(os.getpid())
+    assert name.startswith("python") and cpu > 0 and os.getcwd() in where
+    assert cpu_monitor.read_process(2 ** 22 + 7) is None
