@@ -3,6 +3,12 @@
 .control
 set num_threads=1
 
+* SCALE ERROR OF THE STEP
+* This truncation-controlled step is for function runs. Against a 2.5 ps gear step (make convergence,
+* schematic) it reads codes 5.1 % low at typical and 5.5 % low at the slow corner, at 25 and at 100 C
+* alike, and times 1.6 to 2.4 % long. code / code25 at 100 C moves by 0.45 C at typical and 0.33 C at
+* slow, about one LSB of the two runs' quantisation. The TDC LSB is 7 % and the lap 1.6 % long.
+
 * XSPICE would cut trtol to 1 for the whole circuit, which triples the time points of the rings, so the
 * SPICE default is kept. The run starts from uic, because arm is low from t = 0 and resets every state.
 set xtrtol=7
@@ -25,6 +31,9 @@ let t_capture_ns = (t_capture - t_start)*1e9
 
 * LAP AND LSB IN THE CIRCUIT
 * Eight laps of the sensing ring and ten periods of the TDC ring, both away from the start-up edge.
+* The sensing ring stays off in a reference conversion, so its lap reads 0 there.
+let close_first = 0
+let close_last = 0
 meas tran close_first when v(xcore.close)=$&half rise=2 from=t_start
 meas tran close_last when v(xcore.close)=$&half rise=10 from=t_start
 meas tran clka_first when v(xcore.clka)=$&half rise=2 from=t_start

@@ -8,6 +8,9 @@
 .control
 set num_threads=1
 
+* The truncation-controlled step reads conversion times 1.6 to 2.4 % long against a 2.5 ps gear step
+* (make convergence, schematic). The charge of a conversion has not been compared between the two steps.
+
 * XSPICE would cut trtol to 1 for the whole circuit, which triples the time points of the rings, so the
 * SPICE default is kept. The run starts from uic, because arm is low from t = 0 and resets every state.
 set xtrtol=7

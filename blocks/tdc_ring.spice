@@ -42,204 +42,73 @@ xcell28 p27 n27 en28 arm p28 n28 vdd vss tdc_cell
 xcell29 n28 p28 en29 arm n29 p29 vdd vss tdc_cell
 xcell30 p29 n29 en30 arm p30 n30 vdd vss tdc_cell
 xcell31 n30 p30 en31 arm n31 p31 vdd vss tdc_cell
-cw_arm arm vss 20f
-
-* RAIL WIRES
-cw_p0 p0 vss 2f
-cw_n0 n0 vss 2f
-cw_p1 p1 vss 2f
-cw_n1 n1 vss 2f
-cw_p2 p2 vss 2f
-cw_n2 n2 vss 2f
-cw_p3 p3 vss 2f
-cw_n3 n3 vss 2f
-cw_p4 p4 vss 2f
-cw_n4 n4 vss 2f
-cw_p5 p5 vss 2f
-cw_n5 n5 vss 2f
-cw_p6 p6 vss 2f
-cw_n6 n6 vss 2f
-cw_p7 p7 vss 2f
-cw_n7 n7 vss 2f
-cw_p8 p8 vss 2f
-cw_n8 n8 vss 2f
-cw_p9 p9 vss 2f
-cw_n9 n9 vss 2f
-cw_p10 p10 vss 2f
-cw_n10 n10 vss 2f
-cw_p11 p11 vss 2f
-cw_n11 n11 vss 2f
-cw_p12 p12 vss 2f
-cw_n12 n12 vss 2f
-cw_p13 p13 vss 2f
-cw_n13 n13 vss 2f
-cw_p14 p14 vss 2f
-cw_n14 n14 vss 2f
-cw_p15 p15 vss 2f
-cw_n15 n15 vss 2f
-cw_p16 p16 vss 2f
-cw_n16 n16 vss 2f
-cw_p17 p17 vss 2f
-cw_n17 n17 vss 2f
-cw_p18 p18 vss 2f
-cw_n18 n18 vss 2f
-cw_p19 p19 vss 2f
-cw_n19 n19 vss 2f
-cw_p20 p20 vss 2f
-cw_n20 n20 vss 2f
-cw_p21 p21 vss 2f
-cw_n21 n21 vss 2f
-cw_p22 p22 vss 2f
-cw_n22 n22 vss 2f
-cw_p23 p23 vss 2f
-cw_n23 n23 vss 2f
-cw_p24 p24 vss 2f
-cw_n24 n24 vss 2f
-cw_p25 p25 vss 2f
-cw_n25 n25 vss 2f
-cw_p26 p26 vss 2f
-cw_n26 n26 vss 2f
-cw_p27 p27 vss 2f
-cw_n27 n27 vss 2f
-cw_p28 p28 vss 2f
-cw_n28 n28 vss 2f
-cw_p29 p29 vss 2f
-cw_n29 n29 vss 2f
-cw_p30 p30 vss 2f
-cw_n30 n30 vss 2f
-cw_p31 p31 vss 2f
-cw_n31 n31 vss 2f
 
 * TAPS
 * Every rail gets the same tap. The unused tap outputs carry a load equal to the clock inverter.
 xtap_p0 p0 tap_p0 vdd vss tdc_tap
-cw_tap_p0 tap_p0 vss 1f
 xtap_n0 n0 tap_n0 vdd vss tdc_tap
-cw_tap_n0 tap_n0 vss 2.5f
 xtap_p1 p1 tap_p1 vdd vss tdc_tap
-cw_tap_p1 tap_p1 vss 2.5f
 xtap_n1 n1 tap_n1 vdd vss tdc_tap
-cw_tap_n1 tap_n1 vss 2.5f
 xtap_p2 p2 tap_p2 vdd vss tdc_tap
-cw_tap_p2 tap_p2 vss 2.5f
 xtap_n2 n2 tap_n2 vdd vss tdc_tap
-cw_tap_n2 tap_n2 vss 2.5f
 xtap_p3 p3 tap_p3 vdd vss tdc_tap
-cw_tap_p3 tap_p3 vss 2.5f
 xtap_n3 n3 tap_n3 vdd vss tdc_tap
-cw_tap_n3 tap_n3 vss 2.5f
 xtap_p4 p4 tap_p4 vdd vss tdc_tap
-cw_tap_p4 tap_p4 vss 2.5f
 xtap_n4 n4 tap_n4 vdd vss tdc_tap
-cw_tap_n4 tap_n4 vss 2.5f
 xtap_p5 p5 tap_p5 vdd vss tdc_tap
-cw_tap_p5 tap_p5 vss 2.5f
 xtap_n5 n5 tap_n5 vdd vss tdc_tap
-cw_tap_n5 tap_n5 vss 2.5f
 xtap_p6 p6 tap_p6 vdd vss tdc_tap
-cw_tap_p6 tap_p6 vss 2.5f
 xtap_n6 n6 tap_n6 vdd vss tdc_tap
-cw_tap_n6 tap_n6 vss 2.5f
 xtap_p7 p7 tap_p7 vdd vss tdc_tap
-cw_tap_p7 tap_p7 vss 2.5f
 xtap_n7 n7 tap_n7 vdd vss tdc_tap
-cw_tap_n7 tap_n7 vss 2.5f
 xtap_p8 p8 tap_p8 vdd vss tdc_tap
-cw_tap_p8 tap_p8 vss 2.5f
 xtap_n8 n8 tap_n8 vdd vss tdc_tap
-cw_tap_n8 tap_n8 vss 2.5f
 xtap_p9 p9 tap_p9 vdd vss tdc_tap
-cw_tap_p9 tap_p9 vss 2.5f
 xtap_n9 n9 tap_n9 vdd vss tdc_tap
-cw_tap_n9 tap_n9 vss 2.5f
 xtap_p10 p10 tap_p10 vdd vss tdc_tap
-cw_tap_p10 tap_p10 vss 2.5f
 xtap_n10 n10 tap_n10 vdd vss tdc_tap
-cw_tap_n10 tap_n10 vss 2.5f
 xtap_p11 p11 tap_p11 vdd vss tdc_tap
-cw_tap_p11 tap_p11 vss 2.5f
 xtap_n11 n11 tap_n11 vdd vss tdc_tap
-cw_tap_n11 tap_n11 vss 2.5f
 xtap_p12 p12 tap_p12 vdd vss tdc_tap
-cw_tap_p12 tap_p12 vss 2.5f
 xtap_n12 n12 tap_n12 vdd vss tdc_tap
-cw_tap_n12 tap_n12 vss 2.5f
 xtap_p13 p13 tap_p13 vdd vss tdc_tap
-cw_tap_p13 tap_p13 vss 2.5f
 xtap_n13 n13 tap_n13 vdd vss tdc_tap
-cw_tap_n13 tap_n13 vss 2.5f
 xtap_p14 p14 tap_p14 vdd vss tdc_tap
-cw_tap_p14 tap_p14 vss 2.5f
 xtap_n14 n14 tap_n14 vdd vss tdc_tap
-cw_tap_n14 tap_n14 vss 2.5f
 xtap_p15 p15 tap_p15 vdd vss tdc_tap
-cw_tap_p15 tap_p15 vss 2.5f
 xtap_n15 n15 tap_n15 vdd vss tdc_tap
-cw_tap_n15 tap_n15 vss 2.5f
 xtap_p16 p16 tap_p16 vdd vss tdc_tap
-cw_tap_p16 tap_p16 vss 1f
 xtap_n16 n16 tap_n16 vdd vss tdc_tap
-cw_tap_n16 tap_n16 vss 2.5f
 xtap_p17 p17 tap_p17 vdd vss tdc_tap
-cw_tap_p17 tap_p17 vss 2.5f
 xtap_n17 n17 tap_n17 vdd vss tdc_tap
-cw_tap_n17 tap_n17 vss 2.5f
 xtap_p18 p18 tap_p18 vdd vss tdc_tap
-cw_tap_p18 tap_p18 vss 2.5f
 xtap_n18 n18 tap_n18 vdd vss tdc_tap
-cw_tap_n18 tap_n18 vss 2.5f
 xtap_p19 p19 tap_p19 vdd vss tdc_tap
-cw_tap_p19 tap_p19 vss 2.5f
 xtap_n19 n19 tap_n19 vdd vss tdc_tap
-cw_tap_n19 tap_n19 vss 2.5f
 xtap_p20 p20 tap_p20 vdd vss tdc_tap
-cw_tap_p20 tap_p20 vss 2.5f
 xtap_n20 n20 tap_n20 vdd vss tdc_tap
-cw_tap_n20 tap_n20 vss 2.5f
 xtap_p21 p21 tap_p21 vdd vss tdc_tap
-cw_tap_p21 tap_p21 vss 2.5f
 xtap_n21 n21 tap_n21 vdd vss tdc_tap
-cw_tap_n21 tap_n21 vss 2.5f
 xtap_p22 p22 tap_p22 vdd vss tdc_tap
-cw_tap_p22 tap_p22 vss 2.5f
 xtap_n22 n22 tap_n22 vdd vss tdc_tap
-cw_tap_n22 tap_n22 vss 2.5f
 xtap_p23 p23 tap_p23 vdd vss tdc_tap
-cw_tap_p23 tap_p23 vss 2.5f
 xtap_n23 n23 tap_n23 vdd vss tdc_tap
-cw_tap_n23 tap_n23 vss 2.5f
 xtap_p24 p24 tap_p24 vdd vss tdc_tap
-cw_tap_p24 tap_p24 vss 2.5f
 xtap_n24 n24 tap_n24 vdd vss tdc_tap
-cw_tap_n24 tap_n24 vss 2.5f
 xtap_p25 p25 tap_p25 vdd vss tdc_tap
-cw_tap_p25 tap_p25 vss 2.5f
 xtap_n25 n25 tap_n25 vdd vss tdc_tap
-cw_tap_n25 tap_n25 vss 2.5f
 xtap_p26 p26 tap_p26 vdd vss tdc_tap
-cw_tap_p26 tap_p26 vss 2.5f
 xtap_n26 n26 tap_n26 vdd vss tdc_tap
-cw_tap_n26 tap_n26 vss 2.5f
 xtap_p27 p27 tap_p27 vdd vss tdc_tap
-cw_tap_p27 tap_p27 vss 2.5f
 xtap_n27 n27 tap_n27 vdd vss tdc_tap
-cw_tap_n27 tap_n27 vss 2.5f
 xtap_p28 p28 tap_p28 vdd vss tdc_tap
-cw_tap_p28 tap_p28 vss 2.5f
 xtap_n28 n28 tap_n28 vdd vss tdc_tap
-cw_tap_n28 tap_n28 vss 2.5f
 xtap_p29 p29 tap_p29 vdd vss tdc_tap
-cw_tap_p29 tap_p29 vss 2.5f
 xtap_n29 n29 tap_n29 vdd vss tdc_tap
-cw_tap_n29 tap_n29 vss 2.5f
 xtap_p30 p30 tap_p30 vdd vss tdc_tap
-cw_tap_p30 tap_p30 vss 2.5f
 xtap_n30 n30 tap_n30 vdd vss tdc_tap
-cw_tap_n30 tap_n30 vss 2.5f
 xtap_p31 p31 tap_p31 vdd vss tdc_tap
-cw_tap_p31 tap_p31 vss 2.5f
 xtap_n31 n31 tap_n31 vdd vss tdc_tap
-cw_tap_n31 tap_n31 vss 2.5f
 
 * COUNTER CLOCKS
 xclka tap_p0 clka vdd vss inv

@@ -166,8 +166,6 @@ set device_order {
     sa_latch {xm15 xm14 xm4 xm2 xm1 xm3 xm5 xm19 xm20 xm21 xm12 xm13 xm6 xm8 xm10 xm11 xm9 xm7 xm16 xm17 xm18}
 }
 
-# The TDC cell keeps its rail devices together in the middle, where the N and P rows meet.
-dict set device_order tdc_cell {xm2 xm4 xm12 xm10 xm8 xm6 xm5 xm7 xm9 xm11 xm14 xm13 xm3 xm1}
 
 # LEAF CELLS
 # One row of devices, NMOS with their substrate tie on the left and PMOS with their well tie
@@ -432,8 +430,10 @@ set slice_columns {
     {xm3 xm4} {xm5 xm6} {xm7 xm8} {xm9 xm10} {xm11 xm12} {xtapa.xm1 xtapa.xm2}
     {xtapb.xm1 xtapb.xm2} {xm1 xm2} {xm13 {}} {xm14 {}} {xclk.xm1 xclk.xm2}
 }
-set middle_tracks {vdd arm enb en tapa link_n link_p vss}
-set riser_at {outp xm11 outn xm9 enb xm1 tapa xtapa.xm1 tapb xtapb.xm1 clk xclk.xm1 vdd xm14 vss xm2}
+# The static nets run between the two link tracks, so the rails, which swing in opposite
+# directions, couple to them rather than to each other.
+set middle_tracks {vdd link_n arm enb en tapa link_p vss}
+set riser_at {outp xtapa.xm1 outn xm9 enb xm1 tapa xm11 tapb xtapb.xm1 clk xclk.xm1 vdd xm14 vss xm2}
 set slice_gap [u 0.30]
 set outer_pitch [u 0.42]
 set outer_tracks 6
@@ -606,8 +606,13 @@ proc draw_slice {cells variant} {
     # outer channels
     foreach channel {up down} {
         set joined [dict filter [dict get $spans $channel] script {net span} { expr {[lindex $span 0] != [lindex $span 1] || [dict exists $riser_x $net]} }]
-        lassign [pack $joined] assigned count
-        if {$count > $outer_tracks} { error "$name: $count tracks in the $channel channel" }
+        # outp and outn take the two ends of the channel, apart from each other
+        set ends [dict filter $joined key outp outn]
+        lassign [pack [dict remove $joined outp outn]] assigned count
+        if {$count > $outer_tracks - 2} { error "$name: $count tracks in the $channel channel" }
+        dict for {net index} $assigned { dict set assigned $net [expr {$index + 1}] }
+        if {[dict exists $ends outp]} { dict set assigned outp 0 }
+        if {[dict exists $ends outn]} { dict set assigned outn [expr {$outer_tracks - 1}] }
         dict for {net index} $assigned {
             set y_track [expr {$channel eq "up" ? $outer_p + $index * $outer_pitch : $outer_n + ($outer_tracks - 1 - $index) * $outer_pitch}]
             dict set track_y $channel $net $y_track
@@ -674,7 +679,7 @@ proc draw_tdc_ring {} {
         if {[dict get $slice($variant) width] != $width || [dict get $slice($variant) height] != $height} { error "slice $variant differs in size" }
     }
     puts "tdc slice: [expr {$width / 200.0}] x [expr {$height / 200.0}] um"
-    set lane [u 2.20]
+    set lane [u 3.30]
 
     load tdc_ring -silent
     set first [expr {$width + $lane}]
@@ -716,10 +721,10 @@ proc draw_tdc_ring {} {
     }
     set turns [list \
         $last [u 0.55] $top(link_p) $bottom(link_p) \
-        $last [u 1.10] $top(link_n) $bottom(link_n) \
         $last [u 1.65] $top(arm) $bottom(arm) \
+        $last [u 2.75] $top(link_n) $bottom(link_n) \
         $first [u -0.55] $top(link_p) $bottom(link_n) \
-        $first [u -1.10] $top(link_n) $bottom(link_p)]
+        $first [u -1.65] $top(link_n) $bottom(link_p)]
     foreach {edge offset y1 y2} $turns {
         set x [expr {$edge + $offset}]
         foreach y [list $y1 $y2] {
@@ -765,7 +770,7 @@ proc ring_order {count} {
     return $order
 }
 
-# Slot pitch shared by the TDC cells and their latches, so each latch sits under its cell
+# Slot pitch of the latch bank, the pitch of the first one-row TDC cell
 set tdc_pitch [u 32.6]
 
 switch $block {

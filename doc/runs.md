@@ -1,8 +1,52 @@
-# Whole-circuit runs outside CI
+# Runs outside CI
 
-These are the make targets of the specification that run the whole circuit on transistors outside CI. Every run here is on the schematic (xschem leaf cells, SPICE blocks with estimated wire loads), with the sequencer and decoder co-simulated in Icarus. Each section gives what the target printed, failures included.
+These are the make targets and single runs that stay outside CI. Each section says which design it ran on. The sections under "Earlier runs" ran on the first cut (capture two edges later, 28-device toggle flip-flops, nothing drawn) and are kept as they printed.
 
-## Mismatch at the slow corner
+## Step convergence
+
+`make convergence` runs benches/convert_step.sp, the whole core driven by the bench without the controller, at the truncation-controlled step of the function runs and at a 2.5 ps gear step, at 25 and 100 C. The core outputs are decoded by the decoder's Python reference. It ran on the schematic with the 22-device toggle flip-flop, before the blocks were drawn. The cheap runs gave the same codes as the co-simulated convert deck (1423 and 1674 at typical).
+
+| corner | temperature | step | code | start to done | lap | TDC LSB |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V | 25 C | truncation | 1423 | 68.299 ns | 4.0823 ns | 46.270 ps |
+| tt, 1.2 V | 25 C | 2.5 ps | 1500 | 67.238 ns | 4.0167 ns | 43.188 ps |
+| tt, 1.2 V | 100 C | truncation | 1674 | 82.073 ns | 4.9178 ns | 47.346 ps |
+| tt, 1.2 V | 100 C | 2.5 ps | 1763 | 81.063 ns | 4.8572 ns | 44.364 ps |
+| ss, 1.08 V | 25 C | truncation | 1202 | 91.883 ns | 5.4664 ns | 73.492 ps |
+| ss, 1.08 V | 25 C | 2.5 ps | 1272 | 89.768 ns | 5.3411 ns | 67.776 ps |
+| ss, 1.08 V | 100 C | truncation | 1426 | 108.164 ns | 6.4591 ns | 73.178 ps |
+| ss, 1.08 V | 100 C | 2.5 ps | 1508 | 106.248 ns | 6.3465 ns | 67.867 ps |
+
+| corner | code100 / code25, truncation | code100 / code25, 2.5 ps | code scale error at 25 / 100 C | reading difference at 100 C |
+|---|---|---|---|---|
+| tt, 1.2 V | 1.17639 | 1.17533 | -5.13 / -5.05 % | 0.45 C |
+| ss, 1.08 V | 1.18636 | 1.18553 | -5.50 / -5.44 % | 0.33 C |
+
+The scale error is uniform to 0.1 % between 25 and 100 C, so it cancels in code / code25. The reading difference is the cheap run's reading at 100 C on the converged run's relative slope. It is 1.5 and 1.1 LSB of code25, which is the size of the two runs' quantisation, so these runs do not resolve a step error below about 0.4 C in the relative reading. Each 2.5 ps run cost 20 to 30 CPU-minutes, and each cheap run about 3.
+
+## Steps of the figure runs
+
+The resolution bench takes W and the TDC LSB from block runs. Both were run once at tt, 1.2 V, 25 C on the schematic at several fixed gear steps.
+
+| run | step | figure | CPU |
+|---|---|---|---|
+| pulse_width.sp | 20 ps | W 65.109 ns, lap 4.0383 ns | 34 s |
+| pulse_width.sp | 10 ps | W 64.843 ns, lap 4.0222 ns | 60 s |
+| pulse_width.sp | 5 ps | W 64.770 ns, lap 4.0178 ns | 113 s |
+| tdc_lsb.sp | 5 ps | LSB 43.328 ps | 54 s |
+| tdc_lsb.sp | 2.5 ps | LSB 43.194 ps | 101 s |
+
+W at 10 ps is 0.11 % above 5 ps, and the LSB at 5 ps is 0.4 % above the 1 ps figure of the architecture (43.15 ps), so the bench uses 10 ps and 5 ps. The codes W / LSB at 15, 25 and 35 C were 1462.5, 1496.5 and 1530.9 (schematic), a straight line, so the bench runs 15 and 35 C only. With sense_ring and latch_bank extracted it gave W 71.816 and 75.681 ns, LSB 46.988 and 47.335 ps, and 0.2839 C per LSB (signoff sim at typical).
+
+## Fine and reference conversions at ss, 1.08 V, 100 C
+
+`signoff sim signoff/thermometer.toml convert_fine --corner slow --at temp=100` on the schematic, with the 3 us window: converted with code 11343, 831.97 ns from start to done and 1099.9 ns from start to capture, done in order. It cost 18.1 CPU-minutes.
+
+## Earlier runs
+
+Every run in this part is on the first cut's schematic (xschem leaf cells, SPICE blocks with estimated wire loads), with the sequencer and decoder co-simulated in Icarus. Each section gives what the target printed, failures included.
+
+### Mismatch at the slow corner
 
 `make mc VDD=1.08` runs 30 fixed-seed mismatch samples at ss, 1.08 V and 0 C, with the arm buffer in the core and the clk-level fix in the wrapper. Every sample converted, with codes from 1122 to 1136 (3.6 LSB sigma, about 1.1 C) and conversion times from 86.2 to 87.0 ns. It printed:
 
@@ -14,7 +58,7 @@ row mismatch_converts, met on the schematic: 1 (at least 1) at slow vdd=1.08 sam
 
 Two earlier runs of the same target stopped in some samples with a time step too small (see the notes on the arm edge and on the unknown clk).
 
-## Corners
+### Corners
 
 `make corners MODE=fast` runs one fast conversion at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V, and at 0, 25, 50, 75 and 100 C, 75 runs in all. It was run once, with its first eight runs at nice 19 beside a whole `.ci/run`.
 
@@ -125,7 +169,7 @@ convert sf temp=0.0 vdd=1.32: t_start=2.051e-07, t_done=2.6067e-07, done_at_star
 
 The other eight runs at ss and sf with 1.32 V have not been run again with the new stop level.
 
-## Slope of fine against fast codes
+### Slope of fine against fast codes
 
 `make slope` runs fast and fine conversions at tt, 1.2 V, at 25 and 100 C, and prints the ratio of the fine code step to the fast one. The first run stopped because its fine conversion at 100 C passed the bench's 90 minutes while it ran at nice 19 beside a whole `.ci/run`. Run again alone, it printed:
 
