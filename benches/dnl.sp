@@ -1,8 +1,14 @@
-TDC bin widths of the free-running gated ring
+TDC bin widths of the free-running gated ring, and the latched word after a seeded freeze
 
 .include $ROOT/blocks/pulse_select.spice
 .include $ROOT/blocks/tdc_ring.spice
 .include $ROOT/blocks/latch_bank.spice
+.include $ROOT/blocks/strobe_done.spice
+
+* FREEZE DRAW
+* The pulse ends at a fraction of a ring period after lap 2, drawn from the run's seed.
+.param freeze_draw = aunif(0.5, 0.5)
+.csparam draw = {freeze_draw}
 
 * SUPPLY
 * The supply node is not called vdd: ngspice 45 turns a node named like a parameter into the
@@ -12,6 +18,7 @@ vsupply supply 0 {vdd}
 * DRIVERS
 * Each input comes from a PWL source through 1 kOhm and two inverters, so its edge is a real one.
 * The second inverter of arm is a large one, because arm loads every cell and latch.
+* The sense pulse gets its falling edge in the control section, once lap 2 has ended.
 varm arm_src 0 pwl(0 0 0.2n 0 0.22n {vdd})
 rarm arm_src arm_r 1k
 xarm1 arm_r arm_m supply 0 inv
@@ -35,7 +42,7 @@ xring arm
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15
 + n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31
 + clka clkb supply 0 tdc_ring
-xlatches 0 arm
+xlatches strobe arm
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15
@@ -43,60 +50,97 @@ xlatches 0 arm
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + supply 0 latch_bank
+xstrobe tdc_enable arm strobe done supply 0 strobe_done
 cload_clkb clkb 0 2f
+cload_done done 0 2f
 
-* END OF THE RUN
-* Three toggle flip-flops count clka, so lap 3 has ended by the fourth rising edge at any corner.
-* The first stage is also the load that counter A puts on clka in the core.
+* LAP COUNT
+* Two toggle flip-flops count clka, which rises with p0 at flips 1, 65 and 129, so the count
+* reaches 3 just after lap 2 at any corner. The first stage is also the load that counter A
+* puts on clka in the core.
 xlaps0 clka arm laps0 laps0_n supply 0 tff
 xlaps1 laps0_n arm laps1 laps1_n supply 0 tff
-xlaps2 laps1_n arm laps2 laps2_n supply 0 tff
 
 .control
 set num_threads=1
-save v(supply) v(tdc_enable) v(laps2)
+save v(supply) v(tdc_enable) v(strobe) v(laps0) v(laps1)
 + v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15)
 + v(p16) v(p17) v(p18) v(p19) v(p20) v(p21) v(p22) v(p23) v(p24) v(p25) v(p26) v(p27) v(p28) v(p29) v(p30) v(p31)
 + v(n0) v(n1) v(n2) v(n3) v(n4) v(n5) v(n6) v(n7) v(n8) v(n9) v(n10) v(n11) v(n12) v(n13) v(n14) v(n15)
 + v(n16) v(n17) v(n18) v(n19) v(n20) v(n21) v(n22) v(n23) v(n24) v(n25) v(n26) v(n27) v(n28) v(n29) v(n30) v(n31)
 + v(en0) v(en1) v(en2) v(en3) v(en4) v(en5) v(en6) v(en7) v(en8) v(en9) v(en10) v(en11) v(en12) v(en13) v(en14) v(en15)
 + v(en16) v(en17) v(en18) v(en19) v(en20) v(en21) v(en22) v(en23) v(en24) v(en25) v(en26) v(en27) v(en28) v(en29) v(en30) v(en31)
-* A 20 ps step stretched the LSB by 4 %, so the step is 5 ps.
-* The run stops at the fourth clka edge (0.5 V lies between the rails at every supply of the runs),
-* and 40 ns is only a bound. The first nanosecond is left out, because at the uic start the supply
-* step couples laps2 up to 0.7 V before the reset from arm pulls it down.
-stop when v(laps2) > 0.5 when time > 1e-9
-tran 5p 40n uic
++ v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
+
+* LAPS 1 AND 2
+* The step is 10 ps. Against a 1 ps run at typical (no mismatch, samples 1 and 2) and at the
+* fast corner, every bin stayed within 0.022 LSB at 10 ps, where 15 ps reached 0.031 LSB at the
+* fast corner, 20 ps 0.033 and the truncation-controlled step (tmax 1 ns, trtol 7) 0.081. A run
+* costs a sixth of a 1 ps one. The LSB reads 1.5 % long at typical and 2.4 % at fast, so the LSB
+* for resolution comes from a converged step (within 0.5 % at 5 ps), never from t_lsb_ps here.
+* The first nanosecond is left out of the stop, because at the uic start the supply step couples
+* the counter outputs up to 0.7 V before the reset from arm pulls them down. 40 ns is only a bound.
+stop when v(laps0) gt 0.5 when v(laps1) gt 0.5 when time gt 1e-9
+tran 10p 40n 0 10p uic
+
+* END OF THE PULSE
+* The pulse ends the drawn fraction of a ring period (crossings 3 to 5 of cell 0) after the
+* count reaches 3, through a falling edge given to the PWL of vsense.
+* At a 1 ps step the supply step of the uic start shows as a glitch on tdc_enable, strobe and
+* every enable in the first 50 ps, so every edge is taken after the sense pulse starts at 0.5 ns.
+let half = v(supply)[0] / 2
+let rail = v(supply)[0]
+let trunk = -1
+let lap_start = -1
+let lap_end = -1
+meas tran trunk when v(tdc_enable)=$&half rise=1 from=0.5n
+meas tran lap_start when v(p0)=v(n0) cross=3 from=$&trunk
+meas tran lap_end when v(p0)=v(n0) cross=5 from=$&trunk
+let pulse_end = time[length(time) - 1] + draw * (lap_end - lap_start)
+let pulse_edge = pulse_end + 20e-12
+alter @vsense[pwl] = [ 0 0 0.5n 0 0.52n $&rail $&pulse_end $&rail $&pulse_edge 0 ]
+delete all
+stop when v(strobe) gt $&half
+resume
+
+* READ
+* The latches resolve 8 to 10 % of a ring period after the strobe (180 ps at the fast corner,
+* 410 ps at the slow one), so the word is read a fifth of a period after it and the run ends there.
+let strobe_at = -1
+meas tran strobe_at when v(strobe)=$&half rise=1 from=$&trunk
+let read_at = strobe_at + (lap_end - lap_start) / 5
+delete all
+stop when time gt $&read_at
+resume
 
 * ENABLE ARRIVAL
-let half = v(supply)[0] / 2
-let arrival = vector(32)
 let missing = 0
-meas tran trunk when v(tdc_enable)=$&half rise=1
+let arrival = vector(32)
 let cell = 0
-while cell < 32
+while cell lt 32
   let t = -1
-  meas tran t when v(en$&cell)=$&half rise=1
-  if t < 0
+  meas tran t when v(en$&cell)=$&half rise=1 from=$&trunk
+  if t lt 0
     let missing = missing + 1
   end
   let arrival[cell] = t
   let cell = cell + 1
 end
 
-* CROSSINGS OF LAPS 2 AND 3
+* CROSSINGS OF LAPS 1 AND 2
 * Flip f (from 1) is crossing number floor((f - 1) / 32) + 1 of cell (f - 1) mod 32.
 * Counting starts at the trunk edge, since the rails are equal for an instant at the uic start.
 * A failed measurement keeps the old value, so each one starts from a negative marker.
 let stamp = vector(129)
 let j = 0
-while j < 129
-  let f = 65 + j
+while j lt 129
+  let f = 1 + j
   let cell = f - 1 - 32 * floor((f - 1) / 32)
   let count = floor((f - 1) / 32) + 1
   let t = -1
   meas tran t when v(p$&cell)=v(n$&cell) cross=$&count from=$&trunk
-  if t < 0
+  if t lt 0
     let missing = missing + 1
   end
   let stamp[j] = t - arrival[cell]
@@ -104,11 +148,17 @@ while j < 129
 end
 
 * BINS
-* Each of the 64 codes occurs once in each lap, and its two widths are averaged.
+* Each of the 64 codes occurs once in each lap, and its two widths are averaged. Codes 0 to 7
+* come from lap 2 alone, because the start of the ring still rings through the first cells of
+* lap 1 (code 1 is 5 % narrow there at a 1 ps step, and lap 1 and 2 agree to 0.4 % beyond code 7).
 let bins = vector(64)
 let j = 0
-while j < 64
-  let bins[j] = (stamp[j + 1] - stamp[j] + stamp[j + 65] - stamp[j + 64]) / 2
+while j lt 64
+  if j lt 8
+    let bins[j] = stamp[j + 65] - stamp[j + 64]
+  else
+    let bins[j] = (stamp[j + 1] - stamp[j] + stamp[j + 65] - stamp[j + 64]) / 2
+  end
   let j = j + 1
 end
 let lsb = mean(bins)
@@ -118,10 +168,115 @@ let t_lsb_ps = lsb * 1e12
 let skew_ps = (maximum(arrival) - minimum(arrival)) * 1e12
 let tree_ps = mean(arrival - trunk) * 1e12
 
-if missing > 0
-  echo "dnl failed: $&missing crossings or enable edges not found"
+* FREEZE CHECK
+* Each cell's state is its reset state (p high in odd cells) flipped once for every crossing
+* before the fall of its own enable. A cell whose last crossing lies in the band around that
+* fall can latch either way and is left out. The edge cell, the one that crossed last before
+* the band, must be at full swing at the strobe. The two cells after it are the ones that
+* were switching, so they may be left out, and so is either of them that is short of full swing
+* at the strobe without having crossed. A cell left out anywhere else means that a cell did not
+* freeze, and it counts as an error.
+* The band is in LSB of the run. make freeze (the record of the freeze sweep) found no cell that
+* crossed before its own enable fall and then latched wrong or stood short of full swing at the
+* strobe, so the early side only covers the error of a crossing time at this step. A cell that is
+* switching at the fall crosses up to 3.9 LSB after it at typical (1.8 at slow, 2.2 at fast) and
+* latches the flipped state, so the late side is 6 LSB.
+let band_early_lsb = 0.25
+let band_late_lsb = 6
+let band_early = band_early_lsb * lsb
+let band_late = band_late_lsb * lsb
+let full_swing = 0.8 * rail
+let predicted = vector(32)
+let latched = vector(32)
+let swing = vector(32)
+let left_out = vector(32)
+let edge_cell = -1
+let edge_at = -1
+let cell = 0
+while cell lt 32
+  let fall = -1
+  meas tran fall when v(en$&cell)=$&half fall=1 from=$&trunk
+  if fall lt 0
+    let missing = missing + 1
+  end
+  let last = -1
+  meas tran last when v(p$&cell)=v(n$&cell) cross=LAST from=$&trunk
+  if last lt 0
+    let missing = missing + 1
+  end
+  let before = 0
+  let crossing = 1
+  while crossing le 12
+    let t = -1
+    meas tran t when v(p$&cell)=v(n$&cell) cross=$&crossing from=$&trunk
+    if t lt fall
+      let before = before + 1
+    end
+    if t ge last
+      break
+    end
+    let crossing = crossing + 1
+  end
+  let q_read = 0
+  let p_strobe = 0
+  let n_strobe = 0
+  meas tran q_read find v(q$&cell) at=$&read_at
+  meas tran p_strobe find v(p$&cell) at=$&strobe_at
+  meas tran n_strobe find v(n$&cell) at=$&strobe_at
+  let predicted[cell] = cell + before - 2 * floor((cell + before) / 2)
+  let latched[cell] = q_read gt half
+  let swing[cell] = abs(p_strobe - n_strobe)
+  let left_out[cell] = (last gt (fall - band_early)) * (last lt (fall + band_late))
+  if last lt (fall - band_early)
+    if last gt edge_at
+      let edge_cell = cell
+      let edge_at = last
+    end
+  end
+  let cell = cell + 1
+end
+
+* WORD
+let freeze_errors = 0
+let freeze_skipped = 0
+if edge_cell lt 0
+  let missing = missing + 1
 else
-  print worst_lsb period_ns t_lsb_ps skew_ps tree_ps
+  if swing[edge_cell] lt full_swing
+    let freeze_errors = freeze_errors + 1
+  end
+end
+let cell = 0
+while cell lt 32
+  let after_edge = cell - edge_cell + 32 - 32 * floor((cell - edge_cell + 32) / 32)
+  if after_edge le 2
+    if swing[cell] lt full_swing
+      let left_out[cell] = 1
+    end
+  end
+  if left_out[cell] gt 0
+    let freeze_skipped = freeze_skipped + 1
+    if after_edge gt 2
+      let freeze_errors = freeze_errors + 1
+    end
+  else
+    if latched[cell] ne predicted[cell]
+      let freeze_errors = freeze_errors + 1
+    end
+  end
+  let cell = cell + 1
+end
+if strobe_at lt 0
+  let missing = missing + 1
+end
+
+if missing gt 0
+  echo "dnl failed: $&missing crossings, enable edges or the strobe not found"
+else
+  print period_ns t_lsb_ps skew_ps tree_ps freeze_errors freeze_skipped
+  if freeze_errors eq 0
+    print worst_lsb
+  end
 end
 .endc
 

@@ -4,200 +4,251 @@ import argparse
 import concurrent.futures
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "dnl.sp"
+LIMITS = ROOT / "signoff" / "thermometer.limits.toml"
+CONFIG = ROOT / "signoff" / "thermometer.toml"
 CELLS = 32
 CODES = 64
-PHASES = 4
-
-# Mid-swing means the rails were closer than this fraction of the supply when the cell froze.
-MID_SWING = 0.5
+DRAW_LINE = ".param freeze_draw = aunif(0.5, 0.5)"
 
 
-def bus(prefix):
-    names = [f"{prefix}{i}" for i in range(CELLS)]
-    return "\n".join("+ " + " ".join(names[k:k + 16]) for k in range(0, CELLS, 16))
+class SweepError(Exception):
+    pass
 
 
-def header(args):
-    return "\n".join([
-        f".lib cornerMOSlv.lib mos_{args.corner}",
-        f".temp {args.temp}",
-        f".param vdd={args.vdd}",
-        ".options method=gear reltol=1e-4",
-        f".include {ROOT}/build/cells/all.spice",
-        f".include {ROOT}/blocks/pulse_select.spice",
-        f".include {ROOT}/blocks/tdc_ring.spice",
-        f".include {ROOT}/blocks/latch_bank.spice",
-        f".include {ROOT}/blocks/strobe_done.spice",
-    ])
+# FREEZE ARITHMETIC
+def predicted_state(cell, crossings, fall):
+    """Reset state (p high in odd cells) flipped once for every crossing before the cell's own enable fall."""
+    before = sum(1 for t in crossings if t < fall)
+    return (cell + before) % 2
 
 
-def circuit(fall):
-    # The supply node is not called vdd, because ngspice 45 replaces a node named like a
-    # parameter on an instance line of more than 100 nodes.
-    return f"""
-vsupply supply 0 {{vdd}}
-varm arm_src 0 pwl(0 0 0.2n 0 0.22n {{vdd}})
-rarm arm_src arm_r 1k
-xarm1 arm_r arm_m supply 0 inv
-xarm2 arm_m arm supply 0 tdc_buf
-vsense sense_src 0 pwl(0 0 0.5n 0 0.52n {{vdd}} {fall:.5e} {{vdd}} {fall + 2e-11:.5e} 0)
-rsense sense_src sense_r 1k
-xsense1 sense_r sense_m supply 0 inv
-xsense2 sense_m sensepulse supply 0 inv
-xselect arm 0 0 sensepulse tdc_enable
-{bus('en')}
-+ supply 0 pulse_select
-xring arm
-{bus('en')}
-{bus('p')}
-{bus('n')}
-+ clka clkb supply 0 tdc_ring
-xlatches strobe arm
-{bus('p')}
-{bus('n')}
-{bus('q')}
-+ supply 0 latch_bank
-xstrobe tdc_enable arm strobe done supply 0 strobe_done
-cload_clka clka 0 2f
-cload_clkb clkb 0 2f
-cload_done done 0 2f
-"""
+def in_band(last, fall, band_early, band_late):
+    return fall - band_early < last < fall + band_late
 
 
-def freeze_deck(fall, stop, args):
-    lines = [f"TDC freeze at {fall:.5e}", header(args), circuit(fall), ".control", "set num_threads=1",
-             "save v(supply) v(tdc_enable) v(strobe) v(done) "
-             + " ".join(f"v(p{i}) v(n{i}) v(en{i}) v(q{i})" for i in range(CELLS)),
-             f"tran 5p {stop:.5e} uic",
-             "let half = v(supply)[0] / 2",
-             "meas tran t_freeze when v(tdc_enable)=$&half fall=1",
-             "meas tran t_strobe when v(strobe)=$&half rise=1",
-             "meas tran t_done when v(done)=$&half rise=1",
-             "let t_read = t_strobe + 400p"]
-    for i in range(CELLS):
-        lines += [f"meas tran t_en{i} when v(en{i})=$&half fall=1",
-                  f"meas tran rail_p{i} find v(p{i}) at=$&t_en{i}",
-                  f"meas tran rail_n{i} find v(n{i}) at=$&t_en{i}",
-                  f"meas tran q{i} find v(q{i}) at=$&t_read"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def period_deck(args):
-    lines = ["TDC free-running period", header(args), circuit(20e-9), ".control", "set num_threads=1",
-             "save v(p0) v(n0) v(tdc_enable)", "tran 5p 8n uic",
-             "meas tran t_start when v(tdc_enable)=0.5 rise=1",
-             "meas tran t_first when v(p0)=v(n0) cross=1 from=$&t_start",
-             "meas tran t_one when v(p0)=v(n0) cross=3 from=$&t_start",
-             "meas tran t_two when v(p0)=v(n0) cross=5 from=$&t_start",
-             ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def run(folder, name, text):
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, check=False)
-    values = {}
-    for match in re.finditer(r"^(\w+)\s+=\s+(\S+)", log.read_text(), re.M):
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            pass
-    return values
+def check_word(cells, rail, band_early, band_late, full_swing):
+    """Errors of one latched word, as the dnl deck counts them, and the cells left out."""
+    swing = [abs(cell["p_strobe"] - cell["n_strobe"]) for cell in cells]
+    banded = [in_band(cell["last"], cell["fall"], band_early, band_late) for cell in cells]
+    crossed = [index for index, cell in enumerate(cells) if cell["last"] < cell["fall"] - band_early]
+    if not crossed:
+        return len(cells), list(range(len(cells)))
+    edge = max(crossed, key=lambda index: cells[index]["last"])
+    errors = int(swing[edge] < full_swing * rail)
+    skipped = []
+    for index, cell in enumerate(cells):
+        after_edge = (index - edge) % CELLS
+        if banded[index] or (after_edge <= 2 and swing[index] < full_swing * rail):
+            skipped.append(index)
+            errors += after_edge > 2
+        elif int(cell["q"] > rail / 2) != predicted_state(index, cell["crossings"], cell["fall"]):
+            errors += 1
+    return errors, skipped
 
 
 def decode(word):
     reset = np.arange(CELLS) % 2
-    flipped = np.bitwise_xor(word, reset)
+    flipped = np.bitwise_xor(np.asarray(word), reset)
     ones = int(flipped.sum())
     return ones if flipped[0] else (CODES - ones) % CODES
 
 
+# DECK
+def deck_settings(text):
+    def number(pattern):
+        match = re.search(pattern, text, re.M)
+        if not match:
+            raise SweepError(f"benches/dnl.sp has no line matching {pattern!r}")
+        return float(match.group(1))
+    return {"band_early_lsb": number(r"^let band_early_lsb = (\S+)"),
+            "band_late_lsb": number(r"^let band_late_lsb = (\S+)"),
+            "full_swing": number(r"^let full_swing = (\S+) \* rail")}
+
+
+def kit_folder(kit):
+    folder = Path(os.environ["PDK_ROOT"]) / kit / "libs.tech" / "ngspice"
+    if not folder.is_dir():
+        raise SweepError(f"no ngspice folder of {kit} under PDK_ROOT")
+    return folder
+
+
+def corner_header(corner, options, kit):
+    models = kit_folder(kit) / "models"
+    return "\n".join([
+        f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}",
+        f".option seed=1 {options}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+        f".include {ROOT / 'build' / 'cells' / 'all.spice'}",
+    ])
+
+
+def freeze_deck(text, header, draw):
+    if DRAW_LINE not in text:
+        raise SweepError("benches/dnl.sp has no seeded freeze draw to replace")
+    lines = text.replace(DRAW_LINE, f".param freeze_draw = {draw:.6f}").replace("$ROOT", str(ROOT)).splitlines()
+    return "\n".join([lines[0], header, *lines[1:]]) + "\n"
+
+
+# RUNS
+def run(folder, name, text, kit):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    # The kit's .spiceinit finds its device libraries through PDK.
+    with open(log, "w") as out:
+        subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT, check=False,
+                       env=dict(os.environ, PDK=kit))
+    return log.read_text()
+
+
+def read_run(log):
+    figures = {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", log, re.M)}
+    cells, current = [], None
+    start = log.find("\nstrobe_at ")
+    if start < 0:
+        return figures, cells
+    for name, value in re.findall(r"^(\w+)\s+=\s+(\S+)$", log[start:], re.M):
+        value = float(value)
+        if name == "fall":
+            current = {"fall": value, "crossings": []}
+            cells.append(current)
+        elif current is None:
+            continue
+        elif name == "t":
+            current["crossings"].append(value)
+        elif name in ("last", "p_strobe", "n_strobe"):
+            current[name] = value
+        elif name == "q_read":
+            current["q"] = value
+    cells = [cell for cell in cells if {"last", "q", "p_strobe", "n_strobe"} <= cell.keys()]
+    return figures, cells
+
+
+def sweep_corner(corner, steps, args, text, options, settings, kit):
+    folder = Path(args.folder).resolve() / corner["name"]
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_folder(kit) / ".spiceinit", folder / ".spiceinit")
+    header = corner_header(corner, options, kit)
+
+    # Each step is a period over the steps, stretched by a 64th, so the freeze walks through the
+    # codes and, over the whole sweep, through one cell in steps of a cell over the steps.
+    draws = [step / steps * (1 + 1 / CODES) for step in range(steps)]
+
+    def one(step):
+        log = run(folder, f"freeze_{step:02d}", freeze_deck(text, header, draws[step]), kit)
+        return step, read_run(log)
+
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+        results = sorted(pool.map(one, range(steps)))
+
+    rail = corner["vdd"]
+    failures = 0
+    offsets, undecided, short = [], [], []
+    positions, margins, lsbs = [], [], []
+    print(f"corner {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C), {steps} steps")
+    print("step draw word(q31..q0) p deck_errors own_errors skipped edge_offset_ps edge_swing_v")
+    for step, (figures, cells) in results:
+        if len(cells) != CELLS or "freeze_errors" not in figures:
+            print(f"{step:2d} {draws[step]:.4f} no result")
+            failures += 1
+            continue
+        word = [int(cell["q"] > rail / 2) for cell in cells]
+        lsb = figures["t_lsb_ps"] * 1e-12
+        lsbs.append(lsb)
+        errors, skipped = check_word(cells, rail, settings["band_early_lsb"] * lsb, settings["band_late_lsb"] * lsb,
+                                     settings["full_swing"])
+        deck_errors = int(figures["freeze_errors"])
+        failures += (errors > 0) + (deck_errors != errors)
+        positions.append(decode(word))
+        near = min(range(CELLS), key=lambda i: abs(cells[i]["last"] - cells[i]["fall"]))
+        for index, cell in enumerate(cells):
+            offset = cell["last"] - cell["fall"]
+            latched = int(cell["q"] > rail / 2)
+            swing = abs(cell["p_strobe"] - cell["n_strobe"])
+            if index not in skipped:
+                margins.append(abs(cell["q"] - rail / 2))
+            if offset > -2 * lsb:
+                offsets.append(offset / lsb)
+                if latched != predicted_state(index, cell["crossings"], cell["fall"]):
+                    undecided.append(offset / lsb)
+                if offset < 0 and swing < settings["full_swing"] * rail:
+                    short.append(offset / lsb)
+        edge = cells[near]
+        text_word = "".join(str(bit) for bit in word[::-1])
+        print(f"{step:2d} {draws[step]:.4f} {text_word} {positions[-1]:2d} {deck_errors} {errors} "
+              f"{','.join(map(str, skipped)) or '-'} {(edge['last'] - edge['fall']) * 1e12:.1f} "
+              f"{abs(edge['p_strobe'] - edge['n_strobe']):.3f}")
+
+    # BAND
+    def span(values):
+        return f"{min(values):.2f} to {max(values):.2f} LSB" if values else "none"
+    after = sorted(offset for offset in offsets if offset > 0)
+    print(f"last crossings from two cells before the own enable fall on: {span(offsets)}")
+    print(f"latched other than the crossings predict: {len(undecided)} cells, {span(undecided)}")
+    print(f"crossed before the fall and below full swing at the strobe: {len(short)} cells, {span(short)}")
+    print("crossings after the own enable fall, LSB: " + (" ".join(f"{value:.2f}" for value in after) or "none"))
+    if margins:
+        print(f"latched level nearest half the supply, cells outside the band: {min(margins):.3f} V from it")
+    early = max([-value for value in undecided + short if value < 0], default=0.0)
+    late = max(after + [value for value in undecided if value > 0], default=0.0)
+    lsb = np.mean(lsbs) if lsbs else float("nan")
+    print(f"band_early_lsb = {early:.2f} (LSB {lsb * 1e12:.1f} ps)")
+    print(f"band_late_lsb = {late:.2f}")
+
+    # CODES
+    # The sub-cell walk adds one extra code at most once over the sweep.
+    advance = CODES // steps
+    moves = [(b - a) % CODES for a, b in zip(positions, positions[1:])]
+    advancing = len(positions) == steps and all(move in (advance, advance + 1) for move in moves)
+    print(f"p advances by {advance} or {advance + 1} each step = {advancing}, {len(set(positions))} codes seen")
+    failures += not advancing
+    print(f"freeze_failures {corner['name']} = {failures}")
+    return failures
+
+
 def main():
-    parser = argparse.ArgumentParser(description="freeze sweep of the TDC ring and latches")
+    limits = tomllib.loads(LIMITS.read_text())
+    corners = {corner["name"]: corner for corner in limits["corner"]}
+    parser = argparse.ArgumentParser(description="freeze sweep of the TDC ring and latches through the dnl deck")
     parser.add_argument("folder", nargs="?", default=str(ROOT / "build" / "freeze"))
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", type=float, default=25)
-    parser.add_argument("--vdd", type=float, default=1.2)
-    parser.add_argument("--phases", type=int, nargs="*", default=list(range(PHASES)))
-    parser.add_argument("--steps", type=int, default=CODES)
+    parser.add_argument("--corner", nargs="+", choices=list(corners), default=list(corners))
+    parser.add_argument("--steps", type=int, default=32, help="steps at the typical corner")
+    parser.add_argument("--other-steps", type=int, default=8, help="steps at every other corner")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
 
-    folder = Path(args.folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "ihp-sg13g2") / "libs.tech" / "ngspice" / ".spiceinit"
-    shutil.copy(kit, folder / ".spiceinit")
+    text = DECK.read_text()
+    settings = deck_settings(text)
+    options = tomllib.loads(CONFIG.read_text())["spice"]["options"]
+    print(f"band in the deck: {settings['band_early_lsb']:g} LSB before and {settings['band_late_lsb']:g} LSB "
+          f"after the own enable fall; full swing {settings['full_swing']:g} of the supply")
 
-    # PERIOD
-    ring = run(folder, "period", period_deck(args))
-    if not {"t_one", "t_two", "t_first"} <= ring.keys():
-        sys.exit("freeze sweep: the free-running ring did not run")
-    period = ring["t_two"] - ring["t_one"]
-    cell = period / CODES
-    print(f"period_ns = {period * 1e9:.4f}")
-    print(f"t_lsb_ps = {cell * 1e12:.3f}")
-
-    # Freezes start 16 cells into the first lap, clear of the start-up of cell 0.
-    base = ring["t_first"] + 15.5 * cell - (ring["t_start"] - 0.5e-9)
-    jobs = []
-    for phase in args.phases:
-        for step in range(args.steps):
-            fall = base + step * cell + phase * cell / PHASES
-            jobs.append((phase, step, fall))
-
-    def one(job):
-        phase, step, fall = job
-        # The first step runs long enough to time done as well.
-        stop = fall + (3.5e-9 if step == 0 else 1.2e-9)
-        values = run(folder, f"freeze_{phase}_{step:02d}", freeze_deck(fall, stop, args))
-        return job, values
-
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        results = sorted(pool.map(one, jobs))
-
-    # DECODE
     failures = 0
-    half = args.vdd / 2
-    print("phase step word(q31..q0) p mid_swing_cells strobe_ps done_ps")
-    by_phase = {}
-    for (phase, step, fall), values in results:
-        needed = [f"{name}{i}" for name in ("q", "rail_p", "rail_n") for i in range(CELLS)] + ["t_strobe", "t_freeze"]
-        if not all(name in values for name in needed):
-            print(f"{phase} {step:2d} no result")
-            failures += 1
-            continue
-        word = np.array([1 if values[f"q{i}"] > half else 0 for i in range(CELLS)])
-        position = decode(word)
-        mid = [i for i in range(CELLS)
-               if abs(values[f"rail_p{i}"] - values[f"rail_n{i}"]) < MID_SWING * args.vdd]
-        text = "".join(str(b) for b in word[::-1])
-        strobe = (values["t_strobe"] - values["t_freeze"]) * 1e12
-        done = (values.get("t_done", float("nan")) - values["t_freeze"]) * 1e12
-        print(f"{phase} {step:2d} {text} {position:2d} {','.join(map(str, mid)) or '-'} {strobe:.0f} {done:.0f}")
-        by_phase.setdefault(phase, []).append(position)
-
-    # CHECKS
-    for phase, positions in sorted(by_phase.items()):
-        steps = [(b - a) % CODES for a, b in zip(positions, positions[1:])]
-        once = sorted(positions) == list(range(CODES)) if args.steps == CODES else len(set(positions)) == len(positions)
-        advancing = all(s == 1 for s in steps)
-        print(f"phase {phase}: every code once = {once}, advances by one = {advancing}")
-        failures += (not once) + (not advancing)
+    for name in args.corner:
+        steps = args.steps if name == "typical" else args.other_steps
+        if CODES % steps:
+            raise SweepError(f"{steps} steps do not divide {CODES} codes")
+        failures += sweep_corner(corners[name], steps, args, text, options, settings, limits["kit"])
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
     print(f"freeze_failures = {failures}")
     return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except SweepError as error:
+        sys.exit(f"freeze sweep: {error}")
