@@ -81,12 +81,12 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - The fine deck's window of 1.5 us ended before a slow fine conversion was captured, and fine and reference conversions had never run at a corner.
      - serious
      - Every conversion deck runs to 3 us and stops at the capture, with the same done-order measures.
-     - A fine and a reference conversion at ss, 1.08 V, 100 C (doc/runs.md). ``make corners MODE=fine`` has not been run (pending ``corners_fine``).
+     - A fine conversion (schematic) and a reference conversion (drawn blocks extracted) at ss, 1.08 V, 100 C both converted and were captured 1100 and 500 ns after start (doc/runs.md). ``make corners MODE=fine`` has not been run (pending ``corners_fine``).
    * - F5
      - The dnl bench never ended the pulse or strobed the latches, so a failed freeze still passed tdc_dnl.
      - serious
      - After the bins the dnl run ends the pulse at a seeded instant, strobes the latches through strobe_done and compares the latched word with the one the crossing times predict, outside a band around each cell's own freeze instant.
-     - dnl bench at every corner and sample, the project row freeze_word at typical, and the planted fault on the latch inputs.
+     - dnl bench at every corner and sample, the project row freeze_word at typical, and the planted fault that swaps the inputs of latch 9.
    * - F6
      - A coarse counter that slips by one count gives a legal phase and a code 64 LSB off, and passes.
      - moderate
@@ -101,7 +101,7 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - Ten corner runs at 1.32 V read as not converted through the old stop level, and eight were never run again.
      - moderate
      - None in the circuit.
-     - ``make corners MODE=fast`` whole (doc/runs.md).
+     - ``make corners MODE=fast`` was stopped after 7 runs when the blocks were drawn, and has not been run whole on the present design (pending ``corners_fast``).
    * - N1
      - A clock gate open only from arm to capture closes before the divider has formed the gains, so locked rises early and valid stays high.
      - serious

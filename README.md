@@ -18,29 +18,24 @@ A start edge launches a NAND-gated ring of long-channel sg13_lv inverters, and a
 
 ## Results
 
-Every figure below is from the schematic (leaf cells from xschem, blocks in SPICE with estimated wire loads). Nothing is drawn yet. "CI run" is one whole `.ci/run` on a clean clone with an empty HOME, of commit 5606ed4, before the conversion decks' stop level on the converted flag was raised from 0.6 to 0.9 V (doc/notes/converted_stop_level.md), and "signoff sim" runs are `signoff sim signoff/thermometer.toml BENCH --corner CORNER`.
+sense_ring, tdc_ring and latch_bank are drawn in Magic and every bench simulates them extracted (capacitance only). The other blocks and the leaf cells stay schematic with estimated wire loads. Figures marked "signoff sim" come from `signoff sim signoff/thermometer.toml BENCH --corner CORNER` on that design, unless the row says schematic. The table of the last whole CI run, with its CPU time per bench, is in doc/runs.md.
+
+The whole-circuit decks use the truncation-controlled step. `make convergence` (schematic) showed that it reads codes 5.1 % low at typical and 5.5 % low at the slow corner against a 2.5 ps gear step, the same at 25 and 100 C, so every raw code and conversion time below carries that scale. Resolution, the LSB and W come from figure runs within 0.4 % of converged steps.
 
 | figure | value | run |
 |---|---|---|
-| fast conversion at tt, 1.2 V, 25 C | raw code 1423, 68.3 ns from start to done | convert bench, CI run |
-| fast conversion at ss 1.08 V 0 C / ff 1.32 V 100 C / sf / fs | codes 1129 / 1911 / 1439 / 1411, 86.6 / 65.8 / 67.6 / 69.1 ns | convert bench, CI run |
-| mismatch, 30 samples at ss, 1.08 V, 0 C | all 30 convert, codes 1122 to 1136 (3.6 LSB sigma), 86.2 to 87.0 ns | convert bench, CI run and `make mc` |
-| fast codes at 0 / 25 / 50 / 75 / 100 C, typical | 1342 / 1423 / 1505 / 1589 / 1673, smallest rise 81 LSB, longest conversion 82.1 ns | sweep bench, CI run |
-| fast codes at 0 / 25 / 50 / 75 / 100 C, slow corner | 1129 / 1201 / 1273 / 1349 / 1428, smallest rise 72 LSB, longest conversion 108.2 ns | sweep bench, CI run |
-| fast codes at 0 / 25 / 50 / 75 / 100 C, fast corner | 1558 / 1646 / 1734 / 1823 / 1911, smallest rise 88 LSB, longest conversion 65.8 ns | sweep bench, CI run |
-| reference code (one 100 ns clk period), typical / slow / fast | 2161 / 1361 / 3147 | sweep bench, CI run |
-| fast resolution at 25 C, typical | 0.308 C per LSB | resolution bench, CI run |
-| lap time of the sensing ring, tt, 1.2 V, 0 / 25 / 100 C | 3.77 / 4.03 / 4.87 ns (+0.274 %/K) | benches/lap.sp at tt |
-| TDC period and LSB, tt, 1.2 V, 25 C | 2.773 ns, 43.3 ps | dnl bench, signoff sim at typical |
-| worst TDC bin at tt, no mismatch | 0.024 LSB | dnl bench, signoff sim at typical |
-| worst TDC bin, 30 mismatch samples, typical / slow / fast / sf / fs | 0.119 / 0.138 / 0.137 / 0.128 / 0.112 LSB | dnl bench, CI run |
-| fast conversions at tt, ss, ff, sf, fs, 1.08 to 1.32 V, 0 to 100 C | 67 of 75 finished with a code and done in order, and the 8 that timed out at nice 19 converted when run again. Ten at 1.32 V read as not converted through the deck's old stop level (doc/runs.md). Codes rise with temperature everywhere, longest conversion 108.2 ns | `make corners MODE=fast` |
-| fine to fast code-slope ratio, tt, 1.2 V, 25 and 100 C | 8.000 (fine codes 11308 and 13308 in 526 and 633 ns) | `make slope` |
-| freeze sweep, 64 steps from four start phases | every code exactly once, one step at a time | `make freeze` at tt, 1.2 V, 25 C |
-| core power, fast mode at 50 kS/s, tt, 1.2 V, 25 C | 3.71 uW (56.2 pC a conversion, 293 nA idle). The controller is not added yet | power bench, CI run |
-| supply sensitivity at 25 C (stretch row, at most 10 C/V), typical / slow / fast / sf / fs | 213 / 303 / 154 / 219 / 217 C/V, missed | supply bench, CI run |
+| fast conversion at tt, 1.2 V, 25 C | raw code 964, 78.5 ns from start to done, code registered 300 ns after start | convert, signoff sim at typical |
+| fast conversion at ss, 1.08 V, 0 C, 3 mismatch samples and nominal | codes 1198 to 1204, 99.5 to 99.7 ns, all converted (tdc_ring still schematic) | convert, signoff sim at slow |
+| fast codes at 0 to 100 C, slow corner | all five converted, smallest rise 45 LSB, longest conversion 126.0 ns, reference code 780 | sweep, signoff sim at slow |
+| reference conversion at ss, 1.08 V, 100 C | code 777, 203.8 ns from start to done, registered 500 ns after start | convert_ref, signoff sim |
+| fine conversion at ss, 1.08 V, 100 C | code 11343, 832 ns from start to done, registered 1100 ns after start | convert_fine, signoff sim, schematic |
+| fast resolution at 25 C, typical | 0.451 C per LSB (W 71.82 and 75.68 ns, LSB 74.63 and 75.18 ps at 15 and 35 C) | resolution, signoff sim at typical |
+| TDC period and worst bin at tt, no mismatch | 4.81 ns, 0.050 LSB, freeze word right | dnl, signoff sim at typical |
+| drawn blocks | sense_ring lap 4.57 ns, tdc_ring period 4.44 ns, latch_bank resolves 100 mV, all DRC and LVS clean | `signoff run signoff/BLOCK.toml`, extracted |
+| own rule measures on the GDS | LU.b worst 3.07 / 7.0 / 11.1 um (sense_ring, tdc_ring, latch_bank), no wide-line spacing error | `make rules` |
+| freeze sweep, five corners | every word right, latest crossing after a cell's own enable fall 3.3 LSB | `make freeze`, schematic (doc/freeze_sweep.md) |
 
-The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`. The fine-mode and calibrated-error rows wait for the behavioural model. The runs of `make mc`, `make corners` and `make slope` are recorded in doc/runs.md.
+The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`. The fine-mode and calibrated-error rows wait for the behavioural model, and the power row waits for the routed controller. The runs outside CI are recorded in doc/runs.md and doc/freeze_sweep.md.
 
 ## Using it
 
@@ -62,8 +57,12 @@ bash .ci/run                      # installs the packages, builds everything, ru
 | `make typical MODE=fast TEMP=25` | one conversion at the typical corner (MODE=fine for a fine one) |
 | `make corners MODE=fast` | conversions at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V, at 0 to 100 C |
 | `make mc VDD=1.08` | 30 fixed-seed mismatch conversions at the slow corner and 0 C |
-| `make freeze` | the 64-step freeze sweep of the TDC ring and latches from four start phases |
+| `make freeze` | the freeze sweep of the TDC ring and latches at the five corners of the lock |
 | `make slope` | fast and fine conversions at 25 and 100 C, and their code-slope ratio |
+| `make convergence` | fast conversions at typical and slow, 25 and 100 C, at the function step and a 2.5 ps gear step |
+| `make crossings` | convert, reference and dnl runs at the crossings of the ranges beyond the locked corners |
+| `make layout` | the three drawn blocks into `build/layout` (Magic), and `make extract` their extracted netlists |
+| `make rules` | the project's own LU.b and wide-line spacing measures on every drawn GDS |
 
 ## Layout of the repository
 
@@ -71,6 +70,7 @@ bash .ci/run                      # installs the packages, builds everything, ru
 |---|---|
 | `cells/` | xschem leaf cells (sg13_lv devices only) |
 | `blocks/` | hand-written SPICE blocks and the core top |
+| `layout/` | the Magic Tcl drawing of sense_ring, tdc_ring and latch_bank, and the make rules for layout and rule measures |
 | `benches/` | ngspice decks, the whole-circuit circuit and measures, the d_cosim wrapper |
 | `rtl/` | sequencer and decoder in SystemVerilog |
 | `scripts/` | command benches (sweep, resolution, supply, slope), the freeze sweep and the power sum |
@@ -81,12 +81,11 @@ bash .ci/run                      # installs the packages, builds everything, ru
 
 ## Run time
 
-The whole-circuit decks co-simulate only the sequencer and decoder, through a bench wrapper, and run from power-up to the capture of one conversion. Each ngspice run has one thread, and the solver is KLU.
+The whole-circuit decks co-simulate only the sequencer and decoder, through a bench wrapper, and run from the release of the controller's reset to the capture of one conversion. Each ngspice run has one thread, and the solver is KLU. `.ci/run` prints the CPU-minutes of every bench while the tests run, and doc/runs.md keeps that table from the last whole CI run.
 
-| run | time |
+| run | CPU time |
 |---|---|
-| one fast conversion at typical | 208 s (the typical convert deck with KLU, one other run beside it) |
-| one fast conversion, mean of the 35 convert runs of the CI run | 5.0 minutes (eight runs sharing eight cores) |
-| one sweep at the slow corner (six conversions in parallel) | 21.2 CPU minutes (CI run) |
-| one dnl run, mean of 150 in the CI run | 65 s |
-| the whole `.ci/run`, 8 cores | 3,261 s (54 minutes), with `make corners` and `make slope` running at nice 19 beside it |
+| one fast conversion at typical, drawn blocks extracted | 179 s (signoff sim, with other runs beside it) |
+| one sweep at the slow corner (six conversions in parallel) | 20.8 CPU-minutes (signoff sim) |
+| one dnl run at typical / slow / fast | 79 / 112 / 63 s (signoff sim) |
+| resolution bench at typical | 6.1 CPU-minutes (signoff sim) |

@@ -42,6 +42,22 @@ W at 10 ps is 0.11 % above 5 ps, and the LSB at 5 ps is 0.4 % above the 1 ps fig
 
 `signoff sim signoff/thermometer.toml convert_fine --corner slow --at temp=100` on the schematic, with the 3 us window: converted with code 11343, 831.97 ns from start to done and 1099.9 ns from start to capture, done in order. It cost 18.1 CPU-minutes.
 
+## Reference conversion at ss, 1.08 V, 100 C
+
+`signoff sim signoff/thermometer.toml convert_ref --corner slow --at temp=100`, with all three drawn blocks extracted: converted with code 777, 203.8 ns from start to done and 499.9 ns from start to capture, done in order. The first attempt was voided, because the deck's lap measure found no edge of the sensing ring, which stays off in a reference conversion. The lap now reads 0 there, and the bench lists those two measures as allowed to fail.
+
+## Corners, stopped
+
+`make corners MODE=fast JOBS=3` was started on the schematic with the present capture and toggle flip-flop, and stopped after 7 runs when the blocks were drawn, because its figures would no longer describe the design. Every run that finished converted with done in order:
+
+| tt | 0 C | 25 C | 50 C |
+|---|---|---|---|
+| 1.08 V | 1241, 75.7 ns | 1322, 80.5 ns | 1408, 85.4 ns |
+| 1.2 V | 1342, 64.0 ns | 1423, 68.3 ns | |
+| 1.32 V | 1426, 55.9 ns | 1504, 59.8 ns | |
+
+It has not been run whole on the present design (pending corners_fast).
+
 ## Earlier runs
 
 Every run in this part is on the first cut's schematic (xschem leaf cells, SPICE blocks with estimated wire loads), with the sequencer and decoder co-simulated in Icarus. Each section gives what the target printed, failures included.

@@ -1,0 +1,17 @@
+# CPU cost of the sign-off run
+
+The whole `signoff run` is budgeted at 240 CPU-minutes, measured in a whole CI run on 8 cores. The first cut spent about 430. After the changes below it still spends more than the budget, because the drawn blocks made every run longer.
+
+## What costs
+
+A fast conversion of the core takes about 2,000 accepted time points while the rings run, with about 5 Newton iterations each, and 90 % of the time is the device load of about 2,500 PSP transistors (`rusage all` on the typical convert deck, schematic). Idle clk cycles cost little, because their time points converge in one or two iterations. The dnl run needs a 10 ps step, because every coarser one moved a bin by more than 0.03 LSB against a 1 ps run.
+
+## Attempts
+
+1. Idle trimmed. The bench releases the controller's reset before the first clk edge, so arm rises at 10 ns instead of 105 ns, the run stops at the capture, and the step is bounded at 5 ns where the rings are stopped. Time points at typical fell from 2,803 to 2,151, but CPU time only from 198 to 175 s, because the points saved were cheap ones.
+2. A smaller counter stage. The toggle flip-flop lost its output buffers and one clock inverter (28 to 22 devices), which takes 174 devices out of 29 stages. The typical conversion fell to about 160 s with the same code (1423).
+3. Block runs for figures. The resolution bench takes W and the LSB from four block runs in about 4 CPU-minutes instead of two whole conversions, and the dnl run times two laps instead of three.
+
+## Where it stands
+
+With sense_ring, tdc_ring and latch_bank extracted, the typical conversion takes 180 to 235 CPU-seconds and a slow one about 210, and a dnl run 60 to 110 s, because the TDC ring runs 1.6 times slower with the drawn wiring and the conversion lasts 15 % longer. The table of the last whole CI run is in doc/runs.md. The remaining levers are a cheaper extracted netlist (fewer coupling capacitors), fewer devices in the latch bank, and a dnl bin measure that needs fewer time points, and none is in yet. The row stays on the pending list as cpu_budget.
