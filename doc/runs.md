@@ -2,6 +2,25 @@
 
 These are the make targets and single runs that stay outside CI. Each section says which design it ran on. The sections under "Earlier runs" ran on the first cut (capture two edges later, 28-device toggle flip-flops, nothing drawn) and are kept as they printed.
 
+## CPU time of the last whole CI run
+
+A whole `.ci/run` of d0e5b5e on a clean clone with an empty HOME took 3,280 s on 8 cores and ended SIGNOFF FAIL on the thermometer configuration, because mismatch samples 23 and 29 stopped (doc/notes/arm_first_edge.md); that row is now on the pending list. The three drawn-block configurations ended SIGNOFF PASS, pytest ran 397 tests with none failed, and both planted faults were caught. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process).
+
+| bench | ngspice runs | CPU-minutes | budget |
+|---|---|---|---|
+| dnl | 156 | 181.2 | 40 |
+| convert | 35 | 113.2 | 100 |
+| sweep | 18 | 63.6 | 52 |
+| supply | 43 | 31.6 | 10 |
+| resolution | 4 | 6.5 | 5 |
+| power | 1 | 4.8 | 4 |
+| faults | 1 | 1.3 | 6 |
+| latch_bank, sense_ring, tdc_ring configurations | 8 | 2.0 | |
+| KLayout and other tools | | 0.9 | |
+| total | 285 | 405.2 | 240 |
+
+The total is 1.7 times the budget (pending cpu_budget, doc/notes/run_cost.md).
+
 ## Step convergence
 
 `make convergence` runs benches/convert_step.sp, the whole core driven by the bench without the controller, at the truncation-controlled step of the function runs and at a 2.5 ps gear step, at 25 and 100 C. The core outputs are decoded by the decoder's Python reference. It ran on the schematic with the 22-device toggle flip-flop, before the blocks were drawn. The cheap runs gave the same codes as the co-simulated convert deck (1423 and 1674 at typical).
