@@ -7,7 +7,7 @@ import cpu_monitor  # noqa: E402
 
 
 def test_bench_from_a_deck_and_a_command_folder():
-    deck = "/tmp/x/ ngspice -b /ci/main/build/signoff/thermometer/spec/dnl/typical_sample_2/run.sp"
+    deck = "clone/ ngspice -b clone/build/signoff/thermometer/spec/dnl/typical_sample_2/run.sp"
     command = "/ci/main/build/signoff/thermometer/spec/resolution/typical/ ngspice -b width_15c.sp"
     assert cpu_monitor.bench_of("ngspice", deck) == "dnl"
     assert cpu_monitor.bench_of("ngspice", command) == "resolution"
@@ -16,7 +16,7 @@ def test_bench_from_a_deck_and_a_command_folder():
 def test_bench_of_another_configuration_and_elsewhere():
     block = "/ci/main/build/signoff/tdc_ring/spec/ring/tt/ ngspice -b run.sp"
     assert cpu_monitor.bench_of("ngspice", block) == "tdc_ring (ring)"
-    assert cpu_monitor.bench_of("klayout", "/tmp/y/ klayout -b") == "other klayout"
+    assert cpu_monitor.bench_of("klayout", "elsewhere/ klayout -b") == "other klayout"
 
 
 def test_table_sums_by_bench_largest_first():
