@@ -17,7 +17,7 @@ SIM_JOBS = $(if $(JOBS),-j $(JOBS))
 CONVERT_BENCH = $(if $(filter fine,$(MODE)),convert_fine,$(if $(filter fast,$(MODE)),convert,$(error MODE is fast or fine)))
 PROCESS_CORNERS := typical,slow,fast,sf,fs
 
-.PHONY: all netlists cosim test typical corners mc freeze slope convergence crossings clean
+.PHONY: all netlists cosim test typical corners mc mc_fine freeze slope convergence crossings clean
 
 all: netlists cosim
 
@@ -66,6 +66,18 @@ corners: all
 mc: all
 	signoff sim $(CONFIG) convert --corner slow --samples 30 --at vdd=$(VDD) --out build/runs/mc
 
+# A few fine conversions with mismatch at ss, 1.08 V, 0 and 100 C. The specification's mismatch row is
+# on fast mode, so this run adds a fine-mode row with three samples to a copy of the configuration.
+MC_FINE_CONFIG := build/runs/mc_fine.toml
+mc_fine: all
+	@mkdir -p build/runs
+	{ cat $(CONFIG); printf '%s\n' '' '[[spec]]' 'name = "fine_mismatch_converts"' \
+	  'figure = "convert_fine.converted"' 'min = 1' 'corners = ["slow"]' 'samples = 3' \
+	  'reason = "a few fine conversions with mismatch, outside CI"' \
+	  'about = "fine-mode conversions with mismatch that end with a valid code (transistors)"'; } >$(MC_FINE_CONFIG)
+	signoff sim $(MC_FINE_CONFIG) convert_fine $(SIM_JOBS) --corner slow --samples 3 --at temp=0,100 \
+	  --out build/runs/mc_fine
+
 freeze: all
 	python3 scripts/freeze_sweep.py build/freeze --jobs 4
 
@@ -76,14 +88,21 @@ convergence: all
 	signoff sim $(CONFIG) convergence --corner typical,slow --samples 0 --out build/runs/convergence
 
 # The crossings of the ranges beyond the locked corners: ss at 1.32 V and 0 C, ff at 1.08 V and 100 C,
-# and ff at 1.32 V and 0 C, where the TDC and its counters run fastest.
+# and ff at 1.32 V and 0 C, where the TDC and its counters run fastest. Each run goes on after a
+# failure, and the target fails at the end if any run did.
 CROSSING_BENCHES := convert convert_ref dnl
 crossings: all
-	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner slow --samples 0 --at vdd=1.32 --out build/runs/crossings/$$bench-ss-1v32 && \
-	  signoff sim $(CONFIG) $$bench --corner fast --samples 0 --at vdd=1.08 --out build/runs/crossings/$$bench-ff-1v08 && \
-	  signoff sim $(CONFIG) $$bench --corner fast --samples 0 --at temp=0 --out build/runs/crossings/$$bench-ff-0c || exit 1; \
-	done
+	@failed=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner slow --samples 0 --at vdd=1.32 --out build/runs/crossings/$$bench-ss-1v32 || failed=1; \
+	  signoff sim $(CONFIG) $$bench --corner fast --samples 0 --at vdd=1.08 --out build/runs/crossings/$$bench-ff-1v08 || failed=1; \
+	  signoff sim $(CONFIG) $$bench --corner fast --samples 0 --at temp=0 --out build/runs/crossings/$$bench-ff-0c || failed=1; \
+	done; \
+	for block in sense_ring:lap tdc_ring:ring latch_bank:resolve; do \
+	  config=signoff/$${block%%:*}.toml; bench=$${block##*:}; \
+	  signoff sim $$config $$bench --corner ss --samples 0 --at vdd=1.32 --out build/runs/crossings/$$bench-ss-1v32 || failed=1; \
+	  signoff sim $$config $$bench --corner ff --samples 0 --at vdd=1.08 --out build/runs/crossings/$$bench-ff-1v08 || failed=1; \
+	  signoff sim $$config $$bench --corner ff --samples 0 --at temp=0 --out build/runs/crossings/$$bench-ff-0c || failed=1; \
+	done; exit $$failed
 
 clean:
 	rm -rf build

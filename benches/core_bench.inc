@@ -16,7 +16,7 @@ vbench vdd 0 {vdd}
 vground vss 0 0
 
 * CLOCK
-vclock clk_source 0 pulse(0 {vdd} 10n 50p 50p 49.95n 100n)
+vclock clk_source 0 pulse(0 {vdd} 40n 50p 50p 49.95n 100n)
 rclock clk_source clk_in 1k
 xclock_buf clk clk_in vdd vss sg13g2_buf_2
 

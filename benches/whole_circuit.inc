@@ -1,8 +1,8 @@
 .include $ROOT/benches/core_bench.inc
 
 * SEQUENCER AND DECODER
-* The controller's reset falls at 0.5 ns and rises at 2 ns, so arm rises on the first clk edge at 10 ns,
-* after 10 ns of reset of the core from the uic start.
+* The controller's reset falls at 0.5 ns and rises at 2 ns, so arm rises on the first clk edge at 40 ns,
+* after 40 ns of reset of the core from the uic start (doc/notes/arm_first_edge.md).
 vreset reset 0 pwl(0 {vdd} 0.5n {vdd} 0.55n 0 2n 0 2.05n {vdd})
 aclock_bridge [reset clk_in] [reset_d clk_d] bridge_in
 aoutput_bridge [done a10 a9 a8 a7 a6 a5 a4 a3 a2 a1 a0 b10 b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 q31 q30 q29 q28 q27 q26 q25 q24 q23 q22 q21 q20 q19 q18 q17 q16 q15 q14 q13 q12 q11 q10 q9 q8 q7 q6 q5 q4 q3 q2 q1 q0]

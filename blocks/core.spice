@@ -8,8 +8,13 @@
 * ARM BUFFER
 * arm resets over a hundred cells across the core. Driven straight from the controller's output cell its
 * edge took 1.1 ns at tt, and slow-corner mismatch runs stopped with a time step too small during that edge.
+* arm_core carries roughly 1.3 pF of gates and wiring (from its slope of 1 V/ns on one tdc_buf at the slow
+* corner, 0.8 ns edge), and the stops came back, so four drive it in parallel and tdc_leaf drives them.
 xarm_in arm arm_b vdd_core vss tdc_leaf
-xarm_drive arm_b arm_core vdd_core vss tdc_buf
+xarm_drive0 arm_b arm_core vdd_core vss tdc_buf
+xarm_drive1 arm_b arm_core vdd_core vss tdc_buf
+xarm_drive2 arm_b arm_core vdd_core vss tdc_buf
+xarm_drive3 arm_b arm_core vdd_core vss tdc_buf
 cw_arm_core arm_core vss 20f
 
 * LAUNCH GATING

@@ -11,3 +11,5 @@ arm went from the controller's output cell (sg13g2_buf_2 in the benches) straigh
 ## Fix
 
 The core buffers arm itself, with a tdc_leaf inverter and a tdc_buf driver, so every reset sees a sharp edge and the controller's output sees one small gate. With this change, seeds 13 and 19 at the slow corner converted (raw codes 1129 and 1122, 86.5 and 86.3 ns, ngspice on the decks that `make mc` wrote, with the buffer added in the deck's core, schematic).
+
+At the slow corner one tdc_buf still gave arm_core an edge of about 0.8 ns, and mismatch runs stopped again, so four now drive it in parallel (see the note on arm at the first clk edge).
