@@ -76,7 +76,7 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - Start to a registered raw code was t_done plus the synchroniser, a decode state and the captured flag, about 510 ns at the slow corner and 100 C.
      - moderate
      - The raw code is registered on the first edge that sees the synchronised done, with the decoder on the static core outputs, and arm falls on the next edge. The latency is t_done plus at most three clk cycles.
-     - tests/logic/tb_sequencer.sv checks the capture edge and the edges of arm and start for done on either side of a clk edge, and the d_cosim check places the capture at 510 ns. The convert deck prints start to capture (300 ns at every corner).
+     - tests/logic/tb_sequencer.sv checks the capture edge and the edges of arm and start for done on either side of a clk edge, and the d_cosim check places the capture at 510 ns. The convert deck prints start to capture: 300 ns where start to done is under one clk period, 400 ns at the slow corner, where it is just over one (100.7 ns).
    * - F4
      - The fine deck's window of 1.5 us ended before a slow fine conversion was captured, and fine and reference conversions had never run at a corner.
      - serious

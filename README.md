@@ -57,10 +57,11 @@ bash .ci/run                      # installs the packages, builds everything, ru
 | `make typical MODE=fast TEMP=25` | one conversion at the typical corner (MODE=fine for a fine one) |
 | `make corners MODE=fast` | conversions at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V, at 0 to 100 C |
 | `make mc VDD=1.08` | 30 fixed-seed mismatch conversions at the slow corner and 0 C |
+| `make mc_fine` | three fine conversions with mismatch at ss, 1.08 V, each at 0 and 100 C |
 | `make freeze` | the freeze sweep of the TDC ring and latches at the five corners of the lock |
 | `make slope` | fast and fine conversions at 25 and 100 C, and their code-slope ratio |
 | `make convergence` | fast conversions at typical and slow, 25 and 100 C, at the function step and a 2.5 ps gear step |
-| `make crossings` | convert, reference and dnl runs at the crossings of the ranges beyond the locked corners |
+| `make crossings` | convert, reference and dnl runs, and each drawn block's own bench, at the crossings of the ranges beyond the locked corners |
 | `make layout` | the three drawn blocks into `build/layout` (Magic), and `make extract` their extracted netlists |
 | `make rules` | the project's own LU.b and wide-line spacing measures on every drawn GDS |
 

@@ -65,6 +65,20 @@ W at 10 ps is 0.11 % above 5 ps, and the LSB at 5 ps is 0.4 % above the 1 ps fig
 
 `signoff sim signoff/thermometer.toml convert_ref --corner slow --at temp=100`, with all three drawn blocks extracted: converted with code 777, 203.8 ns from start to done and 499.9 ns from start to capture, done in order. The first attempt was voided, because the deck's lap measure found no edge of the sensing ring, which stays off in a reference conversion. The lap now reads 0 there, and the bench lists those two measures as allowed to fail.
 
+## Mismatch at the slow corner
+
+`signoff sim signoff/thermometer.toml convert --corner slow --samples 30`, the run of the mismatch_converts row, with all three drawn blocks extracted, four drivers on arm_core and the first clk edge at 40 ns (doc/notes/arm_first_edge.md). Every sample converted with done in order. The same run with one driver on arm_core had stopped in samples 12 and 18 at 40.7 ns.
+
+| figure | nominal | 30 samples |
+|---|---|---|
+| raw code | 758 | 754 to 762 (sigma 2.36 LSB) |
+| start to done | 100.69 ns | 100.29 to 101.10 ns |
+| start to capture | 400.04 ns | 400.02 to 400.08 ns |
+| lap in the circuit | 6.015 ns | 5.991 to 6.042 ns |
+| TDC LSB in the circuit | 128.2 ps | 127.8 to 128.9 ps |
+
+Start to done is just over one clk period here, so the synchronised done is captured one edge later than at the faster corners.
+
 ## Corners, stopped
 
 `make corners MODE=fast JOBS=3` was started on the schematic with the present capture and toggle flip-flop, and stopped after 7 runs when the blocks were drawn, because its figures would no longer describe the design. Every run that finished converted with done in order:
