@@ -1,4 +1,4 @@
-Latch bank resolving a 100 mV differential input on every latch
+Latch bank resolving a 20 mV differential input on every latch
 
 * SUPPLY
 * The supply node is not called vdd, because ngspice 45 replaces a node named like a parameter
@@ -11,72 +11,72 @@ varm arm 0 pwl(0 0 1n 0 1.02n {vdd})
 vstrobe strobe 0 pwl(0 0 2n 0 2.05n {vdd})
 
 * INPUTS
-* Each latch sees 100 mV about a common level of 0.8 vdd, positive on even latches and negative
+* Each latch sees 20 mV about a common level of 0.8 vdd, positive on even latches and negative
 * on odd ones, so it must return 1 on even and 0 on odd latches.
-vp0 p0 0 {0.8 * vdd + 0.05}
-vn0 n0 0 {0.8 * vdd - 0.05}
-vn1 n1 0 {0.8 * vdd + 0.05}
-vp1 p1 0 {0.8 * vdd - 0.05}
-vp2 p2 0 {0.8 * vdd + 0.05}
-vn2 n2 0 {0.8 * vdd - 0.05}
-vn3 n3 0 {0.8 * vdd + 0.05}
-vp3 p3 0 {0.8 * vdd - 0.05}
-vp4 p4 0 {0.8 * vdd + 0.05}
-vn4 n4 0 {0.8 * vdd - 0.05}
-vn5 n5 0 {0.8 * vdd + 0.05}
-vp5 p5 0 {0.8 * vdd - 0.05}
-vp6 p6 0 {0.8 * vdd + 0.05}
-vn6 n6 0 {0.8 * vdd - 0.05}
-vn7 n7 0 {0.8 * vdd + 0.05}
-vp7 p7 0 {0.8 * vdd - 0.05}
-vp8 p8 0 {0.8 * vdd + 0.05}
-vn8 n8 0 {0.8 * vdd - 0.05}
-vn9 n9 0 {0.8 * vdd + 0.05}
-vp9 p9 0 {0.8 * vdd - 0.05}
-vp10 p10 0 {0.8 * vdd + 0.05}
-vn10 n10 0 {0.8 * vdd - 0.05}
-vn11 n11 0 {0.8 * vdd + 0.05}
-vp11 p11 0 {0.8 * vdd - 0.05}
-vp12 p12 0 {0.8 * vdd + 0.05}
-vn12 n12 0 {0.8 * vdd - 0.05}
-vn13 n13 0 {0.8 * vdd + 0.05}
-vp13 p13 0 {0.8 * vdd - 0.05}
-vp14 p14 0 {0.8 * vdd + 0.05}
-vn14 n14 0 {0.8 * vdd - 0.05}
-vn15 n15 0 {0.8 * vdd + 0.05}
-vp15 p15 0 {0.8 * vdd - 0.05}
-vp16 p16 0 {0.8 * vdd + 0.05}
-vn16 n16 0 {0.8 * vdd - 0.05}
-vn17 n17 0 {0.8 * vdd + 0.05}
-vp17 p17 0 {0.8 * vdd - 0.05}
-vp18 p18 0 {0.8 * vdd + 0.05}
-vn18 n18 0 {0.8 * vdd - 0.05}
-vn19 n19 0 {0.8 * vdd + 0.05}
-vp19 p19 0 {0.8 * vdd - 0.05}
-vp20 p20 0 {0.8 * vdd + 0.05}
-vn20 n20 0 {0.8 * vdd - 0.05}
-vn21 n21 0 {0.8 * vdd + 0.05}
-vp21 p21 0 {0.8 * vdd - 0.05}
-vp22 p22 0 {0.8 * vdd + 0.05}
-vn22 n22 0 {0.8 * vdd - 0.05}
-vn23 n23 0 {0.8 * vdd + 0.05}
-vp23 p23 0 {0.8 * vdd - 0.05}
-vp24 p24 0 {0.8 * vdd + 0.05}
-vn24 n24 0 {0.8 * vdd - 0.05}
-vn25 n25 0 {0.8 * vdd + 0.05}
-vp25 p25 0 {0.8 * vdd - 0.05}
-vp26 p26 0 {0.8 * vdd + 0.05}
-vn26 n26 0 {0.8 * vdd - 0.05}
-vn27 n27 0 {0.8 * vdd + 0.05}
-vp27 p27 0 {0.8 * vdd - 0.05}
-vp28 p28 0 {0.8 * vdd + 0.05}
-vn28 n28 0 {0.8 * vdd - 0.05}
-vn29 n29 0 {0.8 * vdd + 0.05}
-vp29 p29 0 {0.8 * vdd - 0.05}
-vp30 p30 0 {0.8 * vdd + 0.05}
-vn30 n30 0 {0.8 * vdd - 0.05}
-vn31 n31 0 {0.8 * vdd + 0.05}
-vp31 p31 0 {0.8 * vdd - 0.05}
+vp0 p0 0 {0.8 * vdd + 0.01}
+vn0 n0 0 {0.8 * vdd - 0.01}
+vn1 n1 0 {0.8 * vdd + 0.01}
+vp1 p1 0 {0.8 * vdd - 0.01}
+vp2 p2 0 {0.8 * vdd + 0.01}
+vn2 n2 0 {0.8 * vdd - 0.01}
+vn3 n3 0 {0.8 * vdd + 0.01}
+vp3 p3 0 {0.8 * vdd - 0.01}
+vp4 p4 0 {0.8 * vdd + 0.01}
+vn4 n4 0 {0.8 * vdd - 0.01}
+vn5 n5 0 {0.8 * vdd + 0.01}
+vp5 p5 0 {0.8 * vdd - 0.01}
+vp6 p6 0 {0.8 * vdd + 0.01}
+vn6 n6 0 {0.8 * vdd - 0.01}
+vn7 n7 0 {0.8 * vdd + 0.01}
+vp7 p7 0 {0.8 * vdd - 0.01}
+vp8 p8 0 {0.8 * vdd + 0.01}
+vn8 n8 0 {0.8 * vdd - 0.01}
+vn9 n9 0 {0.8 * vdd + 0.01}
+vp9 p9 0 {0.8 * vdd - 0.01}
+vp10 p10 0 {0.8 * vdd + 0.01}
+vn10 n10 0 {0.8 * vdd - 0.01}
+vn11 n11 0 {0.8 * vdd + 0.01}
+vp11 p11 0 {0.8 * vdd - 0.01}
+vp12 p12 0 {0.8 * vdd + 0.01}
+vn12 n12 0 {0.8 * vdd - 0.01}
+vn13 n13 0 {0.8 * vdd + 0.01}
+vp13 p13 0 {0.8 * vdd - 0.01}
+vp14 p14 0 {0.8 * vdd + 0.01}
+vn14 n14 0 {0.8 * vdd - 0.01}
+vn15 n15 0 {0.8 * vdd + 0.01}
+vp15 p15 0 {0.8 * vdd - 0.01}
+vp16 p16 0 {0.8 * vdd + 0.01}
+vn16 n16 0 {0.8 * vdd - 0.01}
+vn17 n17 0 {0.8 * vdd + 0.01}
+vp17 p17 0 {0.8 * vdd - 0.01}
+vp18 p18 0 {0.8 * vdd + 0.01}
+vn18 n18 0 {0.8 * vdd - 0.01}
+vn19 n19 0 {0.8 * vdd + 0.01}
+vp19 p19 0 {0.8 * vdd - 0.01}
+vp20 p20 0 {0.8 * vdd + 0.01}
+vn20 n20 0 {0.8 * vdd - 0.01}
+vn21 n21 0 {0.8 * vdd + 0.01}
+vp21 p21 0 {0.8 * vdd - 0.01}
+vp22 p22 0 {0.8 * vdd + 0.01}
+vn22 n22 0 {0.8 * vdd - 0.01}
+vn23 n23 0 {0.8 * vdd + 0.01}
+vp23 p23 0 {0.8 * vdd - 0.01}
+vp24 p24 0 {0.8 * vdd + 0.01}
+vn24 n24 0 {0.8 * vdd - 0.01}
+vn25 n25 0 {0.8 * vdd + 0.01}
+vp25 p25 0 {0.8 * vdd - 0.01}
+vp26 p26 0 {0.8 * vdd + 0.01}
+vn26 n26 0 {0.8 * vdd - 0.01}
+vn27 n27 0 {0.8 * vdd + 0.01}
+vp27 p27 0 {0.8 * vdd - 0.01}
+vp28 p28 0 {0.8 * vdd + 0.01}
+vn28 n28 0 {0.8 * vdd - 0.01}
+vn29 n29 0 {0.8 * vdd + 0.01}
+vp29 p29 0 {0.8 * vdd - 0.01}
+vp30 p30 0 {0.8 * vdd + 0.01}
+vn30 n30 0 {0.8 * vdd - 0.01}
+vn31 n31 0 {0.8 * vdd + 0.01}
+vp31 p31 0 {0.8 * vdd - 0.01}
 
 * LATCHES
 xlatches strobe arm

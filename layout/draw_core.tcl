@@ -155,18 +155,6 @@ proc spice_value {text} {
     return $text
 }
 
-proc by_order {order a b} {
-    expr {[lsearch $order [lindex $a end]] - [lsearch $order [lindex $b end]]}
-}
-
-# The latch devices are placed in a symmetric order about the tail. Its channel tracks are not
-# symmetric yet, which leaves an offset between 50 and 100 mV (see the note on the offset of the
-# drawn sense-amplifier latch).
-set device_order {
-    sa_latch {xm15 xm14 xm4 xm2 xm1 xm3 xm5 xm19 xm20 xm21 xm12 xm13 xm6 xm8 xm10 xm11 xm9 xm7 xm16 xm17 xm18}
-}
-
-
 # LEAF CELLS
 # One row of devices, NMOS with their substrate tie on the left and PMOS with their well tie
 # on the right, gates contacted on top. Every terminal comes down as a column (source and drain
@@ -174,7 +162,7 @@ set device_order {
 # their own tracks; port nets run on to the bottom edge, where the block picks them up.
 # A dummy keeps the devices and ties every NMOS terminal to vss and every PMOS one to vdd.
 proc draw_cell {cells name {dummy 0}} {
-    global device_gap group_gap half_wire channel_top track_pitch device_order
+    global device_gap group_gap half_wire channel_top track_pitch
     set layout_name [expr {$dummy ? "${name}_dummy" : "${name}_drawn"}]
     set ports [dict get $cells $name ports]
     set nmos {}; set pmos {}
@@ -191,11 +179,6 @@ proc draw_cell {cells name {dummy 0}} {
         }
         set dev [list $type [dict get $params w] [dict get $params l] [dict get $params ng] $drain $gate $source $instance]
         if {$type eq "sg13_lv_nmos"} { lappend nmos $dev } else { lappend pmos $dev }
-    }
-    if {[dict exists $device_order $name]} {
-        set order [dict get $device_order $name]
-        set nmos [lsort -command [list by_order $order] $nmos]
-        set pmos [lsort -command [list by_order $order] $pmos]
     }
     foreach dev [concat $nmos $pmos] { device {*}[lrange $dev 0 3] }
 
@@ -279,11 +262,17 @@ proc draw_cell {cells name {dummy 0}} {
 }
 
 # BLOCKS
+proc lane_width {widths k} {
+    lindex $widths [expr {min($k, [llength $widths] - 1)}]
+}
+
 # rows: list of rows, each a list of slots (lists of instance names, or dummy:CELL).
 # Slot k of every row starts at the same x, after a lane for the risers that join the rows.
 # risers: net -> lane index (lane k lies left of slot k).
-proc draw_block {block rows risers lane_width {pitch 0}} {
-    global root cell_gap block_pitch
+# lane_widths: one width for every lane, or a list whose last width holds for the lanes after it.
+# A cell named in slice_drawers is drawn by its own procedure instead of draw_cell.
+proc draw_block {block rows risers lane_widths {pitch 0}} {
+    global root cell_gap block_pitch slice_drawers
     set cells [read_subckts $root/build/layout/$block.spice]
     set ports [dict get $cells $block ports]
     set instances {}
@@ -301,7 +290,12 @@ proc draw_block {block rows risers lane_width {pitch 0}} {
                 } else {
                     set cell [lindex [dict get $instances $entry] 1]; set key $cell; set dummy 0
                 }
-                if {![dict exists $drawn $key]} { dict set drawn $key [draw_cell $cells $cell $dummy] }
+                if {[dict exists $drawn $key]} continue
+                if {!$dummy && [dict exists $slice_drawers $cell]} {
+                    dict set drawn $key [[dict get $slice_drawers $cell] $cells]
+                } else {
+                    dict set drawn $key [draw_cell $cells $cell $dummy]
+                }
             }
         }
     }
@@ -326,7 +320,12 @@ proc draw_block {block rows risers lane_width {pitch 0}} {
     set slot_widths [lmap width $slot_widths {expr {3 * $width > $pitch ? max($width, $pitch) : $width}}]
     set lanes {}
     set x 0
-    foreach width $slot_widths { lappend lanes $x; incr x [expr {$lane_width + $width}] }
+    set k 0
+    foreach width $slot_widths {
+        lappend lanes $x
+        incr x [expr {[lane_width $lane_widths $k] + $width}]
+        incr k
+    }
     lappend lanes $x
     set lane_used {}
 
@@ -347,7 +346,7 @@ proc draw_block {block rows risers lane_width {pitch 0}} {
         set exits {}
         set k 0
         foreach slot $row {
-            set x [expr {[lindex $lanes $k] + $lane_width}]
+            set x [expr {[lindex $lanes $k] + [lane_width $lane_widths $k]}]
             foreach entry $slot {
                 if {[string match dummy:* $entry]} {
                     set key $entry
@@ -377,7 +376,7 @@ proc draw_block {block rows risers lane_width {pitch 0}} {
                     set offset [llength [lsearch -all -exact [dict values $lane_used] $lane]]
                     dict set lane_used $net $lane
                     dict set riser_x $net [expr {[lindex $lanes $lane] + [u 0.45] + $offset * [u 0.50]}]
-                    if {$offset * [u 0.50] + [u 0.90] > $lane_width} { error "lane $lane holds too many risers" }
+                    if {$offset * [u 0.50] + [u 0.90] > [lane_width $lane_widths $lane]} { error "lane $lane holds too many risers" }
                 }
                 span_add spans $net [dict get $riser_x $net]
             }
@@ -758,6 +757,240 @@ proc draw_tdc_ring {} {
     }
 }
 
+# COMPACT LATCH SLICE
+# One sense-amplifier latch between a vss rail below and a vdd rail above, with every device,
+# track and riser of one side the mirror image of its partner about the tail device (xm1).
+# NMOS gates are contacted upwards and PMOS gates downwards into a middle channel of Metal2
+# tracks. Sources and drains go down or up on Metal1 to Metal2 tracks along the rails, and
+# Metal3 risers join the channels. The ports leave through the bottom edge on Metal4 (vss on
+# Metal1) for the channel of the block.
+# Each entry is {devices offset contacts}, with the device centre in um from the tail and the
+# nets of its contacts from left to right. The clocked PMOS of each side (xm8 with xm10, xm11
+# with xm9) are one two-finger device around their shared vdd contact.
+set latch_nmos {
+    xm15 -4.695 {vss m1}      xm14 -3.585 {m1 q}   xm4 -2.475 {outn x1}  xm2 -1.365 {x1 tail}
+    xm1 0 {tail vss tail}
+    xm3 1.365 {tail x2}       xm5 2.475 {x2 outp}  xm19 3.585 {qb m2}    xm20 4.695 {m2 m3}
+    xm21 5.805 {m3 vss}
+}
+set latch_pmos {
+    xm13 -4.695 {vdd q}       xm12 -3.585 {q vdd}  xm6 -2.475 {outn vdd} {xm8 xm10} -1.11 {outn vdd x1}
+    {xm11 xm9} 1.11 {x2 vdd outp}  xm7 2.475 {vdd outp}  xm16 3.585 {vdd qb}  xm17 4.695 {qb vdd}
+    xm18 5.805 {qb vdd}
+}
+# Middle tracks from the top down. q and qb flank the outn and outp pair, so both see the
+# same kind of neighbour and neither runs beside the clock.
+set latch_middle {q outn outp qb}
+# Rows of the lower channel, row 0 nearest the devices
+set latch_lower {m1 0 x1 0 x2 0 m2 0 tail 1 m3 1}
+set latch_half [u 6.71]
+
+proc gate_pad {x y} {
+    rect metal1 [expr {$x - [u 0.145]}] [expr {$y - [u 0.105]}] [expr {$x + [u 0.145]}] [expr {$y + [u 0.215]}]
+}
+
+proc draw_latch_slice {cells} {
+    global latch_nmos latch_pmos latch_middle latch_lower latch_half rail_height
+    set params_of {}
+    foreach item [dict get $cells sa_latch items] {
+        lassign $item instance drain gate source bulk type
+        set params {}
+        foreach word [lrange $item 6 end] {
+            lassign [split $word =] key value
+            dict set params $key [spice_value $value]
+        }
+        dict set params_of $instance [list $type [dict get $params w] [dict get $params l] [dict get $params ng] $gate]
+    }
+
+    # heights
+    set width [expr {2 * $latch_half}]
+    set xc $latch_half
+    set lower_y [list [u 1.42] [u 1.00]]
+    set n_gates [u 3.17]
+    set middle_pitch [u 0.50]
+    set middle_low [expr {$n_gates + [u 0.65]}]
+    set track_y {}
+    set index 0
+    foreach net $latch_middle {
+        dict set track_y $net [expr {$middle_low + ([llength $latch_middle] - 1 - $index) * $middle_pitch}]
+        incr index
+    }
+    set p_gates [expr {$middle_low + ([llength $latch_middle] - 1) * $middle_pitch + [u 0.65]}]
+    set upper_y [expr {$p_gates + [u 1.40]}]
+    set height [expr {$upper_y + [u 0.40] + $rail_height}]
+
+    # the kit generators load cells of their own, so every device is made before the slice
+    set plan {}
+    foreach row {nmos pmos} {
+        foreach {names offset nets} [set latch_$row] {
+            set total 0; set fingers 0; set gate_nets {}
+            foreach name $names {
+                lassign [dict get $params_of $name] type w length ng gate
+                set total [expr {$total + $w}]
+                incr fingers $ng
+                lappend gate_nets $gate
+            }
+            if {[llength [lsort -unique $gate_nets]] != 1} { error "$names differ in gate" }
+            set info [device $type $total $length $fingers [expr {$row eq "nmos" ? "top" : "bottom"}]]
+            lappend plan [list $row $names $offset $nets $info [lindex $gate_nets 0]]
+        }
+    }
+    load sa_latch_slice -silent
+
+    # rails and ties
+    rect metal1 0 0 $width $rail_height
+    rect metal1 0 [expr {$height - $rail_height}] $width $height
+    rect psd [u 0.15] [u 0.13] [expr {$width - [u 0.15]}] [u 0.47]
+    rect nwell [u 0.35] [expr {$p_gates - [u 0.40]}] [expr {$width - [u 0.35]}] [expr {$height + [u 0.20]}]
+    rect nsd [u 0.75] [expr {$height - [u 0.47]}] [expr {$width - [u 0.75]}] [expr {$height - [u 0.13]}]
+    for {set x [u 0.50]} {$x < $width - [u 0.40]} {incr x [u 1.00]} { pad psc $x [u 0.30] [u 0.16] [u 0.16] }
+    for {set x [u 0.90]} {$x < $width - [u 0.80]} {incr x [u 1.00]} { pad nsc $x [expr {$height - [u 0.30]}] [u 0.16] [u 0.16] }
+
+    # devices; contacts as {row x y_low y_high net}, gates as {row xs y net}
+    set contacts {}
+    set gates {}
+    foreach entry $plan {
+        lassign $entry row names offset nets info gate
+        if {[llength [dict get $info contacts]] != [llength $nets]} { error "$names: [llength $nets] nets for [llength [dict get $info contacts]] contacts" }
+        set gate_y [lindex [dict get $info gates] 0 1]
+        set ox [expr {$xc + [u $offset]}]
+        set oy [expr {($row eq "nmos" ? $n_gates : $p_gates) - $gate_y}]
+        getcell [dict get $info def] child 0 0 parent $ox $oy
+        foreach contact [dict get $info contacts] net $nets {
+            lassign $contact cx y1 y2
+            lappend contacts [list $row [expr {$ox + $cx}] [expr {$oy + $y1}] [expr {$oy + $y2}] $net]
+        }
+        set xs [lmap point [dict get $info gates] { expr {$ox + [lindex $point 0]} }]
+        set y [expr {$oy + $gate_y}]
+        if {[llength $xs] > 1} { rect metal1 [expr {[lindex $xs 0] - [u 0.13]}] [expr {$y - [u 0.08]}] [expr {[lindex $xs end] + [u 0.13]}] [expr {$y + [u 0.08]}] }
+        lappend gates [list $row $xs $y $gate]
+    }
+
+    # risers, at the one contact that a net has in a channel
+    set count {}
+    foreach contact $contacts {
+        lassign $contact row x y1 y2 net
+        dict incr count "$row $net"
+    }
+    set riser_x {}
+    set riser_ends {}
+    foreach contact $contacts {
+        lassign $contact row x y1 y2 net
+        if {$net in {vdd vss}} continue
+        set other [expr {$row eq "nmos" ? "pmos" : "nmos"}]
+        if {[dict get $count "$row $net"] == 1 && ([dict exists $count "$other $net"] || $net in $latch_middle)} {
+            if {[dict exists $riser_x $net]} continue
+            set y [expr {($y1 + $y2) / 2}]
+            dict set riser_x $net $x
+            dict lappend riser_ends $net $y
+            stack $x $y 1 3
+            # The contact of a clocked PMOS is short, so its via gets more Metal1 for the minimum area.
+            rect metal1 [expr {$x - [u 0.13]}] [expr {$y - [u 0.145]}] [expr {$x + [u 0.13]}] [expr {$y + [u 0.25]}]
+        }
+    }
+
+    # lower and upper channels
+    set exits {}
+    set spans {nmos {} pmos {}}
+    set channel_y {}
+    foreach contact $contacts {
+        lassign $contact row x y1 y2 net
+        if {$row eq "nmos"} {
+            if {$net eq "vss"} { column metal1 $x [expr {$y1 + [u 0.10]}] [expr {$rail_height / 2}]; continue }
+            if {![dict exists $latch_lower $net]} continue
+            set y [lindex $lower_y [dict get $latch_lower $net]]
+            column metal1 $x [expr {$y1 + [u 0.10]}] [expr {$y - [u 0.15]}]
+        } else {
+            if {$net eq "vdd"} { column metal1 $x [expr {$y2 - [u 0.10]}] [expr {$height - $rail_height / 2}]; continue }
+            if {[dict get $count "pmos $net"] == 1} continue
+            set y $upper_y
+            column metal1 $x [expr {$y2 - [u 0.10]}] [expr {$y + [u 0.15]}]
+        }
+        stack $x $y 1 2
+        dict set channel_y $row $net $y
+        dict with spans { span_add $row $net $x }
+    }
+    foreach row {nmos pmos} {
+        dict for {net span} [dict get $spans $row] {
+            set y [dict get $channel_y $row $net]
+            if {[dict exists $riser_x $net]} {
+                set x [dict get $riser_x $net]
+                track $y [expr {min([lindex $span 0], $x)}] [expr {max([lindex $span 1], $x)}] metal2
+                stack $x $y 2 3
+                dict lappend riser_ends $net $y
+            } else {
+                track $y {*}$span metal2
+            }
+        }
+    }
+
+    # gates: a strap joins the gates of a column, and the middle tracks join the straps
+    set middle_spans {}
+    foreach gate $gates {
+        lassign $gate row xs y net
+        if {$row ne "nmos" || [llength $xs] > 1} continue
+        set x [lindex $xs 0]
+        foreach partner $gates {
+            lassign $partner p_row p_xs p_y p_net
+            if {$p_row eq "pmos" && [lindex $p_xs 0] == $x && $p_net eq $net} { column metal1 $x $y $p_y }
+        }
+        if {$net in $latch_middle} {
+            stack $x [dict get $track_y $net] 1 2
+            span_add middle_spans $net $x
+        } else {
+            gate_pad $x $y
+            stack $x $y 1 4 1
+            column metal4 $x [expr {$y + [u 0.15]}] 0
+            lappend exits [list gate $x $net]
+        }
+    }
+    dict for {net x} $riser_x {
+        if {![dict exists $track_y $net]} continue
+        span_add middle_spans $net $x
+        stack $x [dict get $track_y $net] 2 3
+        dict lappend riser_ends $net [dict get $track_y $net]
+    }
+    dict for {net span} $middle_spans { track [dict get $track_y $net] {*}$span metal2 }
+    dict for {net ys} $riser_ends {
+        set ys [lsort -integer $ys]
+        column metal3 [dict get $riser_x $net] [expr {[lindex $ys 0] - [u 0.15]}] [expr {[lindex $ys end] + [u 0.15]}]
+    }
+
+    # strobe: both bars of clocked gates meet a Metal4 column on the axis
+    set clock_xs {}
+    foreach gate $gates {
+        lassign $gate row xs y net
+        if {$net eq "clk" && $row eq "pmos"} { lappend clock_xs {*}$xs }
+    }
+    set clock_xs [lsort -integer $clock_xs]
+    rect metal1 [expr {[lindex $clock_xs 0] - [u 0.13]}] [expr {$p_gates - [u 0.08]}] [expr {[lindex $clock_xs end] + [u 0.13]}] [expr {$p_gates + [u 0.08]}]
+    stack $xc $p_gates 1 4 1
+    stack $xc $n_gates 1 4 1
+    column metal4 $xc [expr {$p_gates + [u 0.15]}] 0
+    lappend exits [list gate $xc clk]
+
+    # Exits. q leaves opposite arm, and a vss shield stands beside each input, so that every
+    # exit column has the mirror image of its neighbours on Metal4.
+    set x [expr {$xc - [u 5.805]}]
+    track $n_gates $x [dict get $riser_x q] metal3
+    stack $x $n_gates 3 4
+    column metal4 $x [expr {$n_gates + [u 0.15]}] 0
+    lappend exits [list gate $x q]
+    foreach side {-1 1} {
+        set x [expr {$xc + $side * [u 2.35]}]
+        stack $x [expr {$rail_height / 2}] 1 4 1
+        column metal4 $x 0 [expr {$n_gates + [u 0.30]}]
+    }
+    stack [u 0.35] [expr {$height - $rail_height / 2}] 1 4 1
+    column metal4 [u 0.35] [expr {$height - $rail_height / 2 + [u 0.15]}] 0
+    lappend exits [list gate [u 0.35] vdd] [list sd [expr {$width - [u 0.35]}] vss]
+
+    puts "latch slice: [expr {$width / 200.0}] x [expr {$height / 200.0}] um"
+    return [dict create name sa_latch_slice width $width top [expr {$height + [u 0.20]}] bottom 0 \
+        exits [lsort -integer -index 1 $exits] ports [dict get $cells sa_latch ports]]
+}
+set slice_drawers {sa_latch draw_latch_slice}
+
 # PLANS
 # The sensing ring is folded into its one row (stages 0, 14, 1, 13, ...), so every link,
 # the closing one too, spans one or two slots.
@@ -770,8 +1003,11 @@ proc ring_order {count} {
     return $order
 }
 
-# Slot pitch of the latch bank, the pitch of the first one-row TDC cell
-set tdc_pitch [u 32.6]
+# The latch bank follows the TDC ring, latches 0 to 15 left to right above latches 31 to 16 at
+# the width of the TDC slice, so latch i lies under cell i. The pitch is written out because the
+# ring is drawn in a run of its own, and it must change with the slice. Only the lane left of
+# the strobe buffers holds risers, so the latch slots have no lanes between them.
+set tdc_pitch [u 15.51]
 
 switch $block {
     sense_ring {
@@ -798,7 +1034,7 @@ switch $block {
             lappend top xlatch$i
             lappend bottom xlatch[expr {31 - $i}]
         }
-        draw_block latch_bank [list $top $bottom] {vdd 0 vss 0 arm 0 strobe_b 0} [u 2.4] $tdc_pitch
+        draw_block latch_bank [list $top $bottom] {vdd 0 vss 0 arm 0 strobe_b 0} [list [u 2.4] 0] $tdc_pitch
     }
 }
 

@@ -31,8 +31,8 @@ The whole-circuit decks use the truncation-controlled step. `make convergence` (
 | fine conversion at ss, 1.08 V, 100 C | code 11343, 832 ns from start to done, registered 1100 ns after start | convert_fine, signoff sim, schematic |
 | fast resolution at 25 C, typical | 0.451 C per LSB (W 71.82 and 75.68 ns, LSB 74.63 and 75.18 ps at 15 and 35 C) | resolution, signoff sim at typical |
 | TDC period and worst bin at tt, no mismatch | 4.81 ns, 0.050 LSB, freeze word right | dnl, signoff sim at typical |
-| drawn blocks | sense_ring lap 4.57 ns, tdc_ring period 4.44 ns, latch_bank resolves 100 mV, all DRC and LVS clean | `signoff run signoff/BLOCK.toml`, extracted |
-| own rule measures on the GDS | LU.b worst 3.07 / 7.0 / 11.1 um (sense_ring, tdc_ring, latch_bank), no wide-line spacing error | `make rules` |
+| drawn blocks | sense_ring lap 4.57 ns, tdc_ring period 4.44 ns, latch_bank resolves 10 mV at tt, ss and ff (row at 20 mV), all DRC and LVS clean | `signoff run signoff/BLOCK.toml` and `signoff sim`, extracted |
+| own rule measures on the GDS | LU.b worst 3.07 / 5.83 / 2.48 um (sense_ring, tdc_ring, latch_bank), no wide-line spacing error | `make rules` |
 | freeze sweep, five corners | every word right, latest crossing after a cell's own enable fall 3.3 LSB | `make freeze`, schematic (doc/freeze_sweep.md) |
 
 The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`. The fine-mode and calibrated-error rows wait for the behavioural model, and the power row waits for the routed controller. The runs outside CI are recorded in doc/runs.md and doc/freeze_sweep.md.
