@@ -21,8 +21,12 @@ stop when v(converted) > 0.9
 stop when v(error) > 0.9
 tran 1n 3u 0 5n uic
 let half = 0.5*v(vdd)[0]
-meas tran t_start when v(start)=$&half rise=1
-meas tran t_done when v(done)=$&half rise=1
+
+* EDGES
+* The supply step of the uic start lifts start above half the supply for an instant at some corners,
+* so every edge is looked for after 10 ns, long before arm rises on the first clk edge at 40 ns.
+meas tran t_start when v(start)=$&half rise=1 from=10n
+meas tran t_done when v(done)=$&half rise=1 from=t_start
 let t_conv_ns = (t_done - t_start)*1e9
 
 * START TO CAPTURE
@@ -42,8 +46,8 @@ let lap_ns = (close_last - close_first)/8*1e9
 let t_lsb_ps = (clka_last - clka_first)/10/64*1e12
 
 * done must be low when start rises and stay low until the pulse into the TDC has ended.
-meas tran done_at_start find v(done) when v(start)=$&half rise=1
-meas tran t_pulse_end when v(xcore.tdc_enable)=$&half fall=1
+meas tran done_at_start find v(done) when v(start)=$&half rise=1 from=10n
+meas tran t_pulse_end when v(xcore.tdc_enable)=$&half fall=1 from=t_start
 let done_in_order = (done_at_start lt half) and (t_done gt t_pulse_end)
 let last = length(time) - 1
 let converted = (v(converted)[last] gt half) and done_in_order

@@ -24,8 +24,8 @@ stop when v(done) > 0.9
 tran 1n 400n 0 5n uic
 
 let half = 0.5*v(vdd)[0]
-meas tran t_start when v(start)=$&half rise=1
-meas tran t_done when v(done)=$&half rise=1
+meas tran t_start when v(start)=$&half rise=1 from=3n
+meas tran t_done when v(done)=$&half rise=1 from=t_start
 meas tran close_first when v(xcore.close)=$&half rise=2 from=t_start
 meas tran close_last when v(xcore.close)=$&half rise=10 from=t_start
 meas tran clka_first when v(xcore.clka)=$&half rise=2 from=t_start

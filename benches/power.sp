@@ -16,9 +16,9 @@ set num_threads=1
 set xtrtol=7
 tran 1n 1.6u uic
 let half = 0.5*v(vdd)[0]
-meas tran t_arm_rise when v(arm)=$&half rise=1
-meas tran t_start_fall when v(start)=$&half fall=1
-meas tran t_converted when v(converted)=$&half rise=1
+meas tran t_arm_rise when v(arm)=$&half rise=1 from=10n
+meas tran t_start_fall when v(start)=$&half fall=1 from=t_arm_rise
+meas tran t_converted when v(converted)=$&half rise=1 from=t_arm_rise
 
 * The window closes 100 ns after start falls, when the rings have stopped, and the idle current is taken over
 * the four whole clk periods after it, because the reference gate's flip-flops are clocked all the time.

@@ -81,7 +81,7 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - The fine deck's window of 1.5 us ended before a slow fine conversion was captured, and fine and reference conversions had never run at a corner.
      - serious
      - Every conversion deck runs to 3 us and stops at the capture, with the same done-order measures.
-     - A fine conversion (schematic) and a reference conversion (drawn blocks extracted) at ss, 1.08 V, 100 C both converted and were captured 1100 and 500 ns after start (doc/runs.md). ``make corners MODE=fine`` has not been run (pending ``corners_fine``).
+     - A fine conversion (schematic) and a reference conversion (drawn blocks extracted) at ss, 1.08 V, 100 C both converted and were captured 1100 and 500 ns after start. Ten fine conversions at the ends of the ranges converted, the longest registered 1200 ns after start (doc/runs.md). ``make corners MODE=fine`` has not been run whole (pending ``corners_fine``).
    * - F5
      - The dnl bench never ended the pulse or strobed the latches, so a failed freeze still passed tdc_dnl.
      - serious
@@ -95,13 +95,13 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
    * - F7
      - The rails of each TDC cell are held complementary only by a weak keeper, and no fine or reference conversion had run with mismatch.
      - moderate
-     - None in the circuit until a run shows a fault.
-     - Fine conversions with mismatch at ss, 1.08 V, 0 and 100 C have not been run (pending ``mismatch_fine``).
+     - None in the circuit, because no run showed a fault.
+     - ``make mc_fine``: three mismatch samples of a fine conversion at ss, 1.08 V, at 0 and at 100 C all converted, codes 6106 to 6123 and 7719 to 7742 (doc/runs.md).
    * - F8
      - Ten corner runs at 1.32 V read as not converted through the old stop level, and eight were never run again.
      - moderate
      - None in the circuit.
-     - ``make corners MODE=fast`` was stopped after 7 runs when the blocks were drawn, and has not been run whole on the present design (pending ``corners_fast``).
+     - ``make corners MODE=fast`` ran whole on the drawn design: all 75 runs converted with done in order, the code rising by 45 LSB at least per 25 C (doc/runs.md). The fs runs first showed conversion times near 220 ns, because the deck found the start edge at the uic start (doc/notes/start_uic_glitch.md).
    * - N1
      - A clock gate open only from arm to capture closes before the divider has formed the gains, so locked rises early and valid stays high.
      - serious

@@ -24,11 +24,13 @@ The whole-circuit decks use the truncation-controlled step. `make convergence` (
 
 | figure | value | run |
 |---|---|---|
-| fast conversion at tt, 1.2 V, 25 C | raw code 964, 78.5 ns from start to done, code registered 300 ns after start | convert, signoff sim at typical |
-| fast conversion at ss, 1.08 V, 0 C, 3 mismatch samples and nominal | codes 1198 to 1204, 99.5 to 99.7 ns, all converted (tdc_ring still schematic) | convert, signoff sim at slow |
+| fast conversion at tt, 1.2 V, 25 C | raw code 976, 78.5 ns from start to done, code registered 300 ns after start | `make corners MODE=fast` |
+| fast conversions at 5 corners, 1.08 to 1.32 V, 0 to 100 C | all 75 converted, code rising by 45 LSB at least per 25 C, longest 125.8 ns (ss, 1.08 V, 100 C) | `make corners MODE=fast` (doc/runs.md) |
+| crossings (ss at 1.32 V and 0 C, ff at 1.08 V and 100 C, ff at 1.32 V and 0 C) | every convert, reference, dnl and block run passed; largest reference code 1942 | `make crossings` (doc/runs.md) |
+| fine conversions with mismatch at ss, 1.08 V, 3 samples at 0 and 100 C | all converted, codes 6106 to 6123 and 7719 to 7742, up to 974 ns | `make mc_fine` |
 | fast codes at 0 to 100 C, slow corner | all five converted, smallest rise 45 LSB, longest conversion 126.0 ns, reference code 780 | sweep, signoff sim at slow |
 | reference conversion at ss, 1.08 V, 100 C | code 777, 203.8 ns from start to done, registered 500 ns after start | convert_ref, signoff sim |
-| fine conversion at ss, 1.08 V, 100 C | code 11343, 832 ns from start to done, registered 1100 ns after start | convert_fine, signoff sim, schematic |
+| fine conversions at the ends of the ranges (10 of 75 corner runs) | all converted, codes 6094 to 9545, longest 972 ns from start to done (ss, 1.08 V, 100 C) | convert_fine, signoff sim (doc/runs.md) |
 | fast resolution at 25 C, typical | 0.451 C per LSB (W 71.82 and 75.68 ns, LSB 74.63 and 75.18 ps at 15 and 35 C) | resolution, signoff sim at typical |
 | TDC period and worst bin at tt, no mismatch | 4.81 ns, 0.050 LSB, freeze word right | dnl, signoff sim at typical |
 | drawn blocks | sense_ring lap 4.57 ns, tdc_ring period 4.44 ns, latch_bank resolves 10 mV at tt, ss and ff (row at 20 mV), all DRC and LVS clean | `signoff run signoff/BLOCK.toml` and `signoff sim`, extracted |

@@ -67,7 +67,7 @@ W at 10 ps is 0.11 % above 5 ps, and the LSB at 5 ps is 0.4 % above the 1 ps fig
 
 ## Mismatch at the slow corner
 
-`signoff sim signoff/thermometer.toml convert --corner slow --samples 30`, the run of the mismatch_converts row, with all three drawn blocks extracted, four drivers on arm_core and the first clk edge at 40 ns (doc/notes/arm_first_edge.md). Every sample converted with done in order. The same run with one driver on arm_core had stopped in samples 12 and 18 at 40.7 ns.
+`signoff sim signoff/thermometer.toml convert --corner slow --samples 30`, the run of the mismatch_converts row, with all three drawn blocks extracted, four drivers on arm_core and the first clk edge at 40 ns (doc/notes/arm_first_edge.md). It ran with the latch bank of the one-row generator, before the compact latch slice. Every sample converted with done in order. The same run with one driver on arm_core had stopped in samples 12 and 18 at 40.7 ns.
 
 | figure | nominal | 30 samples |
 |---|---|---|
@@ -79,17 +79,84 @@ W at 10 ps is 0.11 % above 5 ps, and the LSB at 5 ps is 0.4 % above the 1 ps fig
 
 Start to done is just over one clk period here, so the synchronised done is captured one edge later than at the faster corners.
 
-## Corners, stopped
+## Crossings of the ranges
 
-`make corners MODE=fast JOBS=3` was started on the schematic with the present capture and toggle flip-flop, and stopped after 7 runs when the blocks were drawn, because its figures would no longer describe the design. Every run that finished converted with done in order:
+`make crossings` ran once on the present design (compact latch slice, four arm drivers, drawn blocks extracted). It runs the convert, reference and dnl decks of signoff/thermometer.toml and each drawn block's own bench at ss with 1.32 V and 0 C, ff with 1.08 V and 100 C, and ff with 1.32 V and 0 C, where the TDC and its counters run fastest. Every run passed. The design has no passive device, so a crossing of passives against transistors does not arise.
 
-| tt | 0 C | 25 C | 50 C |
+| run | ss, 1.32 V, 0 C | ff, 1.08 V, 100 C | ff, 1.32 V, 0 C |
 |---|---|---|---|
-| 1.08 V | 1241, 75.7 ns | 1322, 80.5 ns | 1408, 85.4 ns |
-| 1.2 V | 1342, 64.0 ns | 1423, 68.3 ns | |
-| 1.32 V | 1426, 55.9 ns | 1504, 59.8 ns | |
+| convert: code, start to done, start to capture | 899, 71.5 ns, 300 ns | 1196, 96.4 ns, 300 ns | 1081, 57.5 ns, 300 ns |
+| convert_ref: code, start to done | 1301, 202.4 ns | 1278, 203.0 ns | 1942, 201.8 ns |
+| dnl: worst bin, freeze errors, period | 0.050 LSB, 0, 4.71 ns | 0.051 LSB, 0, 4.72 ns | 0.051 LSB, 0, 3.18 ns |
+| sense_ring lap (3 to 7.5 ns) | 4.17 ns | 5.64 ns | 3.36 ns |
+| tdc_ring period, all cells enabled (1 to 4.5 ns) | 4.39 ns | 4.42 ns | 2.96 ns |
+| latch_bank, latches right at 20 mV | 32 | 32 | 32 |
 
-It has not been run whole on the present design (pending corners_fast).
+The fastest TDC gives the largest reference code, 1942, well inside the 17-bit raw code. The TDC ring's period at ff, 1.08 V, 100 C is 0.08 ns under its row's maximum.
+
+## Corners
+
+`make corners MODE=fast` ran whole on the present design (compact latch slice, four arm drivers, drawn blocks extracted): one fast conversion at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V, and at 0 to 100 C, 75 runs. It was run in parts, so its runs sit in four output folders. The three ff runs at 100 C were stopped with their process by mistake and run again alone. The fs runs were run again after the fix of the start edge (doc/notes/start_uic_glitch.md), with the same codes and the conversion times below; every other run is unaffected, because its start edge was found at 140.1 ns.
+
+Every run converted with done in order. The code rises with temperature in every column, by 45 LSB at least between neighbouring temperatures. The longest conversion is 125.8 ns (ss, 1.08 V, 100 C), and the code is registered 300 ns after start, or 400 ns where start to done is just over one clk period. Each cell gives the raw code and start to done.
+
+| tt | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 849, 87.3 ns | 907, 92.8 ns | 967, 98.5 ns | 1024, 104.3 ns | 1070, 110.2 ns |
+| 1.20 V | 920, 73.6 ns | 976, 78.5 ns | 1033, 83.6 ns | 1091, 88.8 ns | 1146, 94.2 ns |
+| 1.32 V | 977, 64.1 ns | 1031, 68.5 ns | 1087, 73.1 ns | 1142, 77.8 ns | 1199, 82.7 ns |
+
+| ss | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 768, 100.7 ns | 814, 106.9 ns | 864, 113.2 ns | 916, 119.5 ns | 970, 125.8 ns |
+| 1.20 V | 840, 83.2 ns | 888, 88.7 ns | 936, 94.4 ns | 986, 100.1 ns | 1039, 105.9 ns |
+| 1.32 V | 899, 71.5 ns | 944, 76.4 ns | 990, 81.4 ns | 1039, 86.6 ns | 1089, 91.9 ns |
+
+| ff | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 955, 76.1 ns | 1018, 81.0 ns | 1071, 86.3 ns | 1133, 91.4 ns | 1196, 96.4 ns |
+| 1.20 V | 1023, 65.2 ns | 1086, 69.7 ns | 1143, 74.4 ns | 1203, 79.1 ns | 1261, 83.9 ns |
+| 1.32 V | 1081, 57.5 ns | 1142, 61.6 ns | 1203, 65.7 ns | 1261, 70.1 ns | 1318, 74.5 ns |
+
+| sf | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 861, 86.6 ns | 917, 92.0 ns | 976, 97.5 ns | 1037, 103.2 ns | 1089, 108.9 ns |
+| 1.20 V | 934, 73.1 ns | 989, 77.8 ns | 1044, 82.8 ns | 1103, 87.8 ns | 1161, 93.0 ns |
+| 1.32 V | 991, 63.7 ns | 1044, 68.0 ns | 1097, 72.4 ns | 1153, 77.0 ns | 1208, 81.7 ns |
+
+| fs | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 837, 88.1 ns | 893, 93.8 ns | 953, 99.7 ns | 1009, 105.6 ns | 1058, 111.6 ns |
+| 1.20 V | 908, 74.1 ns | 963, 79.2 ns | 1019, 84.4 ns | 1073, 89.9 ns | 1129, 95.3 ns |
+| 1.32 V | 965, 64.5 ns | 1019, 69.0 ns | 1074, 73.8 ns | 1129, 78.6 ns | 1183, 83.7 ns |
+
+## Fine conversions at the corners, in part
+
+`make corners MODE=fine` costs about 75 fine conversions of 18 to 24 CPU-minutes each, more than three hours of the 8 cores, and was not run whole. Ten of its runs were made with `signoff sim signoff/thermometer.toml convert_fine`, at the ends of the ranges, on the present design. All ten converted with done in order and were registered within the 3 us window.
+
+| corner | code, start to done, start to capture |
+|---|---|
+| tt, 1.08 V, 0 C | 6744, 672.7 ns, 900 ns |
+| tt, 1.32 V, 0 C | 7765, 494.8 ns, 700 ns |
+| tt, 1.08 V, 100 C | 8528, 852.9 ns, 1100 ns |
+| tt, 1.32 V, 100 C | 9545, 640.3 ns, 900 ns |
+| ss, 1.08 V, 0 C | 6094, 774.5 ns, 1000 ns |
+| ss, 1.32 V, 0 C | 7142, 552.0 ns, 800 ns |
+| ss, 1.08 V, 100 C | 7699, 972.1 ns, 1200 ns |
+| ss, 1.32 V, 100 C | 8659, 710.9 ns, 1000 ns |
+| ff, 1.32 V, 0 C | 8589, 444.5 ns, 700 ns |
+| ff, 1.08 V, 100 C | 9517, 747.4 ns, 1000 ns |
+
+## Fine conversions with mismatch
+
+`make mc_fine` ran three fixed-seed mismatch samples of a fine conversion at ss, 1.08 V, at 0 C and at 100 C, on the present design. All six converted with done in order.
+
+| temperature | codes | start to done | start to capture |
+|---|---|---|---|
+| 0 C | 6106 to 6123 | 773.7 to 775.4 ns | 1000 ns |
+| 100 C | 7719 to 7742 | 971.8 to 973.9 ns | 1200 ns |
+
+The spread of 17 and 23 LSB is about 0.3 % of the code, against about 1 % of the fast code over the 30 fast samples, because the fine pulse averages eight times more laps.
 
 ## Earlier runs
 

@@ -12,6 +12,10 @@ A fast conversion of the core takes about 2,000 accepted time points while the r
 2. A smaller counter stage. The toggle flip-flop lost its output buffers and one clock inverter (28 to 22 devices), which takes 174 devices out of 29 stages. The typical conversion fell to about 160 s with the same code (1423).
 3. Block runs for figures. The resolution bench takes W and the LSB from four block runs in about 4 CPU-minutes instead of two whole conversions, and the dnl run times two laps instead of three.
 
+## Where the time goes
+
+`rusage all` on the dnl deck of typical sample 1 (drawn blocks extracted, ngspice alone on its deck while other runs shared the machine) gave 1,617 time points and 5,186 Newton iterations in 92 s of analysis. The device load took 83 s, the KLU factor 4.4 s and the solve 1.1 s. The same deck with every coupling capacitor below 1 fF moved to ground on both nets took 95 s, so the 5,900 extracted capacitors cost nothing that matters. The time is the PSP evaluation of every transistor at every iteration, about 16 ms per iteration, and only fewer time points or fewer transistors will cut it.
+
 ## Where it stands
 
 With sense_ring, tdc_ring and latch_bank extracted, the typical conversion takes 180 to 235 CPU-seconds and a slow one about 210, and a dnl run 60 to 110 s, because the TDC ring runs 1.6 times slower with the drawn wiring and the conversion lasts 15 % longer. The table of the last whole CI run is in doc/runs.md. The remaining levers are a cheaper extracted netlist (fewer coupling capacitors), fewer devices in the latch bank, and a dnl bin measure that needs fewer time points, and none is in yet. The row stays on the pending list as cpu_budget.
