@@ -26,7 +26,8 @@ xload close close_load vdd vss inv
 .control
 set num_threads=1
 save v(vdd) v(close)
-tran 10p 30n uic
+* The sixth close edge comes at about 36 ns at the slow corner with 1.02 V, so the run goes to 45 ns.
+tran 10p 45n uic
 let half = 0.5*v(vdd)[0]
 meas tran first when v(close)=$&half rise=2
 meas tran last when v(close)=$&half rise=6

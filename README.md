@@ -26,16 +26,18 @@ The whole-circuit decks use the truncation-controlled step. `make convergence` (
 |---|---|---|
 | fast conversion at tt, 1.2 V, 25 C | raw code 976, 78.5 ns from start to done, code registered 300 ns after start | `make corners MODE=fast` |
 | fast conversions at 5 corners, 1.08 to 1.32 V, 0 to 100 C | all 75 converted, code rising by 45 LSB at least per 25 C, longest 125.8 ns (ss, 1.08 V, 100 C) | `make corners MODE=fast` (doc/runs.md) |
+| fast conversion at ss, 1.08 V, 0 C, 30 mismatch samples | all converted, codes 764 to 772 (sigma 2.25 LSB), 100.3 to 101.0 ns | convert, whole CI run of 9d98456 |
 | crossings (ss at 1.32 V and 0 C, ff at 1.08 V and 100 C, ff at 1.32 V and 0 C) | every convert, reference, dnl and block run passed; largest reference code 1942 | `make crossings` (doc/runs.md) |
 | fine conversions with mismatch at ss, 1.08 V, 3 samples at 0 and 100 C | all converted, codes 6106 to 6123 and 7719 to 7742, up to 974 ns | `make mc_fine` |
-| fast codes at 0 to 100 C, slow corner | all five converted, smallest rise 45 LSB, longest conversion 126.0 ns, reference code 780 | sweep, signoff sim at slow |
-| reference conversion at ss, 1.08 V, 100 C | code 777, 203.8 ns from start to done, registered 500 ns after start | convert_ref, signoff sim |
+| fast codes at 0 to 100 C, slow corner | all five converted, smallest rise 46 LSB, longest conversion 125.8 ns, reference code 792 | sweep, whole CI run of 9d98456 |
+| reference conversion at ss, 1.08 V, 100 C | code 777, 203.8 ns from start to done, registered 500 ns after start (latch bank of the one-row generator) | convert_ref, signoff sim |
 | fine conversions at the ends of the ranges (10 of 75 corner runs) | all converted, codes 6094 to 9545, longest 972 ns from start to done (ss, 1.08 V, 100 C) | convert_fine, signoff sim (doc/runs.md) |
-| fast resolution at 25 C, typical | 0.451 C per LSB (W 71.82 and 75.68 ns, LSB 74.63 and 75.18 ps at 15 and 35 C) | resolution, signoff sim at typical |
-| TDC period and worst bin at tt, no mismatch | 4.81 ns, 0.050 LSB, freeze word right | dnl, signoff sim at typical |
+| fast resolution at 25 C, typical | 0.4447 C per LSB (W 71.82 and 75.68 ns, LSB 73.61 and 74.16 ps at 15 and 35 C) | resolution, whole CI run of 9d98456 |
+| TDC period and worst bin at tt, no mismatch | 4.75 ns, 0.049 LSB, freeze word right; worst bin over 150 mismatch runs at five corners 0.113 LSB | dnl, whole CI run of 9d98456 |
 | drawn blocks | sense_ring lap 4.57 ns, tdc_ring period 4.44 ns, latch_bank resolves 10 mV at tt, ss and ff (row at 20 mV), all DRC and LVS clean | `signoff run signoff/BLOCK.toml` and `signoff sim`, extracted |
 | own rule measures on the GDS | LU.b worst 3.07 / 5.83 / 2.48 um (sense_ring, tdc_ring, latch_bank), no wide-line spacing error | `make rules` |
 | freeze sweep, five corners | every word right, latest crossing after a cell's own enable fall 3.3 LSB | `make freeze`, schematic (doc/freeze_sweep.md) |
+| supply sensitivity at 25 C (stretch row, at most 10 C/V) | 157 to 341 C/V over the five corners, worst at ss; missed and printed | supply, `signoff sim` at every corner |
 
 The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`. The fine-mode and calibrated-error rows wait for the behavioural model, and the power row waits for the routed controller. The runs outside CI are recorded in doc/runs.md and doc/freeze_sweep.md.
 
@@ -88,6 +90,7 @@ The whole-circuit decks co-simulate only the sequencer and decoder, through a be
 
 | run | CPU time |
 |---|---|
+| whole `.ci/run` on 8 cores | 3,380 s wall, 416.5 CPU-minutes (doc/runs.md) |
 | one fast conversion at typical, drawn blocks extracted | 179 s (signoff sim, with other runs beside it) |
 | one sweep at the slow corner (six conversions in parallel) | 20.8 CPU-minutes (signoff sim) |
 | one dnl run at typical / slow / fast | 79 / 112 / 63 s (signoff sim) |

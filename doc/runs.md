@@ -4,22 +4,22 @@ These are the make targets and single runs that stay outside CI. Each section sa
 
 ## CPU time of the last whole CI run
 
-A whole `.ci/run` of d0e5b5e on a clean clone with an empty HOME took 3,280 s on 8 cores and ended SIGNOFF FAIL on the thermometer configuration, because mismatch samples 23 and 29 stopped (doc/notes/arm_first_edge.md); that row is now on the pending list. The three drawn-block configurations ended SIGNOFF PASS, pytest ran 397 tests with none failed, and both planted faults were caught. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process).
+A whole `.ci/run` of 9d98456 on a clean clone with an empty HOME took 3,380 s on 8 cores and exited 0. pytest ran 397 tests with none failed, the three drawn-block configurations ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN: every row that is built was met with the drawn blocks extracted, both planted faults were caught, and the rows that are not met or not built are on the pending list. The stretch row supply_sensitivity printed no figure, because the lap deck of the supply bench ended before its sixth edge at the slow corner; the deck now runs to 45 ns, and `signoff sim` of the supply bench at every corner was run with that change. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process).
 
 | bench | ngspice runs | CPU-minutes | budget |
 |---|---|---|---|
-| dnl | 156 | 181.2 | 40 |
-| convert | 35 | 113.2 | 100 |
-| sweep | 18 | 63.6 | 52 |
-| supply | 43 | 31.6 | 10 |
-| resolution | 4 | 6.5 | 5 |
-| power | 1 | 4.8 | 4 |
-| faults | 1 | 1.3 | 6 |
-| latch_bank, sense_ring, tdc_ring configurations | 8 | 2.0 | |
+| dnl | 159 | 191.0 | 40 |
+| convert | 35 | 120.8 | 100 |
+| sweep | 18 | 62.0 | 52 |
+| supply | 40 | 26.5 | 10 |
+| resolution | 4 | 6.9 | 5 |
+| power | 1 | 4.9 | 4 |
+| faults | 1 | 1.2 | 6 |
+| latch_bank, sense_ring, tdc_ring configurations | 7 | 2.2 | |
 | KLayout and other tools | | 0.9 | |
-| total | 285 | 405.2 | 240 |
+| total | 284 | 416.5 | 240 |
 
-The total is 1.7 times the budget (pending cpu_budget, doc/notes/run_cost.md).
+The total is 1.7 times the budget (pending cpu_budget, doc/notes/run_cost.md). The run before it (d0e5b5e, latch bank of the one-row generator, one arm driver) spent 405.2 CPU-minutes.
 
 ## Step convergence
 
@@ -78,6 +78,8 @@ W at 10 ps is 0.11 % above 5 ps, and the LSB at 5 ps is 0.4 % above the 1 ps fig
 | TDC LSB in the circuit | 128.2 ps | 127.8 to 128.9 ps |
 
 Start to done is just over one clk period here, so the synchronised done is captured one edge later than at the faster corners.
+
+The same row in the whole CI run of 9d98456, with the compact latch slice, converted in all 30 samples with codes 764 to 772 (sigma 2.25 LSB) and 100.26 to 101.04 ns from start to done.
 
 ## Crossings of the ranges
 
