@@ -71,10 +71,7 @@ mc: all
 MC_FINE_CONFIG := build/runs/mc_fine.toml
 mc_fine: all
 	@mkdir -p build/runs
-	{ cat $(CONFIG); printf '%s\n' '' '[[spec]]' 'name = "fine_mismatch_converts"' \
-	  'figure = "convert_fine.converted"' 'min = 1' 'corners = ["slow"]' 'samples = 3' \
-	  'reason = "a few fine conversions with mismatch, outside CI"' \
-	  'about = "fine-mode conversions with mismatch that end with a valid code (transistors)"'; } >$(MC_FINE_CONFIG)
+	cat $(CONFIG) benches/fine_mismatch_row.toml >$(MC_FINE_CONFIG)
 	signoff sim $(MC_FINE_CONFIG) convert_fine $(SIM_JOBS) --corner slow --samples 3 --at temp=0,100 \
 	  --out build/runs/mc_fine
 
@@ -90,19 +87,20 @@ convergence: all
 # The crossings of the ranges beyond the locked corners: ss at 1.32 V and 0 C, ff at 1.08 V and 100 C,
 # and ff at 1.32 V and 0 C, where the TDC and its counters run fastest. Each run goes on after a
 # failure, and the target fails at the end if any run did.
+# crossing_runs: configuration, bench, its ss corner, its ff corner
+define crossing_runs
+signoff sim $(1) $(2) --corner $(3) --samples 0 --at vdd=1.32 --out build/runs/crossings/$(2)-ss-1v32 || failed=1; \
+signoff sim $(1) $(2) --corner $(4) --samples 0 --at vdd=1.08 --out build/runs/crossings/$(2)-ff-1v08 || failed=1; \
+signoff sim $(1) $(2) --corner $(4) --samples 0 --at temp=0 --out build/runs/crossings/$(2)-ff-0c || failed=1;
+endef
 CROSSING_BENCHES := convert convert_ref dnl
 crossings: all
-	@failed=0; for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner slow --samples 0 --at vdd=1.32 --out build/runs/crossings/$$bench-ss-1v32 || failed=1; \
-	  signoff sim $(CONFIG) $$bench --corner fast --samples 0 --at vdd=1.08 --out build/runs/crossings/$$bench-ff-1v08 || failed=1; \
-	  signoff sim $(CONFIG) $$bench --corner fast --samples 0 --at temp=0 --out build/runs/crossings/$$bench-ff-0c || failed=1; \
-	done; \
-	for block in sense_ring:lap tdc_ring:ring latch_bank:resolve; do \
-	  config=signoff/$${block%%:*}.toml; bench=$${block##*:}; \
-	  signoff sim $$config $$bench --corner ss --samples 0 --at vdd=1.32 --out build/runs/crossings/$$bench-ss-1v32 || failed=1; \
-	  signoff sim $$config $$bench --corner ff --samples 0 --at vdd=1.08 --out build/runs/crossings/$$bench-ff-1v08 || failed=1; \
-	  signoff sim $$config $$bench --corner ff --samples 0 --at temp=0 --out build/runs/crossings/$$bench-ff-0c || failed=1; \
-	done; exit $$failed
+	@failed=0; \
+	$(foreach bench,$(CROSSING_BENCHES),$(call crossing_runs,$(CONFIG),$(bench),slow,fast)) \
+	$(call crossing_runs,signoff/sense_ring.toml,lap,ss,ff) \
+	$(call crossing_runs,signoff/tdc_ring.toml,ring,ss,ff) \
+	$(call crossing_runs,signoff/latch_bank.toml,resolve,ss,ff) \
+	exit $$failed
 
 clean:
 	rm -rf build

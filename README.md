@@ -24,20 +24,20 @@ The whole-circuit decks use the truncation-controlled step. `make convergence` (
 
 | figure | value | run |
 |---|---|---|
-| fast conversion at tt, 1.2 V, 25 C | raw code 976, 78.5 ns from start to done, code registered 300 ns after start | `make corners MODE=fast` |
-| fast conversions at 5 corners, 1.08 to 1.32 V, 0 to 100 C | all 75 converted, code rising by 45 LSB at least per 25 C, longest 125.8 ns (ss, 1.08 V, 100 C) | `make corners MODE=fast` (doc/runs.md) |
-| fast conversion at ss, 1.08 V, 0 C, 30 mismatch samples | all converted, codes 764 to 772 (sigma 2.25 LSB), 100.3 to 101.0 ns | convert, whole CI run of 9d98456 |
-| crossings (ss at 1.32 V and 0 C, ff at 1.08 V and 100 C, ff at 1.32 V and 0 C) | every convert, reference, dnl and block run passed; largest reference code 1942 | `make crossings` (doc/runs.md) |
-| fine conversions with mismatch at ss, 1.08 V, 3 samples at 0 and 100 C | all converted, codes 6106 to 6123 and 7719 to 7742, up to 974 ns | `make mc_fine` |
-| fast codes at 0 to 100 C, slow corner | all five converted, smallest rise 46 LSB, longest conversion 125.8 ns, reference code 792 | sweep, whole CI run of 9d98456 |
-| reference conversion at ss, 1.08 V, 100 C | code 777, 203.8 ns from start to done, registered 500 ns after start (latch bank of the one-row generator) | convert_ref, signoff sim |
-| fine conversions at the ends of the ranges (10 of 75 corner runs) | all converted, codes 6094 to 9545, longest 972 ns from start to done (ss, 1.08 V, 100 C) | convert_fine, signoff sim (doc/runs.md) |
-| fast resolution at 25 C, typical | 0.4447 C per LSB (W 71.82 and 75.68 ns, LSB 73.61 and 74.16 ps at 15 and 35 C) | resolution, whole CI run of 9d98456 |
-| TDC period and worst bin at tt, no mismatch | 4.75 ns, 0.049 LSB, freeze word right; worst bin over 150 mismatch runs at five corners 0.113 LSB | dnl, whole CI run of 9d98456 |
+| fast conversion at tt, 1.2 V, 25 C | raw code 976, 78.5 ns from start to done, code registered 300 ns after start | `make corners MODE=fast`, extracted |
+| fast conversions at 5 corners, 1.08 to 1.32 V, 0 to 100 C | all 75 converted, code rising by 45 LSB at least per 25 C, longest 125.8 ns (ss, 1.08 V, 100 C) | `make corners MODE=fast` (doc/runs.md), extracted |
+| fast conversion at ss, 1.08 V, 0 C, 30 mismatch samples | all converted, codes 764 to 772 (sigma 2.25 LSB), 100.3 to 101.0 ns | convert, whole CI run of 9d98456, extracted |
+| crossings (ss at 1.32 V and 0 C, ff at 1.08 V and 100 C, ff at 1.32 V and 0 C) | every convert, reference, dnl and block run passed; largest reference code 1942 | `make crossings` (doc/runs.md), extracted |
+| fine conversions with mismatch at ss, 1.08 V, 3 samples at 0 and 100 C | all converted, codes 6106 to 6123 and 7719 to 7742, up to 974 ns | `make mc_fine`, extracted |
+| fast codes at 0 to 100 C, slow corner | all five converted, smallest rise 46 LSB, longest conversion 125.8 ns, reference code 792 | sweep, whole CI run of 9d98456, extracted |
+| reference conversion at ss, 1.08 V, 100 C | code 777, 203.8 ns from start to done, registered 500 ns after start (latch bank of the one-row generator) | convert_ref, signoff sim, extracted |
+| fine conversions at the ends of the ranges (10 of 75 corner runs) | all converted, codes 6094 to 9545, longest 972 ns from start to done (ss, 1.08 V, 100 C) | convert_fine, signoff sim (doc/runs.md), extracted |
+| fast resolution at 25 C, typical | 0.4447 C per LSB (W 71.82 and 75.68 ns, LSB 73.61 and 74.16 ps at 15 and 35 C) | resolution, whole CI run of 9d98456, extracted |
+| TDC period and worst bin at tt, no mismatch | 4.75 ns, 0.049 LSB, freeze word right; worst bin over 150 mismatch runs at five corners 0.113 LSB | dnl, whole CI run of 9d98456, extracted |
 | drawn blocks | sense_ring lap 4.57 ns, tdc_ring period 4.44 ns, latch_bank resolves 10 mV at tt, ss and ff (row at 20 mV), all DRC and LVS clean | `signoff run signoff/BLOCK.toml` and `signoff sim`, extracted |
-| own rule measures on the GDS | LU.b worst 3.07 / 5.83 / 2.48 um (sense_ring, tdc_ring, latch_bank), no wide-line spacing error | `make rules` |
+| own rule measures on the GDS | LU.b worst 3.07 / 5.83 / 2.48 um (sense_ring, tdc_ring, latch_bank), no wide-line spacing error | `make rules` on the drawn GDS |
 | freeze sweep, five corners | every word right, latest crossing after a cell's own enable fall 3.3 LSB | `make freeze`, schematic (doc/freeze_sweep.md) |
-| supply sensitivity at 25 C (stretch row, at most 10 C/V) | 157 to 341 C/V over the five corners, worst at ss; missed and printed | supply, `signoff sim` at every corner |
+| supply sensitivity at 25 C (stretch row, at most 10 C/V) | 157 to 341 C/V over the five corners, worst at ss; missed and printed | supply, `signoff sim` at every corner, extracted |
 
 The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`. The fine-mode and calibrated-error rows wait for the behavioural model, and the power row waits for the routed controller. The runs outside CI are recorded in doc/runs.md and doc/freeze_sweep.md.
 
@@ -61,13 +61,13 @@ bash .ci/run                      # installs the packages, builds everything, ru
 | `make typical MODE=fast TEMP=25` | one conversion at the typical corner (MODE=fine for a fine one) |
 | `make corners MODE=fast` | conversions at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V, at 0 to 100 C |
 | `make mc VDD=1.08` | 30 fixed-seed mismatch conversions at the slow corner and 0 C |
-| `make mc_fine` | three fine conversions with mismatch at ss, 1.08 V, each at 0 and 100 C |
+| `make mc_fine`, extracted | three fine conversions with mismatch at ss, 1.08 V, each at 0 and 100 C |
 | `make freeze` | the freeze sweep of the TDC ring and latches at the five corners of the lock |
 | `make slope` | fast and fine conversions at 25 and 100 C, and their code-slope ratio |
 | `make convergence` | fast conversions at typical and slow, 25 and 100 C, at the function step and a 2.5 ps gear step |
 | `make crossings` | convert, reference and dnl runs, and each drawn block's own bench, at the crossings of the ranges beyond the locked corners |
 | `make layout` | the three drawn blocks into `build/layout` (Magic), and `make extract` their extracted netlists |
-| `make rules` | the project's own LU.b and wide-line spacing measures on every drawn GDS |
+| `make rules` on the drawn GDS | the project's own LU.b and wide-line spacing measures on every drawn GDS |
 
 ## Layout of the repository
 
