@@ -10,6 +10,10 @@ TDC bin widths of the free-running gated ring, and the latched word after a seed
 .param freeze_draw = aunif(0.5, 0.5)
 .csparam draw = {freeze_draw}
 
+* METHOD
+* The trapezoidal rule, in place of gear, at the step of LAPS 1 AND 2 below.
+.options method=trap
+
 * SUPPLY
 * The supply node is not called vdd: ngspice 45 turns a node named like a parameter into the
 * parameter's text on an instance line of more than 100 nodes, which leaves tdc_ring unpowered.
@@ -74,15 +78,17 @@ save v(supply) v(tdc_enable) v(strobe) v(laps0) v(laps1)
 + v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 
 * LAPS 1 AND 2
-* The step is 10 ps. Against a 1 ps run at typical (no mismatch, samples 1 and 2) and at the
-* fast corner, every bin stayed within 0.022 LSB at 10 ps, where 15 ps reached 0.031 LSB at the
-* fast corner, 20 ps 0.033 and the truncation-controlled step (tmax 1 ns, trtol 7) 0.081. A run
-* costs a sixth of a 1 ps one. The LSB reads 1.5 % long at typical and 2.4 % at fast, so the LSB
-* for resolution comes from a converged step (within 0.5 % at 5 ps), never from t_lsb_ps here.
+* The step is 20 ps with the trapezoidal rule. Against a 1 ps gear run with the drawn blocks
+* extracted (typical without mismatch and sample 1, fast without mismatch and sample 1, slow, sf
+* and fs), every bin stayed within 0.019 LSB at 20 ps trap, where 20 ps gear reached 0.024 LSB and
+* 25 ps gear 0.029 at the fast corner, 25 ps trap 0.025 and 30 ps trap 0.032 (note on the time step
+* of the dnl deck).
+* A run costs about 60 % of a 10 ps gear one. The LSB reads 0.2 to 1.2 % long, so the LSB for
+* resolution comes from a converged step (within 0.5 % at 5 ps), never from t_lsb_ps here.
 * The first nanosecond is left out of the stop, because at the uic start the supply step couples
 * the counter outputs up to 0.7 V before the reset from arm pulls them down. 40 ns is only a bound.
 stop when v(laps0) gt 0.5 when v(laps1) gt 0.5 when time gt 1e-9
-tran 10p 40n 0 10p uic
+tran 20p 40n 0 20p uic
 
 * END OF THE PULSE
 * The pulse ends the drawn fraction of a ring period (crossings 3 to 5 of cell 0) after the

@@ -93,5 +93,5 @@ The whole-circuit decks co-simulate only the sequencer and decoder, through a be
 | whole `.ci/run` on 8 cores | 3,380 s wall, 416.5 CPU-minutes (doc/runs.md) |
 | one fast conversion at typical, drawn blocks extracted | 179 s (signoff sim, with other runs beside it) |
 | one sweep at the slow corner (six conversions in parallel) | 20.8 CPU-minutes (signoff sim) |
-| one dnl run at typical / slow / fast | 79 / 112 / 63 s (signoff sim) |
+| one dnl run at typical / slow / fast, 20 ps trap | 38 / 60 / 34 s (ngspice alone on the deck, eleven other runs on the eight cores) |
 | resolution bench at typical | 6.1 CPU-minutes (signoff sim) |

@@ -27,3 +27,21 @@ The convergence run used the dnl deck with the freeze check, bins from laps 1 an
 The deck runs at a 10 ps step, the coarsest that kept every bin within 0.03 LSB in all four runs (0.022 LSB at most). 15 ps held at typical but reached 0.031 LSB at the fast corner, where the LSB is 31 ps. The LSB reads 1.5 to 2.4 % long at 10 ps, so the deck's t_lsb_ps is not a resolution figure.
 
 The 10 ps run costs about three times the budget of a run on the schematic, so the dnl bench stays over its 40 CPU-minutes. The step can't buy it back: every coarser setting breaks the 0.03 LSB. With the drawn blocks extracted the ring is slower (LSB 75 ps at typical, period 4.81 ns) and the run longer, and one run took 79 CPU-seconds at typical and 113 at slow (signoff sim, one run each, other runs sharing the machine).
+
+## With the drawn blocks extracted
+
+The drawn ring is slower (LSB 52 to 119 ps against 31 to 43 ps on the schematic), so a bin tolerates a coarser step. The same convergence was run again on the extracted design: the run decks that `signoff sim signoff/thermometer.toml dnl` wrote at typical and fast (no mismatch and sample 1) and at slow, sf and fs, each rerun by ngspice alone with only its step and integration method changed and its 64 bins printed. The fast corner of the row is ff at 1.32 V and 100 C, slow is ss at 1.08 V and 0 C, and sf and fs are at 1.2 V and 25 C. The 1 ps gear row gives the worst bin, the LSB and the ngspice user time; every other row gives the worst bin, the largest difference of any bin from the 1 ps run, the LSB against the 1 ps run and the user time. Every run had no freeze error. The times were taken with eight fine conversions and three other runs sharing the eight cores, so they scatter by about 20 %.
+
+| step | typical, no mismatch | typical, sample 1 | fast, no mismatch | fast, sample 1 | slow | sf | fs |
+|---|---|---|---|---|---|---|---|
+| 1 ps gear | 0.0492, 73.78 ps, 514 s | 0.0808, 73.78 ps, 526 s | 0.0530, 52.21 ps, 393 s | 0.0993, 52.20 ps, 388 s | 0.0465, 118.70 ps, 768 s | 0.0501, 72.24 ps, 570 s | 0.0508, 75.50 ps, 567 s |
+| 10 ps gear | 0.0490, 0.0051, +0.53 %, 66 s | 0.0793, 0.0025, +0.53 %, 72 s | 0.0530, 0.0099, +0.97 %, 52 s | 0.0978, 0.0100, +0.96 %, 47 s | 0.0464, 0.0008, +0.22 %, 98 s | 0.0497, 0.0035, +0.54 %, 64 s | 0.0507, 0.0056, +0.50 %, 77 s |
+| 15 ps gear | 0.0493, 0.0100, +1.09 %, 52 s | 0.0818, 0.0108, +1.09 %, 56 s | 0.0538, 0.0176, +1.86 %, 45 s | 0.1043, 0.0191, +1.86 %, 38 s | not run | not run | not run |
+| 20 ps gear | 0.0497, 0.0135, +1.76 %, 42 s | 0.0811, 0.0098, +1.75 %, 46 s | 0.0535, 0.0236, +2.76 %, 37 s | 0.1007, 0.0242, +2.76 %, 29 s | 0.0466, 0.0041, +0.80 %, 68 s | 0.0500, 0.0104, +1.79 %, 51 s | 0.0508, 0.0169, +1.67 %, 49 s |
+| 25 ps gear | 0.0496, 0.0171, +2.46 %, 42 s | 0.0866, 0.0193, +2.46 %, 39 s | 0.0571, 0.0289, +3.56 %, 30 s | 0.1067, 0.0275, +3.56 %, 29 s | not run | not run | not run |
+| 15 ps trap | 0.0488, 0.0062, +0.34 %, 51 s | 0.0799, 0.0022, +0.34 %, 54 s | 0.0530, 0.0082, +0.69 %, 38 s | 0.0953, 0.0073, +0.69 %, 35 s | not run | not run | not run |
+| 20 ps trap | 0.0490, 0.0086, +0.60 %, 38 s | 0.0771, 0.0085, +0.60 %, 50 s | 0.0534, 0.0187, +1.23 %, 34 s | 0.0946, 0.0166, +1.24 %, 28 s | 0.0462, 0.0017, +0.24 %, 60 s | 0.0492, 0.0095, +0.63 %, 45 s | 0.0504, 0.0064, +0.57 %, 50 s |
+| 25 ps trap | 0.0490, 0.0149, +0.94 %, 41 s | 0.0791, 0.0146, +0.94 %, 38 s | 0.0504, 0.0254, +1.92 %, 30 s | 0.0917, 0.0202, +1.92 %, 30 s | 0.0464, 0.0037, +0.37 %, 60 s | 0.0493, 0.0137, +0.98 %, 39 s | 0.0494, 0.0159, +0.89 %, 41 s |
+| 30 ps trap | 0.0486, 0.0188, +1.36 %, 37 s | 0.0745, 0.0170, +1.36 %, 34 s | 0.0521, 0.0321, +2.75 %, 24 s | 0.1088, 0.0319, +2.75 %, 25 s | not run | not run | not run |
+
+The deck now runs at 20 ps with the trapezoidal rule (`.options method=trap` in the deck, over the gear of the configuration): the largest bin difference is 0.019 LSB at the fast corner, and a run costs 28 to 60 CPU-seconds against 47 to 98 at 10 ps gear. 25 ps trap holds 0.025 LSB and 25 ps gear 0.029 LSB, too close to 0.03 LSB to take. The freeze band of the deck was measured by `make freeze` at the 10 ps gear step before this change, and `make freeze` has not been run again at 20 ps trap.

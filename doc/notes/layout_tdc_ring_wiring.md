@@ -38,3 +38,16 @@ Most of what remains on each rail is ground capacitance to vdd and vss (about 4 
 - Share diffusion between devices.
 - Move the header and its enable inverter into a second PMOS row.
 - Shorten the turn loops, which give p15 16.3 fF and p31 15.1 fF against about 13 fF elsewhere.
+
+## Turn lanes tried
+
+The two turn links carry more wiring than the others, because each adds a riser between the rows to one slice of track: 20.1 um for the rail on link_n and 15.1 um for the rail on link_p. The riser's length is twice the height of the middle channel above the vss rail that the rows share, so it is set by the slice. Three lane layouts were drawn and extracted in a copy of the project, each with DRC count 0 in Magic, by running `signoff extract signoff/tdc_ring.toml` and summing every capacitor on each rail node. The ordinary links carry 13.76 fF on the rail beside arm and 12.08 fF on the other.
+
+| lane layout | p15 | n15 | p31 | n31 |
+|---|---|---|---|---|
+| drawn: rails' risers 1.1 um apart on Metal3, arm's riser between them on the right | 16.29 | 13.44 | 15.14 | 13.95 |
+| rails' risers on Metal5 and 2.2 um apart, arm's riser on Metal3 2.2 um outside the loop | 16.35 | 13.33 | 15.00 | 13.97 |
+| the same on Metal3 | 16.17 | 13.13 | 14.83 | 13.83 |
+| arm's riser innermost, the rails' risers at 1.65 and 3.85 um on Metal3 | 15.79 | 13.66 | 14.83 | 13.83 |
+
+Metal5 gave no gain, because the via stacks and their Metal3 and Metal4 pads add what the higher metal saves. Separating the rails took 0.4 fF of coupling between partners out but put it back as capacitance to the substrate on the longer stubs, and moving arm's riser away from the rails took arm's coupling out but lengthened the other stubs. At best the mean of a turn cell's two rails fell from 1.95 to 1.73 fF above the mean of an ordinary cell, and 1.4 fF of it is the riser's capacitance to the substrate. The drawing stays as it was: the best of the three took 0.2 of the 1.9 fF off a turn cell, which would not have moved the turn links into the range of the others. Matching the turns needs a slice whose link tracks lie near the row boundary, or a turn that runs through the slices of cells 15, 16, 31 and 0 instead of a lane; neither is drawn, and layout_tdc_ring stays on the pending list.

@@ -4,13 +4,14 @@ The whole `signoff run` is budgeted at 240 CPU-minutes, measured in a whole CI r
 
 ## What costs
 
-A fast conversion of the core takes about 2,000 accepted time points while the rings run, with about 5 Newton iterations each, and 90 % of the time is the device load of about 2,500 PSP transistors (`rusage all` on the typical convert deck, schematic). Idle clk cycles cost little, because their time points converge in one or two iterations. The dnl run needs a 10 ps step, because every coarser one moved a bin by more than 0.03 LSB against a 1 ps run.
+A fast conversion of the core takes about 2,000 accepted time points while the rings run, with about 5 Newton iterations each, and 90 % of the time is the device load of about 2,500 PSP transistors (`rusage all` on the typical convert deck, schematic). Idle clk cycles cost little, because their time points converge in one or two iterations. On the schematic the dnl run needed a 10 ps step, because every coarser one moved a bin by more than 0.03 LSB against a 1 ps run; on the drawn ring 20 ps trap holds.
 
 ## Attempts
 
 1. Idle trimmed. The bench releases the controller's reset before the first clk edge, so arm rises at 10 ns instead of 105 ns, the run stops at the capture, and the step is bounded at 5 ns where the rings are stopped. Time points at typical fell from 2,803 to 2,151, but CPU time only from 198 to 175 s, because the points saved were cheap ones.
 2. A smaller counter stage. The toggle flip-flop lost its output buffers and one clock inverter (28 to 22 devices), which takes 174 devices out of 29 stages. The typical conversion fell to about 160 s with the same code (1423).
 3. Block runs for figures. The resolution bench takes W and the LSB from four block runs in about 4 CPU-minutes instead of two whole conversions, and the dnl run times two laps instead of three.
+4. A coarser dnl step on the drawn ring. The extracted ring's LSB is 52 to 119 ps, so the convergence of the dnl deck was run again against 1 ps gear runs at all five corners. 20 ps with the trapezoidal rule keeps every bin within 0.019 LSB of them, and a run costs 28 to 60 CPU-seconds against 47 to 98 at 10 ps gear (note on the time step of the dnl deck). The supply bench, whose TDC runs are the dnl deck, gains the same.
 
 ## Where the time goes
 
