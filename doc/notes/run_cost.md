@@ -12,6 +12,7 @@ A fast conversion of the core takes about 2,000 accepted time points while the r
 2. A smaller counter stage. The toggle flip-flop lost its output buffers and one clock inverter (28 to 22 devices), which takes 174 devices out of 29 stages. The typical conversion fell to about 160 s with the same code (1423).
 3. Block runs for figures. The resolution bench takes W and the LSB from four block runs in about 4 CPU-minutes instead of two whole conversions, and the dnl run times two laps instead of three.
 4. A coarser dnl step on the drawn ring. The extracted ring's LSB is 52 to 119 ps, so the convergence of the dnl deck was run again against 1 ps gear runs at all five corners. 20 ps with the trapezoidal rule keeps every bin within 0.019 LSB of them, and a run costs 28 to 60 CPU-seconds against 47 to 98 at 10 ps gear (note on the time step of the dnl deck). The supply bench, whose TDC runs are the dnl deck, gains the same.
+5. Integration settings of the whole conversion, tried and not taken. `rusage all` on the typical convert deck with the drawn blocks extracted gave 1,560 accepted and 233 rejected time points and 9,469 Newton iterations, 90 % of the 200 s in the device load, with about 1,250 of the points in the 80 ns that the rings run. The trapezoidal rule took 1,011 accepted and 278 rejected points but 9,259 iterations, so it cost the same, and its code was 898 against 976, a larger scale error. reltol 2e-3, with gear or trap, stopped on a time step too small. Each was one run with ngspice alone on a copy of the run deck that `signoff sim` wrote, with the fine conversions sharing the cores.
 
 ## Where the time goes
 
