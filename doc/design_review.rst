@@ -36,7 +36,7 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - A done that is only the delayed strobe is high before start, so conversions are captured early. A one-shot done is too short for the synchroniser.
      - serious
      - A flag set by tdc_enable and cleared by arm low. The strobe is the flag and not tdc_enable, delayed, and done is a level held until arm falls.
-     - The convert deck counts a conversion only when done is low as start rises and rises after tdc_enable falls, at every corner. Fine and reference conversions share its measures (``convert_fine`` and ``convert_ref`` benches) and have not been run through them yet.
+     - The convert deck counts a conversion only when done is low as start rises and rises after tdc_enable falls, at every corner. Fine and reference conversions share its measures (``convert_fine`` and ``convert_ref`` benches), and every fine corner run, the fine mismatch runs and the reference runs at ss, 1.08 V, 100 C and at the crossings passed them (doc/runs.md).
    * - R6
      - Chord slopes with one breakpoint at 25 C leave 2 to 3.6 C at mid-segment, because the tempco of the code falls from 25 to 100 C.
      - serious
@@ -81,7 +81,7 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - The fine deck's window of 1.5 us ended before a slow fine conversion was captured, and fine and reference conversions had never run at a corner.
      - serious
      - Every conversion deck runs to 3 us and stops at the capture, with the same done-order measures.
-     - A fine conversion (schematic) and a reference conversion (drawn blocks extracted) at ss, 1.08 V, 100 C both converted and were captured 1100 and 500 ns after start. Ten fine conversions at the ends of the ranges converted, the longest registered 1200 ns after start (doc/runs.md). ``make corners MODE=fine`` has not been run whole (pending ``corners_fine``).
+     - A fine conversion (schematic) and a reference conversion (drawn blocks extracted) at ss, 1.08 V, 100 C both converted and were captured 1100 and 500 ns after start. all 75 runs of ``make corners MODE=fine`` were made: every fine conversion converted with done in order, codes 6094 to 10493, the longest 972 ns from start to done and registered 1200 ns after start (doc/runs.md).
    * - F5
      - The dnl bench never ended the pulse or strobed the latches, so a failed freeze still passed tdc_dnl.
      - serious

@@ -132,22 +132,39 @@ Every run converted with done in order. The code rises with temperature in every
 | 1.20 V | 908, 74.1 ns | 963, 79.2 ns | 1019, 84.4 ns | 1073, 89.9 ns | 1129, 95.3 ns |
 | 1.32 V | 965, 64.5 ns | 1019, 69.0 ns | 1074, 73.8 ns | 1129, 78.6 ns | 1183, 83.7 ns |
 
-## Fine conversions at the corners, in part
+## Fine conversions at the corners
 
-`make corners MODE=fine` costs about 75 fine conversions of 18 to 24 CPU-minutes each, more than three hours of the 8 cores, and was not run whole. Ten of its runs were made with `signoff sim signoff/thermometer.toml convert_fine`, at the ends of the ranges, on the present design. All ten converted with done in order and were registered within the 3 us window.
+Every run of `make corners MODE=fine` was made on the drawn design (compact latch slice, four arm drivers, drawn blocks extracted, commit 838f174): one fine conversion at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V, and at 0 to 100 C, 75 runs. The target makes them in one `signoff sim` call; here they were made as `signoff sim signoff/thermometer.toml convert_fine` with one corner, supply and temperature each, eight at a time, the ten marked * first. Every run converted with done in order and was registered within the 3 us window, at most 1200 ns after start. The codes lie from 6094 to 10493, and the code rises with temperature in every row, by 362 LSB at least between neighbouring temperatures. The longest conversion is 972.1 ns from start to done (ss, 1.08 V, 100 C), against 4 us. Each cell gives the raw code and start to done. The TDC ring's turn lanes were drawn three other ways afterwards and left as they were (note on the wiring load of the drawn TDC ring), so these runs are on the design that CI runs.
 
-| corner | code, start to done, start to capture |
-|---|---|
-| tt, 1.08 V, 0 C | 6744, 672.7 ns, 900 ns |
-| tt, 1.32 V, 0 C | 7765, 494.8 ns, 700 ns |
-| tt, 1.08 V, 100 C | 8528, 852.9 ns, 1100 ns |
-| tt, 1.32 V, 100 C | 9545, 640.3 ns, 900 ns |
-| ss, 1.08 V, 0 C | 6094, 774.5 ns, 1000 ns |
-| ss, 1.32 V, 0 C | 7142, 552.0 ns, 800 ns |
-| ss, 1.08 V, 100 C | 7699, 972.1 ns, 1200 ns |
-| ss, 1.32 V, 100 C | 8659, 710.9 ns, 1000 ns |
-| ff, 1.32 V, 0 C | 8589, 444.5 ns, 700 ns |
-| ff, 1.08 V, 100 C | 9517, 747.4 ns, 1000 ns |
+| tt | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 6744, 672.7 ns* | 7203, 716.4 ns | 7687, 761.3 ns | 8132, 807.0 ns | 8528, 852.9 ns* |
+| 1.20 V | 7311, 567.7 ns | 7758, 606.2 ns | 8219, 646.3 ns | 8677, 687.5 ns | 9112, 729.3 ns |
+| 1.32 V | 7765, 494.8 ns* | 8199, 529.3 ns | 8638, 565.3 ns | 9089, 602.4 ns | 9545, 640.3 ns* |
+
+| ss | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 6094, 774.5 ns* | 6463, 823.2 ns | 6860, 873.1 ns | 7280, 923.1 ns | 7699, 972.1 ns* |
+| 1.20 V | 6672, 641.4 ns | 7048, 684.4 ns | 7433, 728.3 ns | 7838, 773.4 ns | 8256, 818.9 ns |
+| 1.32 V | 7142, 552.0 ns* | 7504, 589.8 ns | 7876, 629.0 ns | 8260, 669.4 ns | 8659, 710.9 ns* |
+
+| ff | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 7587, 587.4 ns | 8085, 627.1 ns | 8527, 667.8 ns | 9013, 707.7 ns | 9517, 747.4 ns* |
+| 1.20 V | 8138, 503.8 ns | 8636, 539.0 ns | 9102, 575.8 ns | 9551, 613.2 ns | 10032, 650.2 ns |
+| 1.32 V | 8589, 444.5 ns* | 9080, 476.1 ns | 9566, 509.1 ns | 10034, 543.2 ns | 10493, 577.7 ns |
+
+| sf | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 6835, 667.5 ns | 7290, 709.9 ns | 7762, 753.2 ns | 8241, 797.5 ns | 8672, 842.4 ns |
+| 1.20 V | 7423, 563.7 ns | 7858, 601.1 ns | 8307, 639.7 ns | 8770, 679.5 ns | 9234, 719.8 ns |
+| 1.32 V | 7883, 491.6 ns | 8300, 525.0 ns | 8730, 559.9 ns | 9171, 595.9 ns | 9614, 632.5 ns |
+
+| fs | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 6651, 679.1 ns | 7093, 724.0 ns | 7568, 770.2 ns | 8010, 817.7 ns | 8420, 864.4 ns |
+| 1.20 V | 7213, 572.1 ns | 7655, 612.0 ns | 8106, 653.1 ns | 8545, 695.6 ns | 8972, 739.0 ns |
+| 1.32 V | 7672, 498.2 ns | 8102, 533.8 ns | 8542, 570.9 ns | 8981, 609.0 ns | 9411, 648.0 ns |
 
 ## Fine conversions with mismatch
 
