@@ -33,7 +33,7 @@ The whole-circuit decks use the truncation-controlled step. `make convergence` (
 | reference conversion at ss, 1.08 V, 100 C | code 777, 203.8 ns from start to done, registered 500 ns after start (latch bank of the one-row generator) | convert_ref, signoff sim, extracted |
 | fine conversions at tt, ss, ff, sf and fs, 1.08 to 1.32 V, 0 to 100 C (75 runs) | all converted, codes 6094 to 10493, rising 362 LSB at least per 25 C, longest 972 ns from start to done (ss, 1.08 V, 100 C) | `make corners MODE=fine` (doc/runs.md), extracted |
 | fast resolution at 25 C, typical | 0.4447 C per LSB (W 71.82 and 75.68 ns, LSB 73.61 and 74.16 ps at 15 and 35 C) | resolution, whole CI run of 9d98456, extracted |
-| TDC period and worst bin at tt, no mismatch | 4.75 ns, 0.049 LSB, freeze word right; worst bin over 150 mismatch runs at five corners 0.113 LSB | dnl, whole CI run of 9d98456, extracted |
+| TDC period and worst bin at tt, no mismatch | 4.75 ns, 0.049 LSB, freeze word right; worst bin over 150 mismatch runs at five corners 0.108 LSB | dnl, whole CI run of 8a8e235, extracted |
 | drawn blocks | sense_ring lap 4.57 ns, tdc_ring period 4.44 ns, latch_bank resolves 10 mV at tt, ss and ff (row at 20 mV), all DRC and LVS clean | `signoff run signoff/BLOCK.toml` and `signoff sim`, extracted |
 | own rule measures on the GDS | LU.b worst 3.07 / 5.83 / 2.48 um (sense_ring, tdc_ring, latch_bank), no wide-line spacing error | `make rules` on the drawn GDS |
 | freeze sweep, five corners | every word right, latest crossing after a cell's own enable fall 3.3 LSB | `make freeze`, schematic (doc/freeze_sweep.md) |
@@ -90,7 +90,7 @@ The whole-circuit decks co-simulate only the sequencer and decoder, through a be
 
 | run | CPU time |
 |---|---|
-| whole `.ci/run` on 8 cores | 3,380 s wall, 416.5 CPU-minutes (doc/runs.md) |
+| whole `.ci/run` on 8 cores | 2,988 s wall, 335.1 CPU-minutes of its own runs (doc/runs.md) |
 | one fast conversion at typical, drawn blocks extracted | 179 s (signoff sim, with other runs beside it) |
 | one sweep at the slow corner (six conversions in parallel) | 20.8 CPU-minutes (signoff sim) |
 | one dnl run at typical / slow / fast, 20 ps trap | 38 / 60 / 34 s (ngspice alone on the deck, eleven other runs on the eight cores) |

@@ -4,22 +4,26 @@ These are the make targets and single runs that stay outside CI. Each section sa
 
 ## CPU time of the last whole CI run
 
-A whole `.ci/run` of 9d98456 on a clean clone with an empty HOME took 3,380 s on 8 cores and exited 0. pytest ran 397 tests with none failed, the three drawn-block configurations ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN: every row that is built was met with the drawn blocks extracted, both planted faults were caught, and the rows that are not met or not built are on the pending list. The stretch row supply_sensitivity printed no figure, because the lap deck of the supply bench ended before its sixth edge at the slow corner; the deck now runs to 45 ns, and `signoff sim` of the supply bench at every corner was run with that change. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process).
+A whole `.ci/run` of 8a8e235 on a clean clone with an empty HOME took 2,988 s on 8 cores. pytest ran 397 tests with none failed, the three drawn-block configurations ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN: every row that is built was met with the drawn blocks extracted, both planted faults were caught, and the rows that are not met or not built are on the pending list. The stretch row supply_sensitivity printed 150 to 341 C/V, missed against 10. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process on the machine).
+
+The monitor sums every tool process on the machine, and during this run four fine corner conversions started outside CI (the last ended 19 minutes into the run) and the tests of a second clean clone were running beside it. They are the row "other ngspice", which no bench of the configuration writes; the row sits beside the others as printed, and the total of the CI's own runs is given without it.
 
 | bench | ngspice runs | CPU-minutes | budget |
 |---|---|---|---|
-| dnl | 159 | 191.0 | 40 |
-| convert | 35 | 120.8 | 100 |
-| sweep | 18 | 62.0 | 52 |
-| supply | 40 | 26.5 | 10 |
-| resolution | 4 | 6.9 | 5 |
-| power | 1 | 4.9 | 4 |
-| faults | 1 | 1.2 | 6 |
-| latch_bank, sense_ring, tdc_ring configurations | 7 | 2.2 | |
+| convert | 35 | 123.5 | 100 |
+| dnl | 155 | 116.5 | 40 |
+| sweep | 18 | 62.2 | 52 |
+| supply | 41 | 17.5 | 10 |
+| resolution | 4 | 6.3 | 5 |
+| power | 1 | 4.7 | 4 |
+| faults | 2 | 1.5 | 6 |
+| latch_bank, sense_ring, tdc_ring configurations | 7 | 2.0 | |
 | KLayout and other tools | | 0.9 | |
-| total | 284 | 416.5 | 240 |
+| total of the CI's runs | 263 | 335.1 | 240 |
+| other ngspice (runs outside CI, see above) | 41 | 96.1 | |
+| total as printed | 304 | 431.3 | |
 
-The total is 1.7 times the budget (pending cpu_budget, doc/notes/run_cost.md). The run before it (d0e5b5e, latch bank of the one-row generator, one arm driver) spent 405.2 CPU-minutes.
+The CI's own runs cost 1.4 times the budget (pending cpu_budget, doc/notes/run_cost.md). The run before it (9d98456, dnl at 10 ps gear) spent 416.5 CPU-minutes, 191.0 of them in the dnl bench and 26.5 in the supply bench; the 20 ps trapezoidal step of the dnl deck took them to 116.5 and 17.5.
 
 ## Step convergence
 

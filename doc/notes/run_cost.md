@@ -20,4 +20,4 @@ A fast conversion of the core takes about 2,000 accepted time points while the r
 
 ## Where it stands
 
-With sense_ring, tdc_ring and latch_bank extracted, the typical conversion takes 180 to 235 CPU-seconds and a slow one about 210, and a dnl run 60 to 110 s, because the TDC ring runs 1.6 times slower with the drawn wiring and the conversion lasts 15 % longer. The table of the last whole CI run is in doc/runs.md. The remaining levers are a cheaper extracted netlist (fewer coupling capacitors), fewer devices in the latch bank, and a dnl bin measure that needs fewer time points, and none is in yet. The row stays on the pending list as cpu_budget.
+In the whole CI run of 8a8e235 the CI's own runs cost 335.1 CPU-minutes against 240: the whole conversions 185.7 (convert 123.5, sweep 62.2), the dnl runs 116.5 and the supply runs 17.5 (doc/runs.md). A whole conversion costs 2 to 3.5 CPU-minutes, against 3 asked for. The remaining levers are fewer devices: a counter stage smaller than the 22-device toggle flip-flop (29 stages), a latch with fewer than 21 devices (32 latches, half the devices of a dnl run), and none is in yet. The row stays on the pending list as cpu_budget.
