@@ -81,7 +81,7 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - The fine deck's window of 1.5 us ended before a slow fine conversion was captured, and fine and reference conversions had never run at a corner.
      - serious
      - Every conversion deck runs to 3 us and stops at the capture, with the same done-order measures.
-     - A fine conversion (schematic) and a reference conversion (drawn blocks extracted) at ss, 1.08 V, 100 C both converted and were captured 1100 and 500 ns after start. all 75 runs of ``make corners MODE=fine`` were made: every fine conversion converted with done in order, codes 6094 to 10493, the longest 972 ns from start to done and registered 1200 ns after start (doc/runs.md).
+     - A fine conversion (schematic) and a reference conversion (drawn blocks extracted) at ss, 1.08 V, 100 C both converted and were captured 1100 and 500 ns after start. All 75 runs of ``make corners MODE=fine`` were made: every fine conversion converted with done in order, codes 6094 to 10493, the longest 972 ns from start to done and registered 1200 ns after start (doc/runs.md).
    * - F5
      - The dnl bench never ended the pulse or strobed the latches, so a failed freeze still passed tdc_dnl.
      - serious

@@ -31,7 +31,7 @@ The whole-circuit decks use the truncation-controlled step. `make convergence` (
 | fine conversions with mismatch at ss, 1.08 V, 3 samples at 0 and 100 C | all converted, codes 6106 to 6123 and 7719 to 7742, up to 974 ns | `make mc_fine`, extracted |
 | fast codes at 0 to 100 C, slow corner | all five converted, smallest rise 46 LSB, longest conversion 125.8 ns, reference code 792 | sweep, whole CI run of 9d98456, extracted |
 | reference conversion at ss, 1.08 V, 100 C | code 777, 203.8 ns from start to done, registered 500 ns after start (latch bank of the one-row generator) | convert_ref, signoff sim, extracted |
-| fine conversions at tt, ss, ff, sf and fs, 1.08 to 1.32 V, 0 to 100 C (75 runs) | all converted, codes 6094 to 10493, rising 362 LSB at least per 25 C, longest 972 ns from start to done (ss, 1.08 V, 100 C) | `make corners MODE=fine` (doc/runs.md), extracted |
+| fine conversions at tt, ss, ff, sf and fs, 1.08 to 1.32 V, 0 to 100 C (75 runs) | all converted, codes 6094 to 10493, rising 362 LSB at least per 25 C, longest 972 ns from start to done (ss, 1.08 V, 100 C) | the 75 runs of `make corners MODE=fine`, one `signoff sim` a point (doc/runs.md), extracted |
 | fast resolution at 25 C, typical | 0.4447 C per LSB (W 71.82 and 75.68 ns, LSB 73.61 and 74.16 ps at 15 and 35 C) | resolution, whole CI run of 9d98456, extracted |
 | TDC period and worst bin at tt, no mismatch | 4.75 ns, 0.049 LSB, freeze word right; worst bin over 150 mismatch runs at five corners 0.108 LSB | dnl, whole CI run of 8a8e235, extracted |
 | drawn blocks | sense_ring lap 4.57 ns, tdc_ring period 4.44 ns, latch_bank resolves 10 mV at tt, ss and ff (row at 20 mV), all DRC and LVS clean | `signoff run signoff/BLOCK.toml` and `signoff sim`, extracted |
@@ -93,5 +93,5 @@ The whole-circuit decks co-simulate only the sequencer and decoder, through a be
 | whole `.ci/run` on 8 cores | 2,988 s wall, 335.1 CPU-minutes of its own runs (doc/runs.md) |
 | one fast conversion at typical, drawn blocks extracted | 179 s (signoff sim, with other runs beside it) |
 | one sweep at the slow corner (six conversions in parallel) | 20.8 CPU-minutes (signoff sim) |
-| one dnl run at typical / slow / fast, 20 ps trap | 38 / 60 / 34 s (ngspice alone on the deck, eleven other runs on the eight cores) |
+| one dnl run at typical / slow / fast, 20 ps trap | 38 / 60 / 34 s (ngspice on the deck that signoff sim wrote, eleven other runs on the eight cores), extracted |
 | resolution bench at typical | 6.1 CPU-minutes (signoff sim) |
