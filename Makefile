@@ -55,33 +55,37 @@ test: all layout rules
 	done
 
 # WHOLE-CIRCUIT RUNS OUTSIDE CI
-typical: all
+# signoff sim extracts the drawn blocks from their GDS, so every run needs the layout as well as the
+# cell netlists and the co-simulated logic.
+SIMULATION_INPUTS := all layout
+
+typical: $(SIMULATION_INPUTS)
 	signoff sim $(CONFIG) $(CONVERT_BENCH) --corner typical --samples 0 --at temp=$(TEMP) \
 	  --out build/runs/typical
 
-corners: all
+corners: $(SIMULATION_INPUTS)
 	signoff sim $(CONFIG) $(CONVERT_BENCH) $(SIM_JOBS) --corner $(PROCESS_CORNERS) --samples 0 \
 	  --at vdd=1.08,1.2,1.32 --at temp=0,25,50,75,100 --out build/runs/corners
 
-mc: all
+mc: $(SIMULATION_INPUTS)
 	signoff sim $(CONFIG) convert --corner slow --samples 30 --at vdd=$(VDD) --out build/runs/mc
 
 # A few fine conversions with mismatch at ss, 1.08 V, 0 and 100 C. The specification's mismatch row is
 # on fast mode, so this run adds a fine-mode row with three samples to a copy of the configuration.
 MC_FINE_CONFIG := build/runs/mc_fine.toml
-mc_fine: all
+mc_fine: $(SIMULATION_INPUTS)
 	@mkdir -p build/runs
 	cat $(CONFIG) benches/fine_mismatch_row.toml >$(MC_FINE_CONFIG)
 	signoff sim $(MC_FINE_CONFIG) convert_fine $(SIM_JOBS) --corner slow --samples 3 --at temp=0,100 \
 	  --out build/runs/mc_fine
 
-freeze: all
+freeze: $(SIMULATION_INPUTS)
 	python3 scripts/freeze_sweep.py build/freeze --jobs 4
 
-slope: all
+slope: $(SIMULATION_INPUTS)
 	signoff sim $(CONFIG) slope --corner typical --samples 0 --out build/runs/slope
 
-convergence: all
+convergence: $(SIMULATION_INPUTS)
 	signoff sim $(CONFIG) convergence --corner typical,slow --samples 0 --out build/runs/convergence
 
 # The crossings of the ranges beyond the locked corners: ss at 1.32 V and 0 C, ff at 1.08 V and 100 C,
@@ -94,7 +98,7 @@ signoff sim $(1) $(2) --corner $(4) --samples 0 --at vdd=1.08 --out build/runs/c
 signoff sim $(1) $(2) --corner $(4) --samples 0 --at temp=0 --out build/runs/crossings/$(2)-ff-0c || failed=1;
 endef
 CROSSING_BENCHES := convert convert_ref dnl
-crossings: all
+crossings: $(SIMULATION_INPUTS)
 	@failed=0; \
 	$(foreach bench,$(CROSSING_BENCHES),$(call crossing_runs,$(CONFIG),$(bench),slow,fast)) \
 	$(call crossing_runs,signoff/sense_ring.toml,lap,ss,ff) \
