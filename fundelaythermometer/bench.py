@@ -136,9 +136,12 @@ def ideal_code(width_ns, lsb_ps):
 
 
 def relative_reading_difference(ratio, reference_ratio, span_c):
-    """Reading difference in C at the warm end, where each reading scales code / code25 by the reference slope."""
-    if reference_ratio <= 1 or ratio <= 0:
-        raise BenchError("the reference code must rise from 25 C")
+    """Reading difference in C at 25 C + span_c, where each reading scales code / code25 by the reference slope.
+
+    span_c is negative below 25 C, where the reference ratio must be below 1.
+    """
+    if span_c == 0 or (reference_ratio - 1) * span_c <= 0 or ratio <= 0:
+        raise BenchError("the reference code must rise with temperature through 25 C")
     return span_c * ((ratio - 1) / (reference_ratio - 1) - 1)
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Fast conversions at 25 and 100 C with the function runs' step and with a 2.5 ps gear step."""
+"""Fast conversions at 0, 25 and 100 C with the function runs' step and with a 2.5 ps gear step."""
 
 import os
 import sys
@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fundelaythermometer import bench  # noqa: E402
 from fundelaythermometer.decode import decode  # noqa: E402
 
-TEMPERATURES = (25, 100)
+TEMPERATURES = (0, 25, 100)
 CHEAP = "tran 1n 400n 0 5n uic"
 STEPS = {"cheap": CHEAP, "fine": "tran 2.5p 400n 0 2.5p uic"}
 FIGURES = ("t_conv_ns", "lap_ns", "t_lsb_ps", "count_a", "count_b", "phase")
@@ -39,12 +39,15 @@ def main():
         print(f"# {corner} {name}: code {code}, {figures['t_conv_ns']:.3f} ns, lap {figures['lap_ns']:.4f} ns, "
               f"LSB {figures['t_lsb_ps']:.3f} ps")
 
-    ratios = {step: codes[f"{step}_100c"] / codes[f"{step}_25c"] for step in STEPS}
-    for step in STEPS:
-        print(f"{step}_ratio_100c = {ratios[step]:.5f}")
     for temp in TEMPERATURES:
         print(f"scale_error_{temp}c_pct = {(codes[f'cheap_{temp}c'] / codes[f'fine_{temp}c'] - 1) * 100:.3f}")
-    print(f"reading_difference_100c = {bench.relative_reading_difference(ratios['cheap'], ratios['fine'], 75):.3f}")
+
+    for temp in (0, 100):
+        ratios = {step: codes[f"{step}_{temp}c"] / codes[f"{step}_25c"] for step in STEPS}
+        for step in STEPS:
+            print(f"{step}_ratio_{temp}c = {ratios[step]:.5f}")
+        difference = bench.relative_reading_difference(ratios["cheap"], ratios["fine"], temp - 25)
+        print(f"reading_difference_{temp}c = {difference:.3f}")
     return 0
 
 

@@ -79,9 +79,16 @@ def test_relative_reading_known_answer():
     assert bench.relative_reading_difference(1.18, 1.1782, 75) == pytest.approx(0.7576, abs=1e-4)
 
 
-def test_relative_reading_needs_a_rising_reference():
+def test_relative_reading_below_25c_known_answer():
+    # at 0 C a 2 % smaller fall of code / code25 reads 0.5 C high
+    assert bench.relative_reading_difference(0.951, 0.95, -25) == pytest.approx(0.5)
+    assert bench.relative_reading_difference(0.95, 0.951, -25) == pytest.approx(-0.5102, abs=1e-4)
+
+
+@pytest.mark.parametrize("reference, span", [(1.0, 75), (0.95, 75), (1.18, -25), (1.18, 0)])
+def test_relative_reading_needs_a_rising_reference(reference, span):
     with pytest.raises(bench.BenchError):
-        bench.relative_reading_difference(1.1, 1.0, 75)
+        bench.relative_reading_difference(1.1, reference, span)
 
 
 def test_ideal_code_known_answer():

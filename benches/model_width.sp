@@ -1,0 +1,27 @@
+Fast-mode pulse width, lap and start to done of the time base, for the model
+
+.include $ROOT/benches/time_base.inc
+
+.control
+set num_threads=1
+save v(vdd) v(start) v(close) v(tdc_enable) v(done)
+
+* STEP
+* The 10 ps bound of pulse_width.sp. The lap is timed over the same two laps as model_lap.sp, so
+* the offset W - 16 lap carries no difference between the two runs' estimates.
+stop when v(done) > 0.9 when time > 13n
+tran 10p 200n 0 10p uic
+let half = 0.5*v(vdd)[0]
+meas tran launched when v(start)=$&half rise=1
+meas tran leading when v(tdc_enable)=$&half rise=1
+meas tran trailing when v(tdc_enable)=$&half fall=1
+meas tran finished when v(done)=$&half rise=1
+meas tran first when v(close)=$&half rise=2
+meas tran last when v(close)=$&half rise=4
+let w_ns = (trailing - leading)*1e9
+let lap_ns = (last - first)/2*1e9
+let done_ns = (finished - launched)*1e9
+print w_ns lap_ns done_ns
+.endc
+
+.end
