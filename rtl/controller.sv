@@ -53,6 +53,7 @@ module controller (
 
   sequencer sequence_control (
     .clk, .rst_n,
+    .gated_clk,
     .convert,
     .mode_request (state == CAL_FINE || (state == RUN && mode)),
     .ref_request  (state == CAL_REFERENCE),
@@ -87,7 +88,8 @@ module controller (
   // CLOCK GATE
   // The gate opens on the edge that raises arm, because convert is in its enable. It stays open while
   // the sequencer is busy, which covers the edge that writes the reading, and while the divider runs.
-  assign gate_enable = convert || busy || state == DIVIDE;
+  // Only the timer, the two states, arm, start, the done synchroniser and valid run on the free clk.
+  assign gate_enable = convert || busy || (state == DIVIDE && !locked);
 
   sg13g2_lgcp_1 clock_gate (
     .GCLK (gated_clk),

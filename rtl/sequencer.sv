@@ -5,6 +5,7 @@ module sequencer #(
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        gated_clk,          // open whenever convert or busy is high
 
   input  logic        convert,            // request, taken when idle
   input  logic        mode_request,
@@ -55,33 +56,25 @@ module sequencer #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state          <= IDLE;
-      arm            <= 1'b0;
-      start          <= 1'b0;
-      mode           <= 1'b0;
-      ref_conversion <= 1'b0;
-      cycles         <= '0;
+      state <= IDLE;
+      arm   <= 1'b0;
+      start <= 1'b0;
     end else begin
       case (state)
         IDLE:
           if (convert) begin
-            state          <= ARMED;
-            arm            <= 1'b1;
-            mode           <= mode_request;
-            ref_conversion <= ref_request;
+            state <= ARMED;
+            arm   <= 1'b1;
           end
 
         ARMED: begin
-          state  <= WAIT;
-          start  <= 1'b1;
-          cycles <= '0;
+          state <= WAIT;
+          start <= 1'b1;
         end
 
         WAIT:
           if (finished)
             state <= DISARM;
-          else
-            cycles <= cycles + 6'd1;
 
         // Arm falls one edge after the capture, so the capture never races the reset that arm sends
         // through the core, and a cycle ahead of start, because start falling while stop is still
@@ -105,6 +98,22 @@ module sequencer #(
     end
   end
 
+  // CONVERSION SETTINGS AND TIME-OUT COUNT
+  always_ff @(posedge gated_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      mode           <= 1'b0;
+      ref_conversion <= 1'b0;
+      cycles         <= '0;
+    end else if (state == IDLE && convert) begin
+      mode           <= mode_request;
+      ref_conversion <= ref_request;
+    end else if (state == ARMED) begin
+      cycles <= '0;
+    end else if (state == WAIT && !finished) begin
+      cycles <= cycles + 6'd1;
+    end
+  end
+
   assign busy = state != IDLE;
 
   // DECODE
@@ -119,7 +128,7 @@ module sequencer #(
   );
 
   // CAPTURE
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       captured <= 1'b0;
       raw_code <= '0;

@@ -61,6 +61,7 @@ module convert_top (
 
   sequencer sequence_control (
     .clk, .rst_n,
+    .gated_clk   (clk),
     .convert     (rst_n && !requested),
     .mode_request(`CONVERT_MODE),
     .ref_request (`CONVERT_REF_SELECT),

@@ -22,7 +22,7 @@ module tb_sequencer;
   int unknown_outputs = 0;
 
   sequencer dut (
-    .clk, .rst_n, .convert, .mode_request, .ref_request, .busy, .captured,
+    .clk, .rst_n, .gated_clk (clk), .convert, .mode_request, .ref_request, .busy, .captured,
     .raw_code, .error, .timeout, .arm, .start, .mode, .ref_conversion,
     .done, .count_a, .count_b, .phase
   );
