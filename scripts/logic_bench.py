@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import argparse
 import os
 import re
 import shutil
@@ -14,6 +15,7 @@ from fundelaythermometer.decode import FULL_SCALE, core_state, decode  # noqa: E
 
 CASES = ROOT / "tests" / "cases"
 INCLUDE = ROOT / "rtl" / "calibration_constants.svh"
+STEEP = ROOT / "tests" / "logic" / "steep"
 BENCH = ROOT / "tests" / "logic" / "tb_controller.sv"
 RTL = [ROOT / "rtl" / name for name in
        ("controller.sv", "calibration.sv", "timer.sv", "sequencer.sv", "decoder.sv")]
@@ -71,7 +73,15 @@ def parse_case(path):
             raise CaseError(f"{where}: delay must be a whole number of ns") from None
         if options:
             raise CaseError(f"{where}: unknown option {', '.join(options)}")
-        if words[0] == "calibrate" and len(words) == 4 and delay is None:
+        if words[0] in ("enable", "idle") and len(words) == 2 and delay is None:
+            try:
+                value = int(words[1])
+            except ValueError:
+                raise CaseError(f"{where}: can't read {text.strip()!r}") from None
+            if (words[0] == "enable" and value not in (0, 1)) or (words[0] == "idle" and value < 1):
+                raise CaseError(f"{where}: can't read {text.strip()!r}")
+            steps.append((words[0], number, value))
+        elif words[0] == "calibrate" and len(words) == 4 and delay is None:
             try:
                 codes = [int(word) for word in words[1:]]
             except ValueError:
@@ -88,8 +98,9 @@ def parse_case(path):
             steps.append(("convert", number, (MODES[words[1]], code, fault, delay)))
         else:
             raise CaseError(f"{where}: can't read {text.strip()!r}")
-    if not steps or steps[0][0] != "calibrate":
-        raise CaseError(f"{path.name}: a case begins with a calibrate line")
+    kinds = [kind for kind, _, _ in steps if kind != "enable"]
+    if not kinds or kinds[0] != "calibrate":
+        raise CaseError(f"{path.name}: a case begins with a calibrate line, after any enable line")
     return steps
 
 
@@ -103,13 +114,15 @@ def expectations(steps, name, slopes, ss_below, ff_above, places):
         places.append(f"{name}:{line}")
         return len(places) - 1
 
-    records = [f"1 {step(steps[0][1])}"]
+    records = []
     code25 = [0, 0]
     gains = {}
     temp = 0
     error = 0
     previous_mode = None
     calibrated = False
+    enabled = True
+    reset = False
 
     def conversion(line, role, mode, reference, code, fault, delay, interval, expect_valid):
         nonlocal error, temp
@@ -125,11 +138,24 @@ def expectations(steps, name, slopes, ss_below, ff_above, places):
         records.append(f"2 {step(line)} {role} {mode} {reference} {FAULTS[fault]} {phase:08x} {count_a} {count_b} "
                        f"{delay} {raw} {error} {int(expect_valid)} {temp} {interval}")
 
-    for index, (kind, line, values) in enumerate(steps):
+    for kind, line, values in steps:
         where = f"{name}:{line}"
-        if kind == "calibrate":
+        if kind == "enable":
+            records.append(f"4 {step(line)} {values}")
+            if values and not enabled:
+                previous_mode = None
+            enabled = bool(values)
+        elif kind == "idle":
+            if enabled or not calibrated:
+                raise CaseError(f"{where}: idle needs enable low after a calibration")
+            records.append(f"5 {step(line)} {values}")
+        elif kind == "calibrate":
             if calibrated:
                 raise CaseError(f"{where}: a case calibrates again only after a reset")
+            # After rst_n during a conversion the calibration follows that reset alone.
+            if not reset:
+                records.append(f"1 {step(line)}")
+            reset = False
             fast, reference, fine = values
             conversion(line, 0, 0, 0, fast, "none", None, 0, False)
             conversion(line, 1, 0, 1, reference, "none", None, 0, False)
@@ -145,6 +171,8 @@ def expectations(steps, name, slopes, ss_below, ff_above, places):
         else:
             if not calibrated:
                 raise CaseError(f"{where}: a conversion needs a calibration after the reset")
+            if not enabled:
+                raise CaseError(f"{where}: a conversion needs enable high")
             mode, code, fault, delay = values
             interval = PERIODS[previous_mode] if previous_mode is not None else 0
             if fault == "reset":
@@ -152,26 +180,33 @@ def expectations(steps, name, slopes, ss_below, ff_above, places):
                 delay = DELAYS[mode] if delay is None else delay
                 records.append(f"2 {step(line)} 3 {mode} 0 {FAULTS[fault]} {phase:08x} {count_a} {count_b} "
                                f"{delay} 0 0 0 0 {interval}")
-                temp, error, calibrated, previous_mode = 0, 0, False, None
+                temp, error, calibrated, previous_mode, reset = 0, 0, False, None, True
                 continue
             conversion(line, 3, mode, 0, code, fault, delay, interval, True)
             previous_mode = mode
+    if not enabled:
+        raise CaseError(f"{name}: a case ends with enable high")
     return records
 
 
 # RUN
-def run(folder):
+# The committed slopes cannot reach the lower clamp, so a second suite runs the same RTL with steep
+# slopes of its own. Its include is found ahead of the committed one.
+SUITES = {"committed": (INCLUDE, CASES), "steep": (STEEP / INCLUDE.name, STEEP)}
+
+
+def run(folder, include, cases_folder):
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise CaseError(f"{tool} is not on PATH")
     for model in KIT_MODELS:
         if not model.is_file():
             raise CaseError(f"no kit model {model}")
-    slopes, ss_below, ff_above, _ = read_include(INCLUDE)
+    slopes, ss_below, ff_above, _ = read_include(include)
 
-    cases = sorted(CASES.glob("*.txt"))
+    cases = sorted(cases_folder.glob("*.txt"))
     if not cases:
-        raise CaseError(f"no cases in {CASES}")
+        raise CaseError(f"no cases in {cases_folder}")
     records = []
     places = []
     for path in cases:
@@ -181,7 +216,7 @@ def run(folder):
 
     compiled = folder / "tb_controller.vvp"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(compiled), str(BENCH),
+        ["iverilog", "-g2012", "-I", str(include.parent), "-I", str(ROOT / "rtl"), "-o", str(compiled), str(BENCH),
          *map(str, RTL), *map(str, KIT_MODELS)],
         capture_output=True, text=True)
     (folder / "iverilog.log").write_text(build.stdout + build.stderr)
@@ -207,19 +242,35 @@ def run(folder):
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"]) if "SIGNOFF_DIR" in os.environ else ROOT / "build" / "logic"
-    folder.mkdir(parents=True, exist_ok=True)
-    try:
-        cases, records, figures, misses = run(folder)
-    except (CaseError, ValueError, OSError, subprocess.TimeoutExpired) as problem:
-        print(f"logic bench can't run: {problem}", file=sys.stderr)
-        return 1
-    conversions = sum(record.startswith("2 ") for record in records)
-    print(f"cases {cases}, conversions {conversions}, checks {figures['checks']}")
-    for miss in misses:
-        print(miss)
-    print(f"failures = {figures['failures']}")
-    print(f"unknown_outputs = {figures['unknown_outputs']}")
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", type=Path, help="work folder (default $SIGNOFF_DIR or build/logic)")
+    options = parser.parse_args()
+    if options.out:
+        folder = options.out
+    elif "SIGNOFF_DIR" in os.environ:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        folder = ROOT / "build" / "logic"
+
+    totals = {"failures": 0, "unknown_outputs": 0}
+    lines = []
+    for name, (include, cases_folder) in SUITES.items():
+        try:
+            (folder / name).mkdir(parents=True, exist_ok=True)
+            cases, records, figures, misses = run(folder / name, include, cases_folder)
+        except (CaseError, ValueError, OSError, subprocess.TimeoutExpired) as problem:
+            print(f"logic bench can't run the {name} suite: {problem}", file=sys.stderr)
+            return 1
+        conversions = sum(record.startswith("2 ") for record in records)
+        lines.append(f"{name}: cases {cases}, conversions {conversions}, checks {figures['checks']}, "
+                     f"failures {figures['failures']}, unknown outputs {figures['unknown_outputs']}")
+        lines += [miss.replace("MISS ", f"MISS {name} ", 1) for miss in misses]
+        for figure in totals:
+            totals[figure] += int(figures[figure])
+
+    print("\n".join(lines))
+    for figure, value in totals.items():
+        print(f"{figure} = {value}")
     return 0
 
 

@@ -1,6 +1,9 @@
+import importlib.util
+import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -102,3 +105,57 @@ def test_cosim_slow_clk_edge_is_one_edge(tmp_path):
     values, times = run_cosim(tmp_path, "convert_top", clk_edge="20n")
     assert values["converted"] == 1 and values["raw_code"] == 3270
     assert times["t_start"] - times["t_arm"] == pytest.approx(100e-9, abs=1e-9)
+
+
+# WHOLE CONTROLLER
+BENCH_SCRIPT = ROOT / "scripts" / "logic_bench.py"
+FIGURE = re.compile(r"^(failures|unknown_outputs) = (\d+)$", re.MULTILINE)
+
+
+def load_bench_script():
+    spec = importlib.util.spec_from_file_location("logic_bench", BENCH_SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def run_bench_script(folder, **environment):
+    return subprocess.run([sys.executable, str(BENCH_SCRIPT), "--out", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600, env={**os.environ, **environment})
+
+
+def test_logic_bench_passes(tmp_path):
+    result = run_bench_script(tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert dict(FIGURE.findall(result.stdout)) == {"failures": "0", "unknown_outputs": "0"}, result.stdout
+    assert "committed: cases" in result.stdout and "steep: cases" in result.stdout
+
+
+def test_logic_bench_fails_without_icarus(tmp_path):
+    (tmp_path / "bin").mkdir()
+    result = run_bench_script(tmp_path / "run", PATH=str(tmp_path / "bin"))
+    assert result.returncode != 0
+    assert not FIGURE.search(result.stdout)
+    assert "iverilog is not on PATH" in result.stderr
+
+
+def test_logic_bench_fails_without_kit_model(tmp_path):
+    result = run_bench_script(tmp_path, PDK_ROOT=str(tmp_path / "nokit"))
+    assert result.returncode != 0
+    assert not FIGURE.search(result.stdout)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("enable 0\ncalibrate 1423 1330 11384\nconvert fast 1500\nenable 1\n", "needs enable high"),
+    ("calibrate 1423 1330 11384\nidle 100\n", "idle needs enable low"),
+    ("calibrate 1423 1330 11384\nenable 0\nidle 100\n", "ends with enable high"),
+    ("enable 2\ncalibrate 1423 1330 11384\n", "can't read"),
+    ("convert fast 1500\n", "begins with a calibrate line"),
+])
+def test_bad_cases_refused(tmp_path, text, message):
+    bench = load_bench_script()
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    slopes, ss_below, ff_above, _ = bench.read_include(bench.INCLUDE)
+    with pytest.raises(bench.CaseError, match=message):
+        bench.expectations(bench.parse_case(path), path.name, slopes, ss_below, ff_above, [])

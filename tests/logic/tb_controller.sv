@@ -4,9 +4,11 @@ module tb_controller;
 
   localparam logic [31:0] ODD_CELLS = 32'haaaa_aaaa;
   localparam int OUTPUT_BITS = 37;
+  localparam int FAST_TIMEOUT = 16, FINE_TIMEOUT = 64;  // clk cycles from start
+  localparam int GAIN_BITS = 20;
 
   // RECORD KINDS AND FAULTS
-  localparam int END = 0, RESET = 1, CONVERSION = 2, GAINS = 3;
+  localparam int END = 0, RESET = 1, CONVERSION = 2, GAINS = 3, ENABLE = 4, IDLE = 5;
   localparam int NONE = 0, TIMEOUT = 1, TWO_TRANSITIONS = 2, FULL_SCALE = 3, DISAGREE = 4,
                  RESET_DURING = 5, MODE_CHANGE = 6;
 
@@ -48,13 +50,34 @@ module tb_controller;
   // that caused it.
   int cycle = 0;
   int arm_rise_cycle = 0;
+  int arm_fall_cycle = 0;
+  int start_rise_cycle = 0;
   int arm_rises = 0;
   int valid_pulses = 0;
   int valid_run = 0;
   int longest_valid = 0;
   logic previous_arm = 1'b0;
+  logic previous_start = 1'b0;
+  logic previous_locked = 1'b0;
+  logic previous_rst_n = 1'b0;
   logic [OUTPUT_BITS-1:0] unknown_mask = '0;
   bit   watching = 1'b0;
+
+  // GATED CLOCK
+  // A quiet edge leaves rst_n high and arm and start low before and after it. Before locked rises,
+  // quiet edges belong to the divider, which needs the gate open; after it they are idle, and the
+  // gate must stay shut.
+  int gated_edges = 0;
+  int counted_gated_edges = 0;
+  int divider_edges = 0;
+  int divider_stalls = 0;
+  int idle_edges = 0;
+  int idle_pulses = 0;
+  int checked_idle_pulses = 0;
+  bit pulsed;
+  bit quiet;
+
+  always @(posedge dut.gated_clk) gated_edges++;
 
   wire [OUTPUT_BITS-1:0] outputs = {temp_out, locked, valid, error, raw_code, arm, start, core_mode,
                                     ref_conversion};
@@ -72,6 +95,24 @@ module tb_controller;
       arm_rises++;
       valid_pulses   = 0;
     end
+    if (!arm && previous_arm)
+      arm_fall_cycle = cycle;
+    if (start && !previous_start)
+      start_rise_cycle = cycle;
+
+    pulsed = gated_edges != counted_gated_edges;
+    counted_gated_edges = gated_edges;
+    quiet = watching && rst_n && previous_rst_n && arm === 1'b0 && previous_arm === 1'b0 &&
+            start === 1'b0 && previous_start === 1'b0;
+    if (quiet && previous_locked === 1'b0) begin
+      divider_edges++;
+      if (!pulsed)
+        divider_stalls++;
+    end else if (quiet && previous_locked === 1'b1) begin
+      idle_edges++;
+      if (pulsed)
+        idle_pulses++;
+    end
     if (valid === 1'b1) begin
       valid_run++;
       if (valid_run == 1)
@@ -81,7 +122,10 @@ module tb_controller;
     end else begin
       valid_run = 0;
     end
-    previous_arm = arm;
+    previous_arm    = arm;
+    previous_start  = start;
+    previous_locked = locked;
+    previous_rst_n  = rst_n;
   end
 
   // CORE MODEL
@@ -139,10 +183,18 @@ module tb_controller;
     end
   endtask
 
+  task automatic check_gate_idle();
+    check($sformatf("gated clk still while idle (pulsed on %0d edges)", idle_pulses - checked_idle_pulses),
+          idle_pulses == checked_idle_pulses);
+    checked_idle_pulses = idle_pulses;
+  endtask
+
   // RECORDS
   task automatic reset_pulse();
     @(negedge clk);
     rst_n = 1'b0;
+    divider_edges  = 0;
+    divider_stalls = 0;
     #1 watching = 1'b1;
     check("outputs known in reset", (^outputs) !== 1'bx);
     check("outputs cleared in reset", outputs[OUTPUT_BITS-1:4] == '0 && !arm && !start);
@@ -158,6 +210,7 @@ module tb_controller;
     bit seen;
     int waited_from;
     int rises_before;
+    int limit;
 
     rises_before = arm_rises;
 
@@ -184,6 +237,7 @@ module tb_controller;
       return;
     check($sformatf("core mode %0d, ref %0d at arm (got %b, %b)", expect_mode, expect_ref, core_mode,
                     ref_conversion), core_mode == expect_mode[0] && ref_conversion == expect_ref[0]);
+    check_gate_idle();
     if (interval != 0)
       check($sformatf("%0d cycles from the last conversion (got %0d)", interval,
                       arm_rise_cycle - waited_from), arm_rise_cycle - waited_from == interval);
@@ -194,18 +248,26 @@ module tb_controller;
       @(posedge start);
       repeat (2) @(negedge clk);
       rst_n = 1'b0;
+      divider_edges  = 0;
+      divider_stalls = 0;
       #1;
       check("reset during a conversion clears the outputs and the core",
             outputs[OUTPUT_BITS-1:4] == '0 && !arm && !start && (^outputs) !== 1'bx);
       repeat (2) @(negedge clk);
       rst_n = 1'b1;
-        return;
+      return;
     end
 
     // The checks wait one more falling edge, so the monitor has counted the valid pulse.
     wait_for_disarm(200, seen);
     check("conversion ends", seen);
     @(negedge clk);
+    if (fault == TIMEOUT) begin
+      limit = expect_mode == 1 ? FINE_TIMEOUT : FAST_TIMEOUT;
+      check($sformatf("time-out clears the core %0d to %0d cycles after start (got %0d)", limit, limit + 2,
+                      arm_fall_cycle - start_rise_cycle),
+            arm_fall_cycle - start_rise_cycle >= limit && arm_fall_cycle - start_rise_cycle <= limit + 2);
+    end
     check($sformatf("raw_code %0d (got %0d)", expect_raw, raw_code), raw_code == 17'(expect_raw));
     check($sformatf("error %0d (got %b)", expect_error, error), error == expect_error[0]);
     check($sformatf("%0d valid pulses (got %0d)", expect_valid, valid_pulses), valid_pulses == expect_valid);
@@ -241,6 +303,37 @@ module tb_controller;
     for (int i = 0; i < 4; i++)
       check($sformatf("gain %0d is %0d when locked rises (got %0d)", i, expected[i], dut.calibrate.gain[i]),
             dut.calibrate.gain[i] == 20'(expected[i]));
+    check($sformatf("gated clk runs through the divider (%0d of %0d edges stopped)", divider_stalls,
+                    divider_edges), divider_stalls == 0 && divider_edges >= 4 * GAIN_BITS);
+  endtask
+
+  task automatic set_enable(input int fd);
+    int level, count;
+    count = $fscanf(fd, "%d\n", level);
+    if (count != 1) begin
+      $display("MISS step %0d: unreadable enable record", step);
+      failures++;
+      return;
+    end
+    enable = level[0];
+  endtask
+
+  // Enable is low for the whole wait, so no conversion may start and the gate must stay shut.
+  task automatic stay_idle(input int fd);
+    int cycles, count, rises_before;
+    count = $fscanf(fd, "%d\n", cycles);
+    if (count != 1) begin
+      $display("MISS step %0d: unreadable idle record", step);
+      failures++;
+      return;
+    end
+    rises_before = arm_rises;
+    repeat (cycles) @(negedge clk);
+    #1;
+    check($sformatf("no conversion in %0d cycles with enable low (got %0d)", cycles, arm_rises - rises_before),
+          arm_rises == rises_before);
+    check($sformatf("locked held while idle (got %b)", locked), locked === 1'b1);
+    check_gate_idle();
   endtask
 
   initial begin
@@ -270,6 +363,8 @@ module tb_controller;
         RESET:      reset_pulse();
         CONVERSION: conversion(fd);
         GAINS:      gains(fd);
+        ENABLE:     set_enable(fd);
+        IDLE:       stay_idle(fd);
         default: begin
           $display("MISS step %0d: unknown record kind %0d", step, kind);
           failures++;
@@ -279,6 +374,8 @@ module tb_controller;
 
     step = records;
     check($sformatf("valid high for one cycle at a time (longest %0d)", longest_valid), longest_valid <= 1);
+    check_gate_idle();
+    check($sformatf("idle edges seen after locked (got %0d)", idle_edges), idle_edges > 0);
     $display("records = %0d", records);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
