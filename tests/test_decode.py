@@ -1,3 +1,7 @@
+import shutil
+import subprocess
+from pathlib import Path
+
 import pytest
 
 from fundelaythermometer.decode import (
@@ -6,6 +10,7 @@ from fundelaythermometer.decode import (
 )
 
 TOP_CODE = (1 << 17) - 1
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def largest_valid_flips():
@@ -39,6 +44,60 @@ def test_top_of_range():
         assert decode(*core_state(flips)) == (flips, False), flips
     for flips in range(top + 1, TOP_CODE + 1):
         assert decode(*core_state(flips))[1], flips
+
+
+# LITERAL WORDS
+# Worked by hand from the core's conventions, not from core_state: odd cells latch the inverted rail,
+# so the cells are the phase word XOR aaaaaaaa. With cell 0 set, p is the number of cells set,
+# otherwise 64 minus that number. A counts from p = 1 and B from p = 17, so A - [p >= 1] and
+# B - [p >= 17] are the coarse count. A is read for p in 9..24 and 41..56, B elsewhere, and
+# code = 64 * coarse + p.
+LITERAL_WORDS = [
+    # phase, count_a, count_b, raw_code, error
+    (0xAAAAAA55, 2, 1, 72, False),         # cells 0-7, p 8, B's window edge; A 2 - 1, B 1 - 0; 64 + 8
+    (0xAAAAAB55, 2, 1, 73, False),         # cells 0-8, p 9, A's window edge; A 2 - 1; 64 + 9
+    (0xAAAAAAB5, 11, 10, 645, False),      # cells 0-4, p 5, B's window; B 10 - 0; 640 + 5
+    (0xAAA55555, 4, 4, 212, False),        # cells 0-19, p 20, A's window; A 4 - 1; 192 + 20
+    (0xAA555555, 2, 2, 88, False),         # cells 0-23, p 24, A's window edge; A 2 - 1; 64 + 24
+    (0xAB555555, 2, 2, 89, False),         # cells 0-24, p 25, B's window edge; B 2 - 1; 64 + 25
+    (0x555555AA, 2046, 2046, 130920, False),  # cells 8-31, 24 set, p 40, B's window; 2046 - 1; 130880 + 40
+    (0x55554AAA, 8, 8, 493, False),        # cells 13-31, 19 set, p 45, A's window; A 8 - 1; 448 + 45
+    (0x5AAAAAAA, 3, 3, 188, False),        # cells 28-31, 4 set, p 60, B's window; B 3 - 1; 128 + 60
+    (0xAAAAAAAA, 5, 5, 320, False),        # no cell set, p 0, one before A's edge; B 5 - 0; 320 + 0
+    (0xAAAAAAAB, 6, 5, 321, False),        # cell 0, p 1, A's edge; B 5 - 0; 320 + 1
+    (0xAAAAAAAB, 5, 5, 321, False),        # the same with A not yet counted, which is not checked there
+    (0xAAAA5555, 6, 5, 336, False),        # cells 0-15, p 16, one before B's edge; A 6 - 1; 320 + 16
+    (0xAAAB5555, 6, 6, 337, False),        # cells 0-16, p 17, B's edge; A 6 - 1; 320 + 17
+    (0xAAAB5555, 6, 5, 337, False),        # the same with B not yet counted, which is not checked there
+    (0xAAAAAEB5, 11, 10, 0, True),         # cells 0-4 and 10, two transitions
+    (0xAAA55555, 2047, 4, 0, True),        # p 20 with A at full scale
+    (0xAAAAAAB5, 12, 10, 0, True),         # p 5 with A 12 - 1 against B 10 - 0, both settled
+]
+
+
+@pytest.mark.parametrize("phase, count_a, count_b, raw_code, error", LITERAL_WORDS)
+def test_literal_word(phase, count_a, count_b, raw_code, error):
+    assert decode(phase, count_a, count_b) == (raw_code, error)
+
+
+def test_literal_words_in_rtl(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    lines = ["module tb_literal;", "  logic [31:0] phase;", "  logic [10:0] count_a, count_b;",
+             "  logic [16:0] raw_code;", "  logic error;",
+             "  decoder dut (.phase, .count_a, .count_b, .raw_code, .error);", "  initial begin"]
+    for phase, count_a, count_b, _, _ in LITERAL_WORDS:
+        lines += [f"    phase = 32'h{phase:08x}; count_a = 11'd{count_a}; count_b = 11'd{count_b};",
+                  "    #1 $display(\"%0d %0d\", raw_code, error);"]
+    lines += ["  end", "endmodule"]
+    bench = tmp_path / "tb_literal.sv"
+    bench.write_text("\n".join(lines) + "\n")
+    compiled = tmp_path / "tb_literal.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(compiled), str(bench), str(ROOT / "rtl" / "decoder.sv")],
+                   check=True, capture_output=True, text=True)
+    result = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True, timeout=60, check=True)
+    got = [tuple(map(int, line.split())) for line in result.stdout.splitlines() if line.strip()]
+    assert got == [(raw_code, int(error)) for *_, raw_code, error in LITERAL_WORDS]
 
 
 # ERRORS
