@@ -25,6 +25,8 @@ KIT_MODELS = [KIT_VERILOG / "sg13g2_stdcell.v", KIT_VERILOG / "sg13g2_udp.v"]
 FAULTS = {"none": 0, "timeout": 1, "two_transitions": 2, "full_scale": 3, "disagree": 4,
           "reset": 5, "mode_change": 6}
 MODES = {"fast": 0, "fine": 1}
+CALIBRATION_STEPS = ("fast", "reference", "fine")
+DECODE_FAULTS = ("timeout", "two_transitions", "full_scale", "disagree")
 PERIODS = (200, 1000)
 DELAYS = (130, 1640)       # ns from start to done, fast and fine
 REFERENCE_DELAY = 102
@@ -71,6 +73,11 @@ def parse_case(path):
             delay = int(options.pop("delay")) if "delay" in options else None
         except ValueError:
             raise CaseError(f"{where}: delay must be a whole number of ns") from None
+        retries = {name: options.pop(name) for name in CALIBRATION_STEPS if name in options}
+        if any(fault not in DECODE_FAULTS for fault in retries.values()):
+            raise CaseError(f"{where}: a failed calibration step is one of {', '.join(DECODE_FAULTS)}")
+        if retries and words[0] != "calibrate":
+            raise CaseError(f"{where}: {', '.join(retries)} belong to a calibrate line")
         if options:
             raise CaseError(f"{where}: unknown option {', '.join(options)}")
         if words[0] in ("enable", "idle") and len(words) == 2 and delay is None:
@@ -86,7 +93,7 @@ def parse_case(path):
                 codes = [int(word) for word in words[1:]]
             except ValueError:
                 raise CaseError(f"{where}: can't read {text.strip()!r}") from None
-            steps.append(("calibrate", number, codes))
+            steps.append(("calibrate", number, (codes, retries)))
         elif words[0] == "convert" and len(words) in (3, 4) and words[1] in MODES:
             fault = words[3] if len(words) == 4 else "none"
             if fault not in FAULTS:
@@ -156,10 +163,13 @@ def expectations(steps, name, slopes, ss_below, ff_above, places):
             if not reset:
                 records.append(f"1 {step(line)}")
             reset = False
-            fast, reference, fine = values
-            conversion(line, 0, 0, 0, fast, "none", None, 0, False)
-            conversion(line, 1, 0, 1, reference, "none", None, 0, False)
-            conversion(line, 2, 1, 0, fine, "none", None, 0, False)
+            (fast, reference, fine), retries = values
+            # A calibration conversion that fails is repeated with the same code.
+            for role, (part, mode, is_reference, code) in enumerate(
+                    (("fast", 0, 0, fast), ("reference", 0, 1, reference), ("fine", 1, 0, fine))):
+                if part in retries:
+                    conversion(line, role, mode, is_reference, code, retries[part], None, 0, False)
+                conversion(line, role, mode, is_reference, code, "none", None, 0, False)
             code25 = [fast, fine]
             process = classify(reference, ss_below, ff_above)
             gains = {(mode, segment): gain(slopes[process, mode, segment], code25[mode])

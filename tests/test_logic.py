@@ -151,6 +151,8 @@ def test_logic_bench_fails_without_kit_model(tmp_path):
     ("calibrate 1423 1330 11384\nenable 0\nidle 100\n", "ends with enable high"),
     ("enable 2\ncalibrate 1423 1330 11384\n", "can't read"),
     ("convert fast 1500\n", "begins with a calibrate line"),
+    ("calibrate 1423 1330 11384 fast=reset\n", "failed calibration step"),
+    ("calibrate 1423 1330 11384\nconvert fast 1500 fine=timeout\n", "belong to a calibrate line"),
 ])
 def test_bad_cases_refused(tmp_path, text, message):
     bench = load_bench_script()
