@@ -226,8 +226,8 @@ def run(folder, include, cases_folder):
 
     compiled = folder / "tb_controller.vvp"
     build = subprocess.run(
-        ["iverilog", "-g2012", "-I", str(include.parent), "-I", str(ROOT / "rtl"), "-o", str(compiled), str(BENCH),
-         *map(str, RTL), *map(str, KIT_MODELS)],
+        ["iverilog", "-g2012", "-I", str(include.parent), "-I", str(ROOT / "rtl"), "-o", str(compiled),
+         str(BENCH), *map(str, RTL), *map(str, KIT_MODELS)],
         capture_output=True, text=True)
     (folder / "iverilog.log").write_text(build.stdout + build.stderr)
     if build.returncode != 0:
