@@ -1,5 +1,6 @@
 Fast-mode pulse width of the time base at the run's temperature
 
+.param arm_at=10n start_at=12n
 .include $ROOT/benches/time_base.inc
 
 .control

@@ -6,10 +6,11 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * INPUTS
-* Each input passes 1 kOhm and an inverter pair, so the blocks see real edges. arm waits 10 ns
-* because the ring settles from the all-low initial state as a wave along its 15 stages.
-varm arm_source 0 pwl(0 0 10n 0 10.05n {vdd})
-vstart start_source 0 pwl(0 0 12n 0 12.05n {vdd})
+* Each input passes 1 kOhm and an inverter pair, so the blocks see real edges. The including deck
+* sets arm_at and start_at. A run from uic needs arm_at of 10 ns, because the ring settles from the
+* all-low initial state as a wave along its 15 stages; a run from the operating point needs 1 ns.
+varm arm_source 0 pwl(0 0 {arm_at} 0 {arm_at + 50p} {vdd})
+vstart start_source 0 pwl(0 0 {start_at} 0 {start_at + 50p} {vdd})
 rarm arm_source arm_slow 1k
 rstart start_source start_slow 1k
 xarm1 arm_slow arm_n vdd vss inv
