@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R8 are the faults listed in the Design review of the architecture, S1 and S2 come from a second reading of the plan, and F1 to F8 and N1 to N6 from the readings of the first cut and of the changed plan. Each is stated here in the project's own words with its failing case, its fix in the built design, and the test or run that covers it. Where the test is not in yet, the pending row that says so is named.
+Findings R1 to R8 are the faults listed in the Design review of the architecture, S1 and S2 come from a second reading of the plan, F1 to F8 and N1 to N6 from the readings of the first cut and of the changed plan, and D5 to E3 from the readings of the drawn core and the plan after it. Each is stated here in the project's own words with its failing case, its fix in the built design, and the test or run that covers it. Where the test is not in yet, the pending row that says so is named.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - A lap counter clocked from an arbitrary tap sees its first edge a fraction of a lap after launch, so the fine to fast slope ratio is not 8 and fine readings stretch by up to 5 %.
      - serious
      - The lap counter is clocked by the closing node of the sensing ring, and stop is retimed by one flip-flop in both modes.
-     - ``make slope`` at tt, 1.2 V gave fast codes 1423 and 1673 and fine codes 11308 and 13308 at 25 and 100 C, a slope ratio of 8.000. The model test of the ratio is pending (``model``).
+     - ``make slope`` at tt, 1.2 V gave fast codes 1423 and 1673 and fine codes 11308 and 13308 at 25 and 100 C, a slope ratio of 8.000. The model's fine to fast ratio is held to 8 within 0.3 % at every corner by tests/test_model.py on the recorded block runs, and the planted fault lap_counter_one_lap_early (stop one close edge early) is caught by ``python -m fundelaythermometer.model --slope-ratio`` at typical.
    * - R3
      - Co-simulating the whole controller puts the reset calibration in front of every transistor conversion, 30 to 50 minutes a run.
      - serious
@@ -41,7 +41,7 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - Chord slopes with one breakpoint at 25 C leave 2 to 3.6 C at mid-segment, because the tempco of the code falls from 25 to 100 C.
      - serious
      - Minimax slopes through the 25 C point and rounding before the shift.
-     - pending (``model``, ``calibration_logic``).
+     - scripts/calibration_constants.py fits the slopes on the model at tt, ss and ff and prints the error at all five corners. tests/test_model.py holds sf and fs at 1.2 V within 3.5 C in both modes, and the model bench prints error_abs_max_c at every corner.
    * - R7
      - A 2 ps skew budget does not hold under mismatch, and the cells freeze on tdc_enable, so its skew sets the bins while the first DNL bench timed the strobe.
      - moderate
@@ -106,7 +106,7 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - A clock gate open only from arm to capture closes before the divider has formed the gains, so locked rises early and valid stays high.
      - serious
      - The gate stays open until temp_out is written and while the divider runs, valid is ungated, and locked rises when the last gain is written.
-     - pending (``calibration_logic``).
+     - The logic bench (scripts/logic_bench.py, kit gate cell sg13g2_lgcp_1 simulated from the kit's Verilog) checks every gain before locked rises, valid for exactly one cycle, a gated clock on every edge of the divider and none while idle. tests/test_synthesis.py fails on any register outside the gate but the timer, the states, arm, start, the synchroniser and valid.
    * - N2
      - The CPU budget was set in lone-run minutes, and a fault aimed at tdc_dnl reruns 150 runs.
      - serious
@@ -126,9 +126,34 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - Unsigned operands and a logical shift wrap temp_out below code25.
      - moderate
      - Signed operands and an arithmetic shift, and the model evaluates the same integer expression.
-     - pending (``calibration_logic``).
+     - The logic bench converts codes on both sides of code25 in both modes against fundelaythermometer/calibration.py. The planted fault logical_reading_shift fails logic_bench.
    * - N6
      - Supply does not only scale the code, so readings at 1.08 and 1.32 V move by several degrees at 100 C.
      - moderate
      - The calibrated-error row holds at 1.2 V as specified, and the generator prints the error at 1.08 and 1.32 V for the datasheet.
-     - pending (``model``, ``datasheet``).
+     - scripts/calibration_constants.py prints the model's error at every corner at 1.08, 1.2 and 1.32 V (doc/runs.md). The datasheet is pending (``datasheet``).
+   * - D5
+     - On a fresh clone ``make typical MODE=fast TEMP=25`` stopped at once, because the simulation targets did not build the layout whose extraction they simulate.
+     - serious
+     - Every simulating target depends on the cell netlists, the co-simulated logic and the layout.
+     - tests/test_make_prerequisites.py runs ``make -n`` of each simulating target in a fresh clone of HEAD. The run of ``make typical`` on a fresh clone with an empty HOME is in doc/runs.md.
+   * - D9
+     - Decoder tests that build their phase words with the module's own core_state pass a bit order or an edge constant changed on both sides.
+     - low
+     - Literal phase words with codes worked out by hand.
+     - tests/test_decode.py, 18 literal words in both counters' windows and at their edges, on the Python and RTL decoders.
+   * - D11
+     - A whole conversion costs one time point per TDC transition, so the CPU of the whole run cannot reach the budget with every row in.
+     - moderate
+     - cpu_budget stays pending with its analysis, and no bench adds a whole conversion beyond its rows.
+     - The CPU table of the last whole CI run in doc/runs.md.
+   * - E1
+     - The model's block runs at figure steps were left out of the run cost, and five corners of lap, W and LSB runs could cost 32 to 63 CPU-minutes.
+     - serious
+     - Short block runs (four laps, two TDC periods) at steps chosen from recorded convergence runs, and no .noise in the sweep.
+     - The model and sweep lines of the CPU table in doc/runs.md.
+   * - E3
+     - model_agreement had no budget, and the step's non-uniformity was not resolved below 0.4 C with no 0 C point.
+     - serious
+     - The model's code is unquantised, the model's class serves both sides, and ``make convergence`` runs 0, 25 and 100 C.
+     - The sweep at typical, slow and fast, and the convergence record in doc/runs.md.
