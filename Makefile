@@ -12,12 +12,13 @@ RTL := rtl/sequencer.sv rtl/decoder.sv
 MODE ?= fast
 TEMP ?= 25
 VDD ?= 1.08
+CORNER ?= typical
 JOBS ?=
 SIM_JOBS = $(if $(JOBS),-j $(JOBS))
 CONVERT_BENCH = $(if $(filter fine,$(MODE)),convert_fine,$(if $(filter fast,$(MODE)),convert,$(error MODE is fast or fine)))
 PROCESS_CORNERS := typical,slow,fast,sf,fs
 
-.PHONY: all netlists cosim test typical corners mc mc_fine freeze slope convergence crossings clean
+.PHONY: all netlists cosim test typical corners mc mc_fine freeze slope convergence crossings model calibration clean
 
 all: netlists cosim
 
@@ -87,6 +88,15 @@ slope: $(SIMULATION_INPUTS)
 
 convergence: $(SIMULATION_INPUTS)
 	signoff sim $(CONFIG) convergence --corner typical,slow --samples 0 --out build/runs/convergence
+
+# The model's calibrated error from 0 to 100 C at one corner; MODEL_VDD overrides the corner's supply.
+model: $(SIMULATION_INPUTS)
+	python3 -m fundelaythermometer.model --mode $(MODE) --corner $(CORNER) $(if $(MODEL_VDD),--vdd $(MODEL_VDD))
+
+# The calibration constants from the model, which rewrite rtl/calibration_constants.svh and the
+# recorded block runs of the model tests.
+calibration: $(SIMULATION_INPUTS)
+	python3 scripts/calibration_constants.py --out build/runs/calibration
 
 # The crossings of the ranges beyond the locked corners: ss at 1.32 V and 0 C, ff at 1.08 V and 100 C,
 # and ff at 1.32 V and 0 C, where the TDC and its counters run fastest. Each run goes on after a

@@ -276,9 +276,14 @@ def corner_runs(corners, supplies, folder, jobs=2):
     kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     if not kit.is_dir():
         raise ModelError(f"no process kit at {kit}")
-    for tool in ("ngspice", "signoff"):
+    for tool in ("ngspice", "signoff", "make"):
         if shutil.which(tool) is None:
             raise ModelError(f"{tool} is not on PATH")
+    # signoff sim extracts the drawn blocks from their GDS, so the cells and the layout are built first.
+    built = subprocess.run(["make", "--no-print-directory", "-s", "all", "layout"], cwd=ROOT, capture_output=True,
+                           text=True)
+    if built.returncode != 0:
+        raise ModelError("make all layout failed: " + " ".join((built.stdout + built.stderr).split()[-12:]))
     command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "model_blocks", "--corner", ",".join(corners),
                "--samples", "0", "--at", "vdd=" + ",".join(f"{vdd:g}" for vdd in supplies), "-j", str(jobs),
                "--out", folder]

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fundelaythermometer import bench  # noqa: E402
+from fundelaythermometer import bench, model  # noqa: E402
 
 TEMPERATURES = (25, 100)
 CONTROLLERS = {"fast": None, "fine": "convert_fine_top.vvp"}
@@ -16,9 +16,17 @@ def main():
     body = (root / "benches/convert.sp").read_text()
     decks = {f"{mode}_{temp}c": bench.whole_circuit_deck(body, header, netlist, root, temp=temp, controller=controller)
              for mode, controller in CONTROLLERS.items() for temp in TEMPERATURES}
+    decks.update(model.block_decks(header, netlist, TEMPERATURES, TEMPERATURES))
     logs = bench.run_decks(decks, folder, minutes=90)
+    block_logs = {name: logs.pop(name) for name in list(logs) if not name.startswith(("fast_", "fine_"))}
     codes = bench.converted_codes(logs)
+    behaviour = model.Model(model.parameters_from_logs(block_logs))
+    low, high = TEMPERATURES
+    model_ratio = ((behaviour.code("fine", high) - behaviour.code("fine", low))
+                   / (behaviour.code("fast", high) - behaviour.code("fast", low)))
+    print(f"# model, unquantised, between {low} and {high} C: {model_ratio:.5f}")
     print(f"slope_ratio = {bench.slope_ratio(codes, TEMPERATURES):.5f}")
+    print(f"model_slope_ratio = {model_ratio:.5f}")
     return 0
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SIMULATING_TARGETS = ["typical", "corners", "mc", "mc_fine", "freeze", "slope", "convergence", "crossings"]
+SIMULATING_TARGETS = ["typical", "corners", "mc", "mc_fine", "freeze", "slope", "convergence", "crossings", "model",
+                      "calibration"]
 REMAKE = re.compile(r"Must remake target '([^']+)'")
 
 

@@ -2,7 +2,7 @@
 
 A time-domain temperature sensor macro for the die of an SG13G2 CMOS image sensor. It gives the readout controller temperature codes in steps of 0.1 C for dark-current and black-level correction, from 0 to 100 C, on a 1.08 to 1.32 V core supply.
 
-A start edge launches a NAND-gated ring of long-channel sg13_lv inverters, and a lap counter ends the pulse after 16 laps (fast mode) or 128 laps (fine mode). The pulse width therefore grows with temperature. A gated ring of short-channel pseudo-differential cells, whose delay hardly moves with temperature, measures the pulse in cell delays with sense-amplifier latches and two coarse counters. The raw code is the ratio of the two delays. A reference pulse of one clk period, cut from the clock, lets the controller tell the process corner. The controller is synthesisable SystemVerilog.
+A start edge launches a NAND-gated ring of long-channel sg13_lv inverters, and a lap counter ends the pulse after 16 laps (fast mode) or 128 laps (fine mode). The pulse width therefore grows with temperature. A gated ring of short-channel pseudo-differential cells, whose delay hardly moves with temperature, measures the pulse in cell delays with sense-amplifier latches and two coarse counters. The raw code is the ratio of the two delays. A reference pulse of one clk period, cut from the clock, lets the controller tell the process corner. The controller is synthesisable SystemVerilog. At reset it stores the fast and fine codes at the die's temperature, taken as 25 C, picks a process class from the reference code, and forms four gains with a sequential divider. Each later code is mapped to temp_out in 0.1 C by the integer expression that the behavioural model evaluates too. A calibration conversion that fails raises error and is made again. The timer, the state registers, arm, start, the done synchroniser and valid run on the free clk, and every other register sits behind the kit clock gate sg13g2_lgcp_1, which opens at arm rising and shuts once temp_out is written and the divider has finished.
 
 ```
             start ──┬──────────────────────────────┐
@@ -13,7 +13,7 @@ A start edge launches a NAND-gated ring of long-channel sg13_lv inverters, and a
                                                                                             ▼
               counter A (cell 0) ◄─ tdc_ring, 32 pseudo-differential cells ─► latch_bank, 32 sense-amplifier latches
               counter B (cell 16) ◄─┘                                                       │
- core outputs: count_a[10:0], count_b[10:0], phase[31:0], done ─► sequencer and decoder (SystemVerilog)
+ core outputs: count_a[10:0], count_b[10:0], phase[31:0], done ─► controller: sequencer, decoder, calibration, timer
 ```
 
 ## Results
@@ -52,6 +52,14 @@ make typical MODE=fast TEMP=25    # one whole-circuit conversion, prints the raw
 bash .ci/run                      # installs the packages, builds everything, runs make test
 ```
 
+The behavioural model takes its parameters from short block runs at one corner (four laps of the sensing ring, one fast pulse, two periods of the TDC ring at three temperatures) and prints the calibrated reading from 0 to 100 C:
+
+```
+python -m fundelaythermometer.model --mode fine --corner slow --vdd 1.08
+```
+
+It prepares the corner's netlists with `signoff sim` (bench model_blocks), so it needs the same tools as the simulations. An unknown corner or mode, a supply outside 1.08 to 1.32 V, or a missing kit or ngspice ends it with one line of error.
+
 `make test` builds the cell netlists and the co-simulated logic, runs the Python and Icarus tests, then `signoff run` on every configuration in `signoff/`.
 
 | target | what it runs |
@@ -63,9 +71,11 @@ bash .ci/run                      # installs the packages, builds everything, ru
 | `make mc VDD=1.08` | 30 fixed-seed mismatch conversions at the slow corner and 0 C |
 | `make mc_fine`, extracted | three fine conversions with mismatch at ss, 1.08 V, each at 0 and 100 C |
 | `make freeze` | the freeze sweep of the TDC ring and latches at the five corners of the lock |
-| `make slope` | fast and fine conversions at 25 and 100 C, and their code-slope ratio |
+| `make slope` | fast and fine conversions at 25 and 100 C, their code-slope ratio, and the model's ratio from its block runs at the same temperatures |
 | `make convergence` | fast conversions at typical and slow, 25 and 100 C, at the function step and a 2.5 ps gear step |
 | `make crossings` | convert, reference and dnl runs, and each drawn block's own bench, at the crossings of the ranges beyond the locked corners |
+| `make model MODE=fine CORNER=slow MODEL_VDD=1.08` | the model's block runs at one corner and its calibrated error from 0 to 100 C |
+| `make calibration` | the model at five corners and three supplies, and the calibration constants fitted at tt, ss and ff, 1.2 V |
 | `make layout` | the three drawn blocks into `build/layout` (Magic), and `make extract` their extracted netlists |
 | `make rules` on the drawn GDS | the project's own LU.b and wide-line spacing measures on every drawn GDS |
 
@@ -77,9 +87,9 @@ bash .ci/run                      # installs the packages, builds everything, ru
 | `blocks/` | hand-written SPICE blocks and the core top |
 | `layout/` | the Magic Tcl drawing of sense_ring, tdc_ring and latch_bank, and the make rules for layout and rule measures |
 | `benches/` | ngspice decks, the whole-circuit circuit and measures, the d_cosim wrapper |
-| `rtl/` | sequencer and decoder in SystemVerilog |
-| `scripts/` | command benches (sweep, resolution, supply, slope), the freeze sweep and the power sum |
-| `fundelaythermometer/` | the Python reference of the decoder and the bench arithmetic |
+| `rtl/` | the controller in SystemVerilog: sequencer, decoder, calibration, timer, and the generated calibration constants |
+| `scripts/` | command benches (sweep, resolution, supply, slope, model, logic), the generator of the calibration constants, the freeze sweep and the power sum |
+| `fundelaythermometer/` | the behavioural model, the ring jitter, the Python reference of the decoder and the calibration arithmetic, and the bench arithmetic |
 | `tests/` | pytest and Icarus testbenches |
 | `doc/` | design review table and design notes |
 | `signoff/` | the configuration, the locked limits and the pending list |

@@ -61,6 +61,86 @@ The resolution bench takes W and the TDC LSB from block runs. Both were run once
 
 W at 10 ps is 0.11 % above 5 ps, and the LSB at 5 ps is 0.4 % above the 1 ps figure of the architecture (43.15 ps), so the bench uses 10 ps and 5 ps. The codes W / LSB at 15, 25 and 35 C were 1462.5, 1496.5 and 1530.9 (schematic), a straight line, so the bench runs 15 and 35 C only. With sense_ring and latch_bank extracted it gave W 71.816 and 75.681 ns, LSB 46.988 and 47.335 ps, and 0.2839 C per LSB (signoff sim at typical).
 
+## Steps of the model's block runs
+
+The model takes its parameters from three short decks (benches/model_lap.sp, model_width.sp and model_lsb.sp) with sense_ring, tdc_ring and latch_bank extracted. Each was run at tt, 1.2 V on the header and cells of a `signoff sim` run, by hand with ngspice, one thread a run and several runs beside it, so the CPU seconds are user and system time of each ngspice process on a loaded machine. The converged figure is the smallest gear step of each group.
+
+| deck, temperature | start | step | figure | CPU |
+|---|---|---|---|---|
+| lap, 25 C | uic, arm at 10 ns | 20 ps gear | lap 4.5894 ns | 9.1 s |
+| lap, 25 C | uic, arm at 10 ns | 10 ps gear | lap 4.5751 ns | 15.6 s |
+| lap, 25 C | uic, arm at 10 ns | 5 ps gear | lap 4.5713 ns | 27.4 s |
+| lap, 25 C | uic, arm at 10 ns | 2.5 ps gear | lap 4.5699 ns | 54.1 s |
+| lap, 25 C | uic, arm at 10 ns | 20 ps trap | lap 4.5754 ns | 8.5 s |
+| lap, 25 C | operating point, arm at 1 ns | 20 ps trap | lap 4.5754 ns (+0.12 %) | 6.9 s |
+| lap, 25 C | operating point, arm at 1 ns | 2.5 ps gear | lap 4.5700 ns | 44.7 s |
+| lap, 100 C | operating point, arm at 1 ns | 20 ps trap | lap 5.5140 ns (+0.09 %) | |
+| lap, 100 C | operating point, arm at 1 ns | 2.5 ps gear | lap 5.5091 ns | |
+| width, 25 C | uic, arm at 10 ns | 10 ps gear | W 73.7345 ns, lap 4.5751 ns | 66.1 s |
+| width, 25 C | uic, arm at 10 ns | 20 ps trap | W 73.7385 ns, lap 4.5754 ns | 41.3 s |
+| width, 25 C | operating point, arm at 1 ns | 20 ps trap | W 73.7371 ns, lap 4.5754 ns, start to done 76.17 ns | 34.1 s |
+| LSB, 25 C | uic | 20 ps trap | 74.277 ps (+0.61 %) | 32.3 s |
+| LSB, 25 C | uic | 15 ps trap | 74.077 ps (+0.34 %) | 35.8 s |
+| LSB, 25 C | uic | 10 ps trap | 73.936 ps (+0.15 %) | 45.1 s |
+| LSB, 25 C | uic | 10 ps gear | 74.214 ps (+0.53 %) | 50.2 s |
+| LSB, 25 C | uic | 5 ps gear | 73.928 ps (+0.14 %) | 82.7 s |
+| LSB, 25 C | uic | 1 ps gear | 73.825 ps | 375.0 s |
+| LSB, 100 C | uic | 10 ps trap | 75.872 ps | |
+
+The decks keep a 20 ps trapezoidal step for the lap and W runs and 10 ps for the LSB, all within 0.15 % of the converged figure. The lap and width runs start from the operating point with arm at 1 ns, which gives the same lap as the uic start with its 10 ns of settling and costs less. The LSB run times the second period after the enable edge, because the first one is 0.8 % short (4.692 against 4.731 ns at 10 ps, from either start). The offset W - 16 lap is 0.53 ns at typical, so the step's error on the lap, which is the same in both runs, moves the offset by less than 0.1 ns.
+
+## Model of the five corners at three supplies
+
+`python3 scripts/calibration_constants.py` ran the model's block runs (bench model_blocks, without .noise) at the five corners of the lock, each at 1.08, 1.2 and 1.32 V, 15 runs of 7 decks, with `signoff sim -j 2` and eight ngspice runs at a time beside `make convergence` and other runs (3,517 CPU-seconds, 10.9 minutes of wall time, about 234 CPU-seconds a corner). It fitted the slopes on tt, ss and ff at 1.2 V and wrote rtl/calibration_constants.svh and the recorded runs tests/cases/model_parameters.json. It printed:
+
+```
+reference codes: SS 1091, TT 1352, FF 1688
+thresholds: SS below 1221, FF above 1520
+slope FF fast below: 4399
+slope FF fast above: 4310
+slope FF fine below: 4350
+slope FF fine above: 4299
+slope SS fast below: 4778
+slope SS fast above: 4612
+slope SS fine below: 4826
+slope SS fine above: 4540
+slope TT fast below: 4449
+slope TT fast above: 4349
+slope TT fine below: 4438
+slope TT fine above: 4309
+corner   vdd    class  reference  fast worst C  fine worst C
+typical  1.08   SS          1071         12.3          11.5
+slow     1.08   SS           840          9.1           8.5
+fast     1.08   TT          1370          7.0           6.6
+sf       1.08   SS          1093         10.7           9.8
+fs       1.08   SS          1043         12.6          11.9
+typical  1.20   TT          1352          0.4           0.2
+slow     1.20   SS          1091          0.7           0.5
+fast     1.20   FF          1688          0.3           0.1
+sf       1.20   TT          1381          1.8           1.9
+fs       1.20   TT          1321          1.2           0.6
+typical  1.32   FF          1626          6.5           5.9
+slow     1.32   TT          1338          9.4           9.7
+fast     1.32   FF          1996          5.9           5.5
+sf       1.32   FF          1659          8.1           8.0
+fs       1.32   FF          1594          5.7           5.2
+```
+
+At 1.2 V the calibrated error is 1.9 C at most (sf, fine), against 3.5 C. Away from 1.2 V the reference code crosses the class thresholds and the relative rise changes, so the readings move by 5.2 to 12.6 C. The calibrated-error row is specified at 1.2 V, and these figures are for the datasheet. The fine to fast code-slope ratio over 0 to 100 C lies between 8.000 and 8.013 at every corner and supply of this run (tests/test_model.py holds it within 0.3 %).
+
+## Newcomer run of make typical
+
+`make typical MODE=fast TEMP=25` ran on a fresh clone of 380cdbd with an empty HOME (`env -i`, with PATH and PDK_ROOT only), beside the generator and `make convergence` on the same 8 cores. It built the cell netlists, the co-simulated logic and the three drawn blocks, then converted with raw code 976 and 78.484 ns from start to done, in 5 minutes 20 seconds of wall time and 213 CPU-seconds. Its last lines were:
+
+```
+convert typical temp=25.0: t_start=1.4011e-07, t_done=2.1859e-07, t_capture=4.4006e-07, close_first=1.4983e-07, close_last=1.8754e-07, clka_first=1.461e-07, clka_last=1.959e-07, done_at_start=1.0497e-07, t_pulse_end=2.167e-07, converted=1, raw_code=976, t_conv_ns=78.484, t_capture_ns=299.95, lap_ns=4.7138, t_lsb_ps=77.812, done_in_order=1
+row function_typical, met on the schematic: 1 (at least 1) at typical temp=25.0
+row function_corners, met on the schematic: 1 (at least 1) at typical temp=25.0
+Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_inv_1, tdc_leaf, tdc_buf, nand2 and 6 more; runs in build/runs/typical/spec
+```
+
+`signoff sim` says "met on the schematic" because the run was not a sign-off, and it names the leaf cells that have no layout. sense_ring, tdc_ring and latch_bank were extracted from their GDS in this run.
+
 ## Fine and reference conversions at ss, 1.08 V, 100 C
 
 `signoff sim signoff/thermometer.toml convert_fine --corner slow --at temp=100` on the schematic, with the 3 us window: converted with code 11343, 831.97 ns from start to done and 1099.9 ns from start to capture, done in order. It cost 18.1 CPU-minutes.
