@@ -85,9 +85,17 @@ The model takes its parameters from three short decks (benches/model_lap.sp, mod
 | LSB, 25 C | uic | 10 ps gear | 74.214 ps (+0.53 %) | 50.2 s |
 | LSB, 25 C | uic | 5 ps gear | 73.928 ps (+0.14 %) | 82.7 s |
 | LSB, 25 C | uic | 1 ps gear | 73.825 ps | 375.0 s |
-| LSB, 100 C | uic | 10 ps trap | 75.872 ps | |
+| LSB, 100 C | uic | 10 ps trap | 75.872 ps (+0.14 %) | 44.0 s |
+| LSB, 100 C | uic | 1 ps gear | 75.765 ps | 411.5 s |
+| LSB, 25 C, between clka falls | uic | 10 ps trap | 73.891 ps (+0.15 %) | 44.2 s |
+| LSB, 25 C, between clka falls | uic | 1 ps gear | 73.780 ps | 292.0 s |
+| LSB, 100 C, between clka falls | uic | 10 ps trap | 75.826 ps | 44.4 s |
+| LSB at ff, 1.32 V, 0 C | uic | 10 ps trap | 49.333 ps (+0.34 %) | 36.2 s |
+| LSB at ff, 1.32 V, 0 C | uic | 1 ps gear | 49.165 ps | 269.7 s |
+| LSB at ff, 1.32 V, 0 C, between clka falls | uic | 10 ps trap | 49.303 ps (+0.28 %) | 30.7 s |
+| width, 25 C | operating point, arm at 1 ns | 2.5 ps gear | W 73.6467 ns, lap 4.5699 ns, start to done 76.07 ns | 244.3 s |
 
-The decks keep a 20 ps trapezoidal step for the lap and W runs and 10 ps for the LSB, all within 0.15 % of the converged figure. The lap and width runs start from the operating point with arm at 1 ns, which gives the same lap as the uic start with its 10 ns of settling and costs less. The LSB run times the second period after the enable edge, because the first one is 0.8 % short (4.692 against 4.731 ns at 10 ps, from either start). The offset W - 16 lap is 0.53 ns at typical, so the step's error on the lap, which is the same in both runs, moves the offset by less than 0.1 ns.
+The LSB rows without a note time the period between the second and third clka rises. The decks keep a 20 ps trapezoidal step for the lap and W runs (W 0.12 % above the 2.5 ps gear run, and W - 16 lap 0.530 against 0.528 ns) and 10 ps for the LSB, which is within 0.15 % of the converged figure at typical and 0.3 % at ff with 1.32 V and 0 C, where the LSB is shortest. The lap and width runs start from the operating point with arm at 1 ns, which gives the same lap as the uic start with its 10 ns of settling and costs less. The LSB run times the period between the second and third clka falls, because the first period after the enable edge is 0.8 % short (note on the first TDC period of the model's LSB run). The offset W - 16 lap is 0.53 ns at typical, so the step's error on the lap, which is the same in both runs, moves the offset by less than 0.1 ns.
 
 ## Model of the five corners at three supplies
 
