@@ -14,6 +14,7 @@ TOOLS = {"ngspice", "klayout", "klayout.bin", "magic", "netgen", "vvp", "iverilo
 TICKS = os.sysconf("SC_CLK_TCK")
 BENCH_FOLDER = re.compile(r"/build/signoff/([^/]+)/spec/([^/]+)/")
 FAULT_FOLDER = re.compile(r"/faults?/")
+MODEL_DECK = re.compile(r"ngspice -b (lap|width|lsb)_\S+\.sp")
 
 
 def read_process(pid):
@@ -36,7 +37,12 @@ def bench_of(name, where):
     match = BENCH_FOLDER.search(where)
     if match:
         configuration, bench = match.groups()
-        return bench if configuration == "thermometer" else f"{configuration} ({bench})"
+        if configuration != "thermometer":
+            return f"{configuration} ({bench})"
+        # The sweep's share of the model's block runs has a budget of its own.
+        if bench == "sweep" and MODEL_DECK.search(where):
+            return "sweep (model block runs)"
+        return bench
     return f"other {name}"
 
 

@@ -13,6 +13,12 @@ def test_bench_from_a_deck_and_a_command_folder():
     assert cpu_monitor.bench_of("ngspice", command) == "resolution"
 
 
+def test_model_block_runs_of_the_sweep():
+    folder = "/x/build/signoff/thermometer/spec/sweep/slow/"
+    assert cpu_monitor.bench_of("ngspice", f"{folder} ngspice -b lsb_100c.sp") == "sweep (model block runs)"
+    assert cpu_monitor.bench_of("ngspice", f"{folder} ngspice -b convert_100c.sp") == "sweep"
+
+
 def test_bench_of_another_configuration_and_elsewhere():
     block = "/ci/main/build/signoff/tdc_ring/spec/ring/tt/ ngspice -b run.sp"
     assert cpu_monitor.bench_of("ngspice", block) == "tdc_ring (ring)"
