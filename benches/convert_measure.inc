@@ -5,9 +5,9 @@ set num_threads=1
 
 * SCALE ERROR OF THE STEP
 * This truncation-controlled step is for function runs. Against a 2.5 ps gear step (make convergence,
-* schematic) it reads codes 5.1 % low at typical and 5.5 % low at the slow corner, at 25 and at 100 C
-* alike, and times 1.6 to 2.4 % long. code / code25 at 100 C moves by 0.45 C at typical and 0.33 C at
-* slow, about one LSB of the two runs' quantisation. The TDC LSB is 7 % and the lap 1.6 % long.
+* drawn blocks extracted) it reads codes 2.1 to 3.0 % low at typical and slow, and times about 3 %
+* long. The error is not uniform in temperature: code / code25 reads 1.0 C low at 0 C (typical) and
+* 3.3 C high at 100 C (slow), mostly from the TDC LSB, which reads 5 to 7 % long.
 
 * XSPICE would cut trtol to 1 for the whole circuit, which triples the time points of the rings, so the
 * SPICE default is kept. The run starts from uic, because arm is low from t = 0 and resets every state.

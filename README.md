@@ -20,7 +20,7 @@ A start edge launches a NAND-gated ring of long-channel sg13_lv inverters, and a
 
 sense_ring, tdc_ring and latch_bank are drawn in Magic and every bench simulates them extracted (capacitance only). The other blocks and the leaf cells stay schematic with estimated wire loads. Figures marked "signoff sim" come from `signoff sim signoff/thermometer.toml BENCH --corner CORNER` on that design, unless the row says schematic. The table of the last whole CI run, with its CPU time per bench, is in doc/runs.md.
 
-The whole-circuit decks use the truncation-controlled step. `make convergence` (schematic) showed that it reads codes 5.1 % low at typical and 5.5 % low at the slow corner against a 2.5 ps gear step, the same at 25 and 100 C, so every raw code and conversion time below carries that scale. Resolution, the LSB and W come from figure runs within 0.4 % of converged steps.
+The whole-circuit decks use the truncation-controlled step. `make convergence` showed that on the drawn design it reads codes 2.1 to 3.0 % low at typical and slow against a 2.5 ps gear step, and not uniformly: the relative code at 100 C reads 3.3 C high at slow. Every raw code and conversion time below carries that error. Resolution, the LSB, W and the model's parameters come from block runs within 0.4 % of converged steps.
 
 | figure | value | run |
 |---|---|---|

@@ -27,25 +27,33 @@ The CI's own runs cost 1.4 times the budget (pending cpu_budget, doc/notes/run_c
 
 ## Step convergence
 
-`make convergence` runs benches/convert_step.sp, the whole core driven by the bench without the controller, at the truncation-controlled step of the function runs and at a 2.5 ps gear step, at 25 and 100 C. The core outputs are decoded by the decoder's Python reference. It ran on the schematic with the 22-device toggle flip-flop, before the blocks were drawn. The cheap runs gave the same codes as the co-simulated convert deck (1423 and 1674 at typical).
+`make convergence` runs benches/convert_step.sp, the whole core driven by the bench without the controller, at the truncation-controlled step of the function runs (cheap) and at a 2.5 ps gear step (fine), at 0, 25 and 100 C, at typical and slow. The core outputs are decoded by the decoder's Python reference. It ran on the drawn design (three drawn blocks extracted) at nice 10, beside the model's runs on the 8 cores, in 71 minutes of wall time and 237 CPU-minutes. Each fine run cost 31 to 45 CPU-minutes, and each cheap run about 3.
 
 | corner | temperature | step | code | start to done | lap | TDC LSB |
 |---|---|---|---|---|---|---|
-| tt, 1.2 V | 25 C | truncation | 1423 | 68.299 ns | 4.0823 ns | 46.270 ps |
-| tt, 1.2 V | 25 C | 2.5 ps | 1500 | 67.238 ns | 4.0167 ns | 43.188 ps |
-| tt, 1.2 V | 100 C | truncation | 1674 | 82.073 ns | 4.9178 ns | 47.346 ps |
-| tt, 1.2 V | 100 C | 2.5 ps | 1763 | 81.063 ns | 4.8572 ns | 44.364 ps |
-| ss, 1.08 V | 25 C | truncation | 1202 | 91.883 ns | 5.4664 ns | 73.492 ps |
-| ss, 1.08 V | 25 C | 2.5 ps | 1272 | 89.768 ns | 5.3411 ns | 67.776 ps |
-| ss, 1.08 V | 100 C | truncation | 1426 | 108.164 ns | 6.4591 ns | 73.178 ps |
-| ss, 1.08 V | 100 C | 2.5 ps | 1508 | 106.248 ns | 6.3465 ns | 67.867 ps |
+| tt, 1.2 V | 0 C | cheap | 920 | 73.523 ns | 4.4108 ns | 77.332 ps |
+| tt, 1.2 V | 0 C | 2.5 ps | 943 | 71.297 ns | 4.2744 ns | 73.133 ps |
+| tt, 1.2 V | 25 C | cheap | 976 | 78.479 ns | 4.7108 ns | 77.843 ps |
+| tt, 1.2 V | 25 C | 2.5 ps | 998 | 76.151 ns | 4.5703 ns | 73.804 ps |
+| tt, 1.2 V | 100 C | cheap | 1146 | 94.195 ns | 5.6751 ns | 79.764 ps |
+| tt, 1.2 V | 100 C | 2.5 ps | 1171 | 91.558 ns | 5.5096 ns | 75.738 ps |
+| ss, 1.08 V | 0 C | cheap | 768 | 100.675 ns | 6.0147 ns | 126.506 ps |
+| ss, 1.08 V | 0 C | 2.5 ps | 792 | 97.404 ns | 5.8205 ns | 118.708 ps |
+| ss, 1.08 V | 25 C | cheap | 815 | 106.895 ns | 6.3965 ns | 126.818 ps |
+| ss, 1.08 V | 25 C | 2.5 ps | 840 | 103.412 ns | 6.1878 ns | 118.931 ps |
+| ss, 1.08 V | 100 C | cheap | 970 | 125.824 ns | 7.5621 ns | 125.562 ps |
+| ss, 1.08 V | 100 C | 2.5 ps | 993 | 121.975 ns | 7.3235 ns | 118.870 ps |
 
-| corner | code100 / code25, truncation | code100 / code25, 2.5 ps | code scale error at 25 / 100 C | reading difference at 100 C |
-|---|---|---|---|---|
-| tt, 1.2 V | 1.17639 | 1.17533 | -5.13 / -5.05 % | 0.45 C |
-| ss, 1.08 V | 1.18636 | 1.18553 | -5.50 / -5.44 % | 0.33 C |
+It printed:
 
-The scale error is uniform to 0.1 % between 25 and 100 C, so it cancels in code / code25. The reading difference is the cheap run's reading at 100 C on the converged run's relative slope. It is 1.5 and 1.1 LSB of code25, which is the size of the two runs' quantisation, so these runs do not resolve a step error below about 0.4 C in the relative reading. Each 2.5 ps run cost 20 to 30 CPU-minutes, and each cheap run about 3.
+```
+convergence typical: scale_error_0c_pct=-2.439, scale_error_25c_pct=-2.204, scale_error_100c_pct=-2.135, cheap_ratio_0c=0.94262, fine_ratio_0c=0.94489, reading_difference_0c=-1.028, cheap_ratio_100c=1.1742, fine_ratio_100c=1.1733, reading_difference_100c=0.361
+convergence slow: scale_error_0c_pct=-3.03, scale_error_25c_pct=-2.976, scale_error_100c_pct=-2.316, cheap_ratio_0c=0.94233, fine_ratio_0c=0.94286, reading_difference_0c=-0.23, cheap_ratio_100c=1.1902, fine_ratio_100c=1.1821, reading_difference_100c=3.311
+```
+
+On the drawn design the function step reads codes 2.1 to 3.0 % low, and the error is not the same at every temperature: the cheap runs' LSB falls by 1 % from 25 to 100 C at slow, where the converged LSB stays within 0.1 %. The reading difference is the cheap run's reading on the converged run's relative slope, so the step alone moves the relative reading by -1.03 C at 0 C (typical) and 3.31 C at 100 C (slow), against the 0.2 C that the plan allowed for the step's non-uniformity. The converged codes agree with the model of `make calibration` at the same corners within 0.21 C at typical and 0.13 C at slow (doc/notes/model_agreement.md).
+
+The first run of the target, on the schematic before the blocks were drawn, gave codes 5.1 % low at typical and 5.5 % low at slow at 25 and 100 C alike, with reading differences of 0.45 and 0.33 C at 100 C, about one LSB of the two runs' quantisation.
 
 ## Steps of the figure runs
 
