@@ -16,6 +16,8 @@ The model agrees with the whole circuit once the whole circuit is run at a conve
 2. The function runs with trtol 1 in place of 7 (convert_step.sp at slow, 1.08 V, 0, 25 and 100 C, by hand with ngspice on the header of a `signoff sim` run). Codes 782, 829 and 977 against 768, 815 and 970 at trtol 7. The LSB reads 120.8 to 121.4 ps, and the difference from the model is 0.16 C at 0 C and -1.80 C at 100 C, with each run costing 355 to 360 CPU-seconds, about twice a function run. A tighter truncation control moves the error without removing it.
 3. The whole core at a 2.5 ps gear step (`make convergence`, typical and slow, doc/runs.md). At typical the codes are 943, 998 and 1171 at 0, 25 and 100 C, and the relative readings lie 0.21 C (0 C) and 0.18 C (100 C) from the model's. At slow they are 792, 840 and 993, and lie 0.05 C and 0.13 C from the model's. Both are within one LSB of code25 (0.43 and 0.54 C). Each such run costs 31 to 45 CPU-minutes, so the sweep's nine conversions at 0, 25 and 100 C would cost about five CPU-hours.
 
+4. The whole core at a 10 ps trapezoidal bound (convert_step.sp by hand, as in attempt 2). Codes 997 and 1170 at typical, 25 and 100 C, and 839 and 993 at slow, within one code of the 2.5 ps runs, at 425 to 631 CPU-seconds a run, 2.5 to 3.5 times a function run. The sweep's conversions run on with the co-simulated controller to the capture, 300 ns after start, and every one of those idle points would sit under the same bound, so a sweep conversion would cost about 20 CPU-minutes and the sweep about six CPU-hours.
+
 ## Where it stands
 
-The model holds the converged whole circuit to 0.2 C, so the row's gap is the accuracy of the function runs, not the model. A step that holds the relative code within 0.2 C costs five to ten times a function run, and the sweep's 18 conversions already cost 62 CPU-minutes of the 240. The row stays on the pending list as unmet, with the sweep's figure from the whole CI run.
+The model holds the converged whole circuit to 0.2 C, so the row's gap is the accuracy of the function runs, not the model. A step that holds the relative code within 0.2 C costs 2.5 to 3.5 times a function run on the core alone and far more with the controller's capture, and the sweep's 18 conversions already cost 62 CPU-minutes of the 240. The row stays on the pending list as unmet, with the sweep's figure from the whole CI run.
