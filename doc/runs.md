@@ -4,26 +4,28 @@ These are the make targets and single runs that stay outside CI. Each section sa
 
 ## CPU time of the last whole CI run
 
-A whole `.ci/run` of 8a8e235 on a clean clone with an empty HOME took 2,988 s on 8 cores. pytest ran 397 tests with none failed, the three drawn-block configurations ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN: every row that is built was met with the drawn blocks extracted, both planted faults were caught, and the rows that are not met or not built are on the pending list. The stretch row supply_sensitivity printed 150 to 341 C/V, missed against 10. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process on the machine).
-
-The monitor sums every tool process on the machine, and during this run four fine corner conversions started outside CI (the last ended 19 minutes into the run) and the tests of a second clean clone were running beside it. They are the row "other ngspice", which no bench of the configuration writes; the row sits beside the others as printed, and the total of the CI's own runs is given without it.
+A whole `.ci/run` of 439c904 on a clean clone with an empty HOME took 2,518 s (2,513 s from the start of the tests) on 8 cores, with nothing else running on the machine. pytest ran 541 tests with none failed, the three drawn-block configurations ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN. Every row that is built was met with the drawn blocks extracted, except model_agreement (0.800, 4.207 and 2.718 C at typical, slow and fast, against 1.0 C), and the four planted faults were caught. The rows that are not met or not built are on the pending list. The stretch row supply_sensitivity printed 150 to 341 C/V, missed against 10, and the stretch row fine_noise printed 0.0061 to 0.0103 C, met against 0.05. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process on the machine).
 
 | bench | ngspice runs | CPU-minutes | budget |
 |---|---|---|---|
-| convert | 35 | 123.5 | 100 |
-| dnl | 155 | 116.5 | 40 |
-| sweep | 18 | 62.2 | 52 |
-| supply | 41 | 17.5 | 10 |
-| resolution | 4 | 6.3 | 5 |
-| power | 1 | 4.7 | 4 |
-| faults | 2 | 1.5 | 6 |
-| latch_bank, sense_ring, tdc_ring configurations | 7 | 2.0 | |
-| KLayout and other tools | | 0.9 | |
-| total of the CI's runs | 263 | 335.1 | 240 |
-| other ngspice (runs outside CI, see above) | 41 | 96.1 | |
-| total as printed | 304 | 431.3 | |
+| convert | 35 | 94.1 | 100 |
+| dnl | 159 | 89.4 | 40 |
+| sweep, whole conversions | 18 | 52.6 | 52 |
+| sweep, model block runs | 18 | 7.9 | 8 |
+| model | 104 | 31.6 | 15 |
+| supply | 43 | 16.8 | 10 |
+| resolution | 4 | 5.4 | 5 |
+| power | 1 | 4.0 | 4 |
+| faults | 1 | 0.6 | 6 |
+| other ngspice | 35 | 5.0 | |
+| latch_bank, sense_ring, tdc_ring configurations | 8 | 2.0 | |
+| KLayout | | 0.7 | |
+| logic (Icarus) | | 0.0 | |
+| total | 426 | 310.1 | 240 |
 
-The CI's own runs cost 1.4 times the budget (pending cpu_budget, doc/notes/run_cost.md). The run before it (9d98456, dnl at 10 ps gear) spent 416.5 CPU-minutes, 191.0 of them in the dnl bench and 26.5 in the supply bench; the 20 ps trapezoidal step of the dnl deck took them to 116.5 and 17.5.
+The monitor names a bench by the folder that a tool runs in. The row "other ngspice" holds the runs outside the configuration's bench folders: the model's block runs of the planted lap-counter fault and of its clean run, which `signoff` makes in copies of the project, and the tests. The fault row holds the dnl run of the freeze fault.
+
+The model bench runs ten times, because the calibrated-error row is judged at 1.2 V at every corner: typical, sf and fs run twice at the same supply, and slow and fast once more at 1.2 V. Each run makes eight block runs and two .noise runs, 2.4 to 4.0 CPU-minutes, so five corners alone would cost about 15 CPU-minutes and the ten cost 31.6. The CI's own runs cost 1.3 times the budget (pending cpu_budget, doc/notes/run_cost.md). The run of 8a8e235 before the model spent 335.1 CPU-minutes with outside runs sharing the machine, so its convert and dnl lines (123.5 and 116.5) read higher than this run's.
 
 ## Step convergence
 
