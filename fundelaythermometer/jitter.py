@@ -185,22 +185,3 @@ def code_noise_lsb(laps, sense_edge_s, tdc_edge_s, width_s, tdc_stage_s, t_lsb_s
         edges_per_lap = sense_edges_per_lap()
     variance = width_variance(laps, edges_per_lap, sense_edge_s) + tdc_variance(width_s, tdc_stage_s, tdc_edge_s)
     return math.sqrt(variance) / t_lsb_s
-
-
-# COMMAND BENCH
-
-def main():
-    root, header, netlist, folder = bench.corner_files("build/noise_stages")
-    stages = stage_jitter(header, netlist, root, folder)
-    print("# Sparse 1.3 in every analysis, wiring from the corner's netlist")
-    print(f"sense_edge_jitter_fs = {stages['sense_s'] * 1e15:.4g}")
-    print(f"tdc_edge_jitter_fs = {stages['tdc_s'] * 1e15:.4g}")
-    print(f"sense_delay_ps = {stages['sense_delay_s'] * 1e12:.4g}")
-    print(f"tdc_delay_ps = {stages['tdc_delay_s'] * 1e12:.4g}")
-    print(f"sense_cpu_s = {stages['sense_cpu_s']:.3f}")
-    print(f"tdc_cpu_s = {stages['tdc_cpu_s']:.3f}")
-    return 0
-
-
-if __name__ == "__main__":
-    bench.run_command(main, "jitter")

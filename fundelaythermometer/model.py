@@ -4,6 +4,7 @@ import argparse
 import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -14,7 +15,7 @@ from pathlib import Path
 import numpy
 from scipy.interpolate import CubicSpline
 
-from fundelaythermometer import bench, calibration
+from fundelaythermometer import bench, calibration, jitter as ring_jitter
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "signoff" / "thermometer.toml"
@@ -33,6 +34,7 @@ SLOPE_RATIO = LAPS["fine"] // LAPS["fast"]
 SLOPE_RATIO_TOLERANCE = 0.003
 BLOCK_JOBS = 4                # ngspice runs at once in one corner's block runs
 DECKS = {"lap": "benches/model_lap.sp", "width": "benches/model_width.sp", "lsb": "benches/model_lsb.sp"}
+BLOCK_RUN_NAME = re.compile(r"^(lap|width|lsb)_[0-9.]+c$")
 
 
 class ModelError(RuntimeError):
@@ -84,9 +86,8 @@ class Model:
             raise ModelError(f"the {mode} code does not rise everywhere from 0 to 100 C")
         return float(max(1 / rises))
 
-    def slope_ratio(self):
-        """Fine over fast code slope between 0 and 100 C, unquantised."""
-        low, high = READING_TEMPERATURES[0], READING_TEMPERATURES[-1]
+    def slope_ratio(self, low=READING_TEMPERATURES[0], high=READING_TEMPERATURES[-1]):
+        """Fine over fast code slope between two temperatures, unquantised."""
         fast = self.code("fast", high) - self.code("fast", low)
         fine = self.code("fine", high) - self.code("fine", low)
         return fine / fast
@@ -158,18 +159,21 @@ def minimax_slope(model, mode, segment):
 
 
 # BLOCK RUNS
-def block_decks(header, netlist, lap_temperatures=LAP_TEMPERATURES, lsb_temperatures=LSB_TEMPERATURES,
-                vdd=None):
+def block_decks(header, netlist, lap_temperatures=LAP_TEMPERATURES, lsb_temperatures=LSB_TEMPERATURES):
     decks = {}
     texts = {name: (ROOT / path).read_text() for name, path in DECKS.items()}
     for temp in lap_temperatures:
         if temp != CALIBRATION_TEMPERATURE:
-            decks[f"lap_{temp:g}c"] = bench.whole_circuit_deck(texts["lap"], header, netlist, ROOT, temp, vdd)
-    decks["width_25c"] = bench.whole_circuit_deck(texts["width"], header, netlist, ROOT,
-                                                  CALIBRATION_TEMPERATURE, vdd)
+            decks[f"lap_{temp:g}c"] = bench.whole_circuit_deck(texts["lap"], header, netlist, ROOT, temp)
+    decks["width_25c"] = bench.whole_circuit_deck(texts["width"], header, netlist, ROOT, CALIBRATION_TEMPERATURE)
     for temp in lsb_temperatures:
-        decks[f"lsb_{temp:g}c"] = bench.whole_circuit_deck(texts["lsb"], header, netlist, ROOT, temp, vdd)
+        decks[f"lsb_{temp:g}c"] = bench.whole_circuit_deck(texts["lsb"], header, netlist, ROOT, temp)
     return decks
+
+
+def split_block_logs(logs):
+    """Take the model's block runs out of a bench's {name: log}, and return them."""
+    return {name: logs.pop(name) for name in list(logs) if BLOCK_RUN_NAME.match(name)}
 
 
 def parameters_from_logs(logs, jitter=None):
@@ -187,21 +191,15 @@ def parameters_from_logs(logs, jitter=None):
     return Parameters(lap, width["w_ns"], width["lap_ns"], width["done_ns"], lsb, jitter or {})
 
 
-def run_blocks(header, netlist, folder, noise=True, vdd=None, lap_temperatures=LAP_TEMPERATURES,
-               lsb_temperatures=LSB_TEMPERATURES):
-    decks = block_decks(header, netlist, lap_temperatures, lsb_temperatures, vdd)
-    jitter = {}
-    if noise:
-        from fundelaythermometer import jitter as ring_jitter
-        jitter = ring_jitter.stage_jitter(header, netlist, ROOT, Path(folder) / "noise")
-    logs = bench.run_decks(decks, folder, minutes=10, jobs=BLOCK_JOBS)
+def run_blocks(header, netlist, folder, noise=True):
+    jitter = ring_jitter.stage_jitter(header, netlist, ROOT, Path(folder) / "noise") if noise else {}
+    logs = bench.run_decks(block_decks(header, netlist), folder, minutes=10, jobs=BLOCK_JOBS)
     return parameters_from_logs(logs, jitter)
 
 
 # NOISE
 def fine_noise_c(model):
     """Reading noise of a fine conversion at 25 C, from white edge jitter of the two rings."""
-    from fundelaythermometer import jitter as ring_jitter
     jitter = model.parameters.jitter
     temp = CALIBRATION_TEMPERATURE
     t_lsb_s = float(model.t_lsb(temp)) * 1e-12
@@ -213,9 +211,10 @@ def fine_noise_c(model):
 
 
 # COMMAND LINE
-def corner_names():
+def corner_supplies():
+    """{corner name: supply} of the lock's corners."""
     with open(LIMITS, "rb") as handle:
-        return [corner["name"] for corner in tomllib.load(handle).get("corner", [])]
+        return {corner["name"]: float(corner["vdd"]) for corner in tomllib.load(handle).get("corner", [])}
 
 
 def table(model, mode, cal):
@@ -254,14 +253,6 @@ def _parameter_data(parameters):
             "done_ns": parameters.done_ns}
 
 
-def save_parameters(parameters, path):
-    Path(path).write_text(json.dumps(_parameter_data(parameters), indent=1) + "\n")
-
-
-def load_parameters(path):
-    return _parameters(json.loads(Path(path).read_text()))
-
-
 def _parameters(data):
     return Parameters({float(temp): value for temp, value in data["lap_ns"].items()}, data["width_ns"],
                       data["width_lap_ns"], data["done_ns"],
@@ -291,7 +282,7 @@ def corner_runs(corners, supplies, folder, jobs=2):
     found = {}
     for path in (ROOT / folder).glob("spec/model_blocks/*/parameters.json"):
         data = json.loads(path.read_text())
-        found[data["corner"], round(data["vdd"], 3)] = load_parameters(path)
+        found[data["corner"], round(data["vdd"], 3)] = _parameters(data)
     missing = [(corner, vdd) for corner in corners for vdd in supplies if (corner, round(vdd, 3)) not in found]
     if result.returncode != 0 or missing:
         last = (result.stdout + result.stderr).strip().splitlines()[-1:]
@@ -304,9 +295,8 @@ def block_run():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/model"))
     root, header, netlist, _ = bench.corner_files(folder)
     parameters = run_blocks(header, netlist, folder, noise=False)
-    save_parameters(parameters, folder / "parameters.json")
-    data = json.loads((folder / "parameters.json").read_text())
-    data.update(corner=os.environ.get("SIGNOFF_CORNER", ""), vdd=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    data = dict(_parameter_data(parameters), corner=os.environ.get("SIGNOFF_CORNER", ""),
+                vdd=float(os.environ.get("SIGNOFF_VDD", "nan")))
     (folder / "parameters.json").write_text(json.dumps(data, indent=1) + "\n")
     print(f"code25 = {Model(parameters).raw_code('fast', CALIBRATION_TEMPERATURE)}")
     return 0
@@ -327,10 +317,10 @@ def main(argv=None):
 
     if args.mode not in LAPS:
         _fail(f"unknown mode {args.mode!r}, use fast or fine")
-    corners = corner_names()
+    corners = corner_supplies()
     if args.corner not in corners:
         _fail(f"unknown corner {args.corner!r}, use one of {', '.join(corners)}")
-    vdd = args.vdd if args.vdd is not None else corner_supply(args.corner)
+    vdd = args.vdd if args.vdd is not None else corners[args.corner]
     if not SUPPLY_RANGE[0] <= vdd <= SUPPLY_RANGE[1]:
         _fail(f"a supply of {vdd:g} V is outside {SUPPLY_RANGE[0]:g} to {SUPPLY_RANGE[1]:g} V")
 
@@ -355,14 +345,6 @@ def check_slope_ratio(behaviour, where):
               file=sys.stderr)
         return 1
     return 0
-
-
-def corner_supply(name):
-    with open(LIMITS, "rb") as handle:
-        for corner in tomllib.load(handle).get("corner", []):
-            if corner["name"] == name:
-                return float(corner["vdd"])
-    raise ModelError(f"unknown corner {name}")
 
 
 if __name__ == "__main__":

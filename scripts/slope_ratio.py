@@ -18,13 +18,9 @@ def main():
              for mode, controller in CONTROLLERS.items() for temp in TEMPERATURES}
     decks.update(model.block_decks(header, netlist, TEMPERATURES, TEMPERATURES))
     logs = bench.run_decks(decks, folder, minutes=90)
-    block_logs = {name: logs.pop(name) for name in list(logs) if not name.startswith(("fast_", "fine_"))}
+    behaviour = model.Model(model.parameters_from_logs(model.split_block_logs(logs)))
     codes = bench.converted_codes(logs)
-    behaviour = model.Model(model.parameters_from_logs(block_logs))
-    low, high = TEMPERATURES
-    model_ratio = ((behaviour.code("fine", high) - behaviour.code("fine", low))
-                   / (behaviour.code("fast", high) - behaviour.code("fast", low)))
-    print(f"# model, unquantised, between {low} and {high} C: {model_ratio:.5f}")
+    model_ratio = behaviour.slope_ratio(*TEMPERATURES)
     print(f"slope_ratio = {bench.slope_ratio(codes, TEMPERATURES):.5f}")
     print(f"model_slope_ratio = {model_ratio:.5f}")
     return 0

@@ -34,7 +34,7 @@ def main():
     if args.model:
         decks.update(model.block_decks(header, netlist, MODEL_TEMPERATURES, MODEL_TEMPERATURES))
     logs = bench.run_decks(decks, folder, args.minutes)
-    block_logs = {name: logs.pop(name) for name in list(logs) if not name.startswith(("convert_", "reference_"))}
+    block_logs = model.split_block_logs(logs)
 
     results = {name: bench.read_figures(log, FIGURES) for name, log in logs.items()}
     codes = {temp: results[f"convert_{temp:g}c"]["raw_code"] for temp in args.temperatures}

@@ -107,6 +107,13 @@ def test_parameters_from_logs():
     assert (parameters.width_ns, parameters.width_lap_ns, parameters.done_ns) == (73.7, 4.57, 76.1)
 
 
+def test_block_logs_are_split_from_a_bench():
+    logs = {"convert_0c": "a", "reference_25c": "b", "fast_25c": "c", "lap_0c": "d", "width_25c": "e",
+            "lsb_100c": "f"}
+    assert model.split_block_logs(logs) == {"lap_0c": "d", "width_25c": "e", "lsb_100c": "f"}
+    assert sorted(logs) == ["convert_0c", "fast_25c", "reference_25c"]
+
+
 def test_missing_figure_fails():
     with pytest.raises(bench.BenchError):
         model.parameters_from_logs({"width_25c": "w_ns = 73.7\n", "lsb_25c": "t_lsb_ps = 73.9\n"})
