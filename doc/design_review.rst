@@ -151,9 +151,9 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - The model's block runs at figure steps were left out of the run cost, and five corners of lap, W and LSB runs could cost 32 to 63 CPU-minutes.
      - serious
      - Short block runs (four laps, two TDC periods) at steps chosen from recorded convergence runs, and no .noise in the sweep.
-     - The CPU table of the whole CI run of 439c904 in doc/runs.md: the sweep's model block runs cost 7.9 CPU-minutes at three corners, and the model bench 31.6 in ten runs, 2.4 to 4.0 a run, because the calibrated-error row adds a 1.2 V run at every corner.
+     - The CPU table of the whole CI run of 2c6bf8f in doc/runs.md: the sweep's model block runs cost 8.0 CPU-minutes at three corners, and the model bench 26.8 in ten runs, 2.1 to 3.4 a run, because the calibrated-error row adds a 1.2 V run at every corner.
    * - E3
      - model_agreement had no budget, and the step's non-uniformity was not resolved below 0.4 C with no 0 C point.
      - serious
      - The model's code is unquantised, the model's class serves both sides, and ``make convergence`` runs 0, 25 and 100 C.
-     - The sweep at typical, slow and fast (0.800, 4.207 and 2.718 C in the whole CI run of 439c904, unmet and pending), and the convergence record in doc/runs.md, which puts the function step's own error at up to 3.31 C and the model within 0.21 C of the converged whole core (doc/notes/model_agreement.md).
+     - The sweep at typical, slow and fast (0.800, 4.207 and 2.718 C in the whole CI run of 2c6bf8f, unmet and pending), and the convergence record in doc/runs.md, which puts the function step's own error at up to 3.31 C and the model within 0.21 C of the converged whole core (doc/notes/model_agreement.md).

@@ -26,22 +26,22 @@ The whole-circuit decks use the truncation-controlled step. `make convergence` s
 |---|---|---|
 | fast conversion at tt, 1.2 V, 25 C | raw code 976, 78.5 ns from start to done, code registered 300 ns after start | `make corners MODE=fast`, extracted |
 | fast conversions at 5 corners, 1.08 to 1.32 V, 0 to 100 C | all 75 converted, code rising by 45 LSB at least per 25 C, longest 125.8 ns (ss, 1.08 V, 100 C) | `make corners MODE=fast` (doc/runs.md), extracted |
-| fast conversion at ss, 1.08 V, 0 C, 30 mismatch samples | all converted, codes 764 to 772 (sigma 2.25 LSB), 100.3 to 101.0 ns | convert, whole CI run of 9d98456, extracted |
+| fast conversion at ss, 1.08 V, 0 C, 30 mismatch samples | all converted, codes 764 to 772 (sigma 2.25 LSB), 100.3 to 101.0 ns | convert, whole CI run of 2c6bf8f, extracted |
 | crossings (ss at 1.32 V and 0 C, ff at 1.08 V and 100 C, ff at 1.32 V and 0 C) | every convert, reference, dnl and block run passed; largest reference code 1942 | `make crossings` (doc/runs.md), extracted |
 | fine conversions with mismatch at ss, 1.08 V, 3 samples at 0 and 100 C | all converted, codes 6106 to 6123 and 7719 to 7742, up to 974 ns | `make mc_fine`, extracted |
-| fast codes at 0 to 100 C, slow corner | all five converted, smallest rise 46 LSB, longest conversion 125.8 ns, reference code 792 | sweep, whole CI run of 9d98456, extracted |
+| fast codes at 0 to 100 C, slow corner | all five converted, smallest rise 46 LSB, longest conversion 125.8 ns, reference code 792 | sweep, whole CI run of 2c6bf8f, extracted |
 | reference conversion at ss, 1.08 V, 100 C | code 777, 203.8 ns from start to done, registered 500 ns after start (latch bank of the one-row generator) | convert_ref, signoff sim, extracted |
 | fine conversions at tt, ss, ff, sf and fs, 1.08 to 1.32 V, 0 to 100 C (75 runs) | all converted, codes 6094 to 10493, rising 362 LSB at least per 25 C, longest 972 ns from start to done (ss, 1.08 V, 100 C) | the 75 runs of `make corners MODE=fine`, one `signoff sim` a point (doc/runs.md), extracted |
-| fast resolution at 25 C, typical | 0.4447 C per LSB (W 71.82 and 75.68 ns, LSB 73.61 and 74.16 ps at 15 and 35 C) | resolution, whole CI run of 9d98456, extracted |
+| fast resolution at 25 C, typical | 0.4447 C per LSB (W 71.82 and 75.68 ns, LSB 73.61 and 74.16 ps at 15 and 35 C) | resolution, whole CI run of 2c6bf8f, extracted |
 | TDC period and worst bin at tt, no mismatch | 4.75 ns, 0.049 LSB, freeze word right; worst bin over 150 mismatch runs at five corners 0.108 LSB | dnl, whole CI run of 8a8e235, extracted |
 | drawn blocks | sense_ring lap 4.57 ns, tdc_ring period 4.44 ns, latch_bank resolves 10 mV at tt, ss and ff (row at 20 mV), all DRC and LVS clean | `signoff run signoff/BLOCK.toml` and `signoff sim`, extracted |
 | own rule measures on the GDS | LU.b worst 3.07 / 5.83 / 2.48 um (sense_ring, tdc_ring, latch_bank), no wide-line spacing error | `make rules` on the drawn GDS |
 | freeze sweep, five corners | every word right, latest crossing after a cell's own enable fall 3.3 LSB | `make freeze`, schematic (doc/freeze_sweep.md) |
-| model at five corners (fine resolution, fine conversion time, calibrated error at 1.2 V) | 0.052 to 0.067 C per LSB, at most 0.942 us (ss, 1.08 V), worst error per corner 0.3 to 2.4 C (sf, fast mode) | model bench, whole CI run of 439c904, model of the extracted blocks |
-| model against the sweep's transistor codes at 0 and 100 C (at most 1.0 C) | 0.800 C at typical, 4.207 C at slow, 2.718 C at fast; unmet, from the function step (doc/notes/model_agreement.md) | sweep, whole CI run of 439c904, extracted |
+| model at five corners (fine resolution, fine conversion time, calibrated error at 1.2 V) | 0.052 to 0.067 C per LSB, at most 0.942 us (ss, 1.08 V), worst error per corner 0.3 to 2.4 C (sf, fast mode) | model bench, whole CI run of 2c6bf8f, model of the extracted blocks |
+| model against the sweep's transistor codes at 0 and 100 C (at most 1.0 C) | 0.800 C at typical, 4.207 C at slow, 2.718 C at fast; unmet, from the function step (doc/notes/model_agreement.md) | sweep, whole CI run of 2c6bf8f, extracted |
 | calibrated error of the model at 1.08 and 1.32 V | 5.2 to 12.3 C, because the supply moves the relative rise and the class | model of the extracted blocks, `make calibration` (doc/runs.md) |
-| fine reading noise (stretch row, at most 0.05 C) | 0.0061 to 0.0103 C rms over the five corners, an estimate from .noise of one stage of each ring, white noise only | model bench, whole CI run of 439c904, model of the extracted blocks |
-| logic bench and reset test | no failure and no unknown output bit over 115 conversions of the whole controller, kit clock gate included | logic, whole CI run of 439c904 (Icarus) |
+| fine reading noise (stretch row, at most 0.05 C) | 0.0061 to 0.0103 C rms over the five corners, an estimate from .noise of one stage of each ring, white noise only | model bench, whole CI run of 2c6bf8f, model of the extracted blocks |
+| logic bench and reset test | no failure and no unknown output bit over 115 conversions of the whole controller, kit clock gate included | logic, whole CI run of 2c6bf8f (RTL in Icarus) |
 | supply sensitivity at 25 C (stretch row, at most 10 C/V) | 157 to 341 C/V over the five corners, worst at ss; missed and printed | supply, `signoff sim` at every corner, extracted |
 
 The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`. The power row and the flow rows wait for the routed controller, and model_agreement is unmet (doc/notes/model_agreement.md). The runs outside CI are recorded in doc/runs.md and doc/freeze_sweep.md.
@@ -105,10 +105,10 @@ The whole-circuit decks co-simulate only the sequencer and decoder, through a be
 
 | run | CPU time |
 |---|---|
-| whole `.ci/run` on 8 cores | 2,518 s wall, 310.1 CPU-minutes (doc/runs.md) |
+| whole `.ci/run` on 8 cores | 2,492 s wall, 305.0 CPU-minutes (whole CI run of 2c6bf8f, doc/runs.md) |
 | one fast conversion at typical, drawn blocks extracted | 179 s (signoff sim, with other runs beside it) |
 | one sweep at the slow corner (six conversions in parallel) | 20.8 CPU-minutes (signoff sim) |
 | one dnl run at typical / slow / fast, 20 ps trap | 38 / 60 / 34 s (ngspice on the deck that signoff sim wrote, eleven other runs on the eight cores), extracted |
 | resolution bench at typical | 6.1 CPU-minutes (signoff sim) |
-| model bench, one corner and supply, block runs and .noise | 2.4 to 4.0 CPU-minutes, ten runs in CI (doc/runs.md) |
-| `make calibration`, 15 corners and supplies | 48 CPU-minutes, 9.6 minutes of wall time (doc/runs.md) |
+| model bench, one corner and supply, block runs and .noise | 2.1 to 3.4 CPU-minutes, ten runs in the whole CI run of 2c6bf8f (doc/runs.md) |
+| `make calibration`, 15 corners and supplies | 48 CPU-minutes, 9.6 minutes of wall time (model of the extracted blocks, doc/runs.md) |

@@ -4,28 +4,28 @@ These are the make targets and single runs that stay outside CI. Each section sa
 
 ## CPU time of the last whole CI run
 
-A whole `.ci/run` of 439c904 on a clean clone with an empty HOME took 2,518 s (2,513 s from the start of the tests) on 8 cores, with nothing else running on the machine. pytest ran 541 tests with none failed, the three drawn-block configurations ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN. Every row that is built was met with the drawn blocks extracted, except model_agreement (0.800, 4.207 and 2.718 C at typical, slow and fast, against 1.0 C), and the four planted faults were caught. The rows that are not met or not built are on the pending list. The stretch row supply_sensitivity printed 150 to 341 C/V, missed against 10, and the stretch row fine_noise printed 0.0061 to 0.0103 C, met against 0.05. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process on the machine).
+A whole `.ci/run` of 2c6bf8f on a clean clone beside ../shared, with CI=true and an empty HOME, took 2,492 s (2,489 s from the start of the tests) on 8 cores, with nothing else running on the machine. pytest ran 542 tests with none failed, the three drawn-block configurations ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN with the lock compared and passed. Every row that is built was met with the drawn blocks extracted, except model_agreement (0.800, 4.207 and 2.718 C at typical, slow and fast, against 1.0 C), and the four planted faults were caught. The rows that are not met or not built are on the pending list. The stretch row supply_sensitivity printed 150 to 341 C/V, missed against 10, and the stretch row fine_noise printed 0.0061 to 0.0103 C (model), met against 0.05. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process on the machine).
 
 | bench | ngspice runs | CPU-minutes | budget |
 |---|---|---|---|
-| convert | 35 | 94.1 | 100 |
-| dnl | 159 | 89.4 | 40 |
-| sweep, whole conversions | 18 | 52.6 | 52 |
-| sweep, model block runs | 18 | 7.9 | 8 |
-| model | 104 | 31.6 | 15 |
-| supply | 43 | 16.8 | 10 |
-| resolution | 4 | 5.4 | 5 |
-| power | 1 | 4.0 | 4 |
+| convert | 35 | 97.7 | 100 |
+| dnl | 158 | 87.3 | 40 |
+| sweep, whole conversions | 19 | 52.9 | 52 |
+| sweep, model block runs | 18 | 8.0 | 8 |
+| model | 102 | 26.8 | 15 |
+| supply | 42 | 15.1 | 10 |
+| resolution | 4 | 5.8 | 5 |
+| power | 1 | 3.8 | 4 |
 | faults | 1 | 0.6 | 6 |
-| other ngspice | 35 | 5.0 | |
-| latch_bank, sense_ring, tdc_ring configurations | 8 | 2.0 | |
+| other ngspice | 35 | 4.7 | |
+| latch_bank, sense_ring, tdc_ring configurations | 7 | 1.7 | |
 | KLayout | | 0.7 | |
 | logic (Icarus) | | 0.0 | |
-| total | 426 | 310.1 | 240 |
+| total | 422 | 305.0 | 240 |
 
-The monitor names a bench by the folder that a tool runs in. The row "other ngspice" holds the runs outside the configuration's bench folders: the model's block runs of the planted lap-counter fault and of its clean run, which `signoff` makes in copies of the project, and the tests. The fault row holds the dnl run of the freeze fault.
+The monitor names a bench by the folder that a tool runs in. The row "other ngspice" holds the runs outside the configuration's bench folders: the model's block runs of the planted lap-counter fault and of its clean run, which `signoff` makes in copies of the project, and the tests. The fault row holds the dnl run of the freeze fault. No bench added a whole conversion: the sweep's nineteenth ngspice run is a model block run that the monitor counted under the whole conversions, and the model takes its figures from block runs alone.
 
-The model bench runs ten times, because the calibrated-error row is judged at 1.2 V at every corner: typical, sf and fs run twice at the same supply, and slow and fast once more at 1.2 V. Each run makes eight block runs and two .noise runs, 2.4 to 4.0 CPU-minutes, so five corners alone would cost about 15 CPU-minutes and the ten cost 31.6. The CI's own runs cost 1.3 times the budget (pending cpu_budget, doc/notes/run_cost.md). The run of 8a8e235 before the model spent 335.1 CPU-minutes with outside runs sharing the machine, so its convert and dnl lines (123.5 and 116.5) read higher than this run's.
+The model bench runs ten times, because the calibrated-error row is judged at 1.2 V at every corner: typical, sf and fs run twice at the same supply, and slow and fast once more at 1.2 V. Each run makes eight block runs and two .noise runs, 2.1 to 3.4 CPU-minutes, so five corners alone would cost about 14 CPU-minutes and the ten cost 26.8. The CI's own runs cost 1.3 times the budget (pending cpu_budget, doc/notes/run_cost.md). The run before it, of 439c904 with the same benches, cost 310.1 CPU-minutes (model 31.6), and the run of 8a8e235 before the model spent 335.1 with outside runs sharing the machine, so its convert and dnl lines (123.5 and 116.5) read higher.
 
 ## Step convergence
 
@@ -109,7 +109,7 @@ The LSB rows without a note time the period between the second and third clka ri
 
 ## Model of the five corners at three supplies
 
-`make calibration` (`python3 scripts/calibration_constants.py`) ran the model's block runs (bench model_blocks, without .noise) at the five corners of the lock, each at 1.08, 1.2 and 1.32 V, 15 runs of 8 decks, with `signoff sim -j 2` beside `make convergence` and other runs on the 8 cores. It took 2,872 CPU-seconds and 9.6 minutes of wall time, about 191 CPU-seconds a corner. It fitted the slopes on tt, ss and ff at 1.2 V and wrote rtl/calibration_constants.svh and the recorded runs tests/cases/model_parameters.json. It printed:
+`make calibration` (`python3 scripts/calibration_constants.py`) ran the model's block runs (bench model_blocks, without .noise, drawn blocks extracted) at the five corners of the lock, each at 1.08, 1.2 and 1.32 V, 15 runs of 8 decks, with `signoff sim -j 2` beside `make convergence` and other runs on the 8 cores. It took 2,872 CPU-seconds and 9.6 minutes of wall time, about 191 CPU-seconds a corner. It fitted the slopes on tt, ss and ff at 1.2 V and wrote rtl/calibration_constants.svh and the recorded runs tests/cases/model_parameters.json. It printed:
 
 ```
 reference codes: SS 1092, TT 1353, FF 1689

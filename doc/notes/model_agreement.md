@@ -12,7 +12,7 @@ The model agrees with the whole circuit once the whole circuit is run at a conve
 
 ## Attempts
 
-1. The sweep as it stands, function runs against the model. The differences above, from the recorded codes and the model at the same corners. The sweep of the whole CI run of 439c904 printed 0.800 C (typical), 4.207 C (slow) and 2.718 C (fast).
+1. The sweep as it stands, function runs against the model. The differences above, from the recorded codes and the model at the same corners. The sweep of the whole CI run of 2c6bf8f printed 0.800 C (typical), 4.207 C (slow) and 2.718 C (fast).
 2. The function runs with trtol 1 in place of 7 (convert_step.sp at slow, 1.08 V, 0, 25 and 100 C, by hand with ngspice on the header of a `signoff sim` run). Codes 782, 829 and 977 against 768, 815 and 970 at trtol 7. The LSB reads 120.8 to 121.4 ps, and the difference from the model is 0.16 C at 0 C and -1.80 C at 100 C, with each run costing 355 to 360 CPU-seconds, about twice a function run. A tighter truncation control moves the error without removing it.
 3. The whole core at a 2.5 ps gear step (`make convergence`, typical and slow, doc/runs.md). At typical the codes are 943, 998 and 1171 at 0, 25 and 100 C, and the relative readings lie 0.21 C (0 C) and 0.18 C (100 C) from the model's. At slow they are 792, 840 and 993, and lie 0.05 C and 0.13 C from the model's. Both are within one LSB of code25 (0.43 and 0.54 C). Each such run costs 31 to 45 CPU-minutes, so the sweep's nine conversions at 0, 25 and 100 C would cost about five CPU-hours.
 

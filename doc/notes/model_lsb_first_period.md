@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first cut of the model's LSB run stopped at the second clka rise and timed the period from the first rise to the second. At typical and 25 C, with a 10 ps trapezoidal step, it read 73.349 ps, 0.8 % below the 73.936 ps of the next period, and the same 0.8 % when the run started from the operating point instead of uic (4.692 against 4.731 ns).
+The first cut of the model's LSB run stopped at the second clka rise and timed the period from the first rise to the second. At typical and 25 C, with a 10 ps trapezoidal step (ngspice by hand on the header of a `signoff sim` run, blocks extracted), it read 73.349 ps, 0.8 % below the 73.936 ps of the next period, and the same 0.8 % when the run started from the operating point instead of uic (4.692 against 4.731 ns).
 
 ## Cause
 
