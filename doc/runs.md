@@ -148,7 +148,7 @@ At 1.2 V the calibrated error is 2.4 C at most (sf, fast), against 3.5 C. Away f
 
 ## Newcomer run of make typical
 
-`make typical MODE=fast TEMP=25` ran on a fresh clone of 380cdbd with an empty HOME (`env -i`, with PATH and PDK_ROOT only), beside the generator and `make convergence` on the same 8 cores. It built the cell netlists, the co-simulated logic and the three drawn blocks, then converted with raw code 976 and 78.484 ns from start to done, in 5 minutes 20 seconds of wall time and 213 CPU-seconds. Its last lines were:
+`make typical MODE=fast TEMP=25` ran on a fresh clone of 380cdbd with an empty HOME (`env -i`, with PATH and PDK_ROOT only), beside the generator and `make convergence` on the same 8 cores. It built the cell netlists, the co-simulated logic and the three drawn blocks, then converted with raw code 976 and 78.484 ns from start to done, in 5 minutes 20 seconds of wall time and 213 CPU-seconds. It ran again on a fresh clone of 5df5fb7 with an empty HOME and nothing else on the machine, with the same code and time, in 2 minutes 29 seconds of wall time and 149 CPU-seconds. Its last lines were:
 
 ```
 convert typical temp=25.0: t_start=1.4011e-07, t_done=2.1859e-07, t_capture=4.4006e-07, close_first=1.4983e-07, close_last=1.8754e-07, clka_first=1.461e-07, clka_last=1.959e-07, done_at_start=1.0497e-07, t_pulse_end=2.167e-07, converted=1, raw_code=976, t_conv_ns=78.484, t_capture_ns=299.95, lap_ns=4.7138, t_lsb_ps=77.812, done_in_order=1
