@@ -107,13 +107,12 @@ signoff sim $(1) $(2) --corner $(3) --samples 0 --at vdd=1.32 --out build/runs/c
 signoff sim $(1) $(2) --corner $(4) --samples 0 --at vdd=1.08 --out build/runs/crossings/$(2)-ff-1v08 || failed=1; \
 signoff sim $(1) $(2) --corner $(4) --samples 0 --at temp=0 --out build/runs/crossings/$(2)-ff-0c || failed=1;
 endef
-CROSSING_BENCHES := convert convert_ref dnl
+CROSSING_BENCHES := convert convert_ref dnl latch_resolve
 crossings: $(SIMULATION_INPUTS)
 	@failed=0; \
 	$(foreach bench,$(CROSSING_BENCHES),$(call crossing_runs,$(CONFIG),$(bench),slow,fast)) \
 	$(call crossing_runs,signoff/sense_ring.toml,lap,ss,ff) \
-	$(call crossing_runs,signoff/tdc_ring.toml,ring,ss,ff) \
-	$(call crossing_runs,signoff/latch_bank.toml,resolve,ss,ff) \
+	$(call crossing_runs,signoff/tdc.toml,ring,ss,ff) \
 	exit $$failed
 
 clean:

@@ -4,8 +4,9 @@
 .include $ROOT/blocks/pulse_former.spice
 .include $ROOT/blocks/ref_gate.spice
 .include $ROOT/blocks/pulse_select.spice
-.include $ROOT/blocks/tdc_ring.spice
-.include $ROOT/blocks/latch_bank.spice
+.include $ROOT/blocks/tdc.spice
+.include $ROOT/blocks/tdc_wires.spice
+.include $ROOT/blocks/strobe_tree.spice
 .include $ROOT/blocks/strobe_done.spice
 .include $ROOT/blocks/coarse_counters.spice
 

@@ -1,8 +1,9 @@
 TDC bin widths of the free-running gated ring, and the latched word after a seeded freeze
 
 .include $ROOT/blocks/pulse_select.spice
-.include $ROOT/blocks/tdc_ring.spice
-.include $ROOT/blocks/latch_bank.spice
+.include $ROOT/blocks/tdc.spice
+.include $ROOT/blocks/tdc_wires.spice
+.include $ROOT/blocks/strobe_tree.spice
 .include $ROOT/blocks/strobe_done.spice
 
 * FREEZE DRAW
@@ -16,7 +17,7 @@ TDC bin widths of the free-running gated ring, and the latched word after a seed
 
 * SUPPLY
 * The supply node is not called vdd: ngspice 45 turns a node named like a parameter into the
-* parameter's text on an instance line of more than 100 nodes, which leaves tdc_ring unpowered.
+* parameter's text on an instance line of more than 100 nodes, which leaves the tdc block unpowered.
 vsupply supply 0 {vdd}
 
 * DRIVERS
@@ -38,23 +39,24 @@ xselect arm 0 0 sensepulse tdc_enable
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
 + supply 0 pulse_select
-xring arm
+xtdc arm strobe0 strobe1
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15
 + n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31
-+ clka clkb supply 0 tdc_ring
-xlatches strobe arm
-+ p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
-+ p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31
-+ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15
-+ n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
-+ supply 0 latch_bank
++ clka clkb supply 0 tdc
+xwires en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
++ en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
++ strobe0 strobe1 clka clkb
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
++ 0 tdc_wires
 xstrobe tdc_enable arm strobe done supply 0 strobe_done
+xstrobe_tree strobe strobe0 strobe1 supply 0 strobe_tree
 cload_clkb clkb 0 2f
 cload_done done 0 2f
 

@@ -41,7 +41,7 @@ def sense_edges_per_lap(root=ROOT):
 
 def tdc_edges_per_period(root=ROOT):
     """Cell transitions in one period of the TDC ring, so the LSB is the period over this count."""
-    return 2 * ring_stages((Path(root) / "blocks/tdc_ring.spice").read_text(), "xcell")
+    return 2 * ring_stages((Path(root) / "blocks/tdc.spice").read_text(), "xcell")
 
 
 # EXTRACTED WIRING
@@ -73,27 +73,25 @@ def node_capacitance(netlist_text, block):
 def ring_wiring(netlist_text, root=ROOT):
     """Median extracted wiring of one sensing ring node and one TDC rail, in farads.
 
-    A rail's wiring is its own in tdc_ring and latch_bank, less the coupling to the other rail of the
-    same cell, which the TDC deck draws as its own capacitor.
+    A rail's wiring is its own in the tdc block, its drop to the latch included, less the coupling to
+    the other rail of the same cell, which the TDC deck draws as its own capacitor.
     """
     sense, _ = node_capacitance(netlist_text, "sense_ring")
-    ring, ring_pairs = node_capacitance(netlist_text, "tdc_ring")
-    latches, _ = node_capacitance(netlist_text, "latch_bank")
+    ring, ring_pairs = node_capacitance(netlist_text, "tdc")
 
     stages = ring_stages((Path(root) / "blocks/sense_ring.spice").read_text(), "xstage")
     sense_nodes = [f"node{index}" for index in range(1, stages - 1)]
-    cells = ring_stages((Path(root) / "blocks/tdc_ring.spice").read_text(), "xcell")
+    cells = ring_stages((Path(root) / "blocks/tdc.spice").read_text(), "xcell")
     rails = [(f"p{index}", f"n{index}") for index in range(cells)]
 
     # A schematic block has no C lines, and a zero wire load would read optimistic.
     if not all(sense.get(node, 0) > 0 for node in sense_nodes):
         raise bench.BenchError("sense_ring carries no extracted wiring on its nodes")
     if not all(ring.get(rail, 0) > 0 for pair in rails for rail in pair):
-        raise bench.BenchError("tdc_ring carries no extracted wiring on its rails")
+        raise bench.BenchError("tdc carries no extracted wiring on its rails")
 
     couplings = [ring_pairs.get(tuple(sorted(pair)), 0.0) for pair in rails]
-    own = [ring[rail] - coupling + latches.get(rail, 0.0)
-           for pair, coupling in zip(rails, couplings) for rail in pair]
+    own = [ring[rail] - coupling for pair, coupling in zip(rails, couplings) for rail in pair]
     return {
         "sense_wire": statistics.median(sense[node] for node in sense_nodes),
         "tdc_wire": statistics.median(own),

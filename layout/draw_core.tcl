@@ -1,5 +1,5 @@
 # Run from an empty work folder with the kit's magicrc, ROOT set to the project and BLOCK to
-# sense_ring, tdc_ring or latch_bank. Writes BLOCK.gds into the work folder.
+# sense_ring or tdc. Writes BLOCK.gds into the work folder.
 
 crashbackups stop
 drc off
@@ -430,8 +430,8 @@ set slice_columns {
     {xtapb.xm1 xtapb.xm2} {xm1 xm2} {xm13 {}} {xm14 {}} {xclk.xm1 xclk.xm2}
 }
 # The static nets run between the two link tracks, so the rails, which swing in opposite
-# directions, couple to them rather than to each other.
-set middle_tracks {vdd link_n arm enb en tapa link_p vss}
+# directions, couple to them rather than to each other. arm lies beside neither link.
+set middle_tracks {vdd link_n enb arm en tapa link_p vss}
 set riser_at {outp xtapa.xm1 outn xm9 enb xm1 tapa xm11 tapb xtapb.xm1 clk xclk.xm1 vdd xm14 vss xm2}
 set slice_gap [u 0.30]
 set outer_pitch [u 0.42]
@@ -655,7 +655,9 @@ proc draw_slice {cells variant} {
     foreach net {link_n link_p arm} {
         dict set points y_$net [expr {$middle_y + ([llength $middle_tracks] - 1 - [middle_track $net]) * $middle_pitch}]
     }
-    return [dict create name $name width $width height $height points $points]
+    set segments [dict filter [dict get $spans middle] key inp inn outp outn]
+    return [dict create name $name width $width height $height points $points segments $segments \
+        risers [lsort -integer [dict values $riser_x]]]
 }
 
 proc label_port {port index x y layer} {
@@ -665,93 +667,231 @@ proc label_port {port index x y layer} {
     port make $index
 }
 
-# The ring in two rows, cells 0 to 15 left to right above cells 31 to 16 turned by 180 degrees,
-# between dummy slices. Each row end has a lane with the turn of the rails: a nested loop on the
-# right, and on the left the closing link, whose crossing is the Metal3 riser under a Metal2 stub.
-proc draw_tdc_ring {} {
+# TDC BLOCK
+# 32 slices in two rows, cells 0 to 15 left to right above cells 31 to 16 turned by 180 degrees, the
+# rows meeting at their shared vss rail. Each slice is a TDC cell with its latch on the row's outer
+# side, upside down so that its vdd rail meets the cell's and its inputs drop straight to the link
+# tracks, and beyond the latch a channel with arm, the strobe leaf and q. Odd slices turn the latch
+# by 180 degrees instead, which swaps its inputs as the rails of an odd cell are swapped. Dummy
+# slices abut both ends of each row, and the turn and closing links rise inside the end slices,
+# in the column that the clock inverter takes in cells 0 and 16.
+set channel_first [u 0.60]
+
+proc latch_point {latch parity xl base point} {
+    lassign $point x y
+    if {$parity eq "odd"} { set x [expr {[dict get $latch width] - $x}] }
+    return [list [expr {$xl + $x}] [expr {$base + [dict get $latch height] - $y}]]
+}
+
+# The latch sits at the right of the slice, and each input drops to the nearest point of its link
+# track inside the segment of the cell's output there and clear of the cell's Metal3 risers, with a
+# Metal4 jog where it must. Odd slices put the other input at the same x.
+proc latch_landing {slices latch xl} {
+    set landings {}
+    set xs [lsort -integer [lmap net {inp inn} { lindex [latch_point $latch even $xl 0 [dict get $latch inputs $net]] 0 }]]
+    foreach x $xs output {outp outn} {
+        set best ""
+        for {set offset 0} {$offset < [u 4.00]} {incr offset} {
+            foreach candidate [list [expr {$x + $offset}] [expr {$x - $offset}]] {
+                set fits 1
+                foreach slice $slices {
+                    lassign [dict get $slice segments $output] low high
+                    if {$candidate < $low + [u 0.30] || $candidate > $high - [u 0.30]} { set fits 0 }
+                    foreach riser [dict get $slice risers] { if {abs($candidate - $riser) < [u 0.46]} { set fits 0 } }
+                }
+                if {$fits} { set best $candidate; break }
+            }
+            if {$best ne ""} break
+        }
+        if {$best eq ""} { error "no landing for the latch input at $x on $output" }
+        lappend landings [list $x $best]
+    }
+    return $landings
+}
+
+proc draw_tdc_unit {slice latch parity xl {landings {}}} {
+    global channel_first block_pitch rail_height
+    set width [dict get $slice width]
+    set base [dict get $slice height]
+    set latch_height [dict get $latch height]
+    set edge [expr {$base + $latch_height}]
+    set dummy [string match *dummy [dict get $latch name]]
+    set name [dict get $slice name]_[expr {$dummy ? "unit" : $parity}]
+    load $name -silent
+    getcell [dict get $slice name] child 0 0 parent 0 0
+    if {$parity eq "odd"} {
+        getcell [dict get $latch name] 180 child [dict get $latch width] $latch_height parent $xl $base
+    } else {
+        getcell [dict get $latch name] v child 0 $latch_height parent $xl $base
+    }
+    rect metal1 0 $base $width [expr {$base + $rail_height}]
+    rect metal1 0 [expr {$edge - $rail_height}] $width $edge
+    set arm_y [expr {$edge + $channel_first}]
+    set strobe_y [expr {$arm_y + $block_pitch}]
+    set top [expr {$strobe_y + [u 0.60]}]
+    set points [dict create arm_y $arm_y strobe_y $strobe_y top $top]
+    if {$dummy} { return [dict create name $name points $points] }
+
+    # inputs, the left one on link_p and the right one on link_n
+    set jog [expr {$base - [u 1.00]}]
+    foreach landing $landings link {link_p link_n} {
+        lassign $landing x target
+        set y [dict get $slice points y_$link]
+        column metal4 $x [expr {$jog - [u 0.10]}] [expr {$base + [u 0.20]}]
+        rect metal4 [expr {min($x, $target) - [u 0.10]}] [expr {$jog - [u 0.10]}] [expr {max($x, $target) + [u 0.10]}] [expr {$jog + [u 0.10]}]
+        column metal4 $target [expr {$y - [u 0.15]}] [expr {$jog + [u 0.10]}]
+        stack $target $y 2 4
+    }
+
+    # channel
+    rect metal3 0 [expr {$arm_y - [u 0.10]}] $width [expr {$arm_y + [u 0.10]}]
+    rect metal3 0 [expr {$strobe_y - [u 0.10]}] $width [expr {$strobe_y + [u 0.10]}]
+    foreach exit [dict get $latch exits] {
+        lassign $exit kind x net
+        set x [lindex [latch_point $latch $parity $xl $base [list $x 0]] 0]
+        switch $net {
+            arm { column metal4 $x [expr {$edge - [u 0.10]}] [expr {$arm_y + [u 0.15]}]; stack $x $arm_y 3 4 }
+            clk { column metal4 $x [expr {$edge - [u 0.10]}] [expr {$strobe_y + [u 0.15]}]; stack $x $strobe_y 3 4 }
+            q { column metal4 $x [expr {$edge - [u 0.10]}] $top; dict set points q [list $x [expr {$top - [u 0.10]}] metal4] }
+        }
+    }
+    return [dict create name $name points $points]
+}
+
+proc draw_tdc_block {} {
     global root
-    set cells [read_subckts $root/build/layout/tdc_ring.spice]
+    set cells [read_subckts $root/build/layout/tdc.spice]
     foreach variant {plain clock dummy} { set slice($variant) [draw_slice $cells $variant] }
     set width [dict get $slice(plain) width]
     set height [dict get $slice(plain) height]
     foreach variant {clock dummy} {
         if {[dict get $slice($variant) width] != $width || [dict get $slice($variant) height] != $height} { error "slice $variant differs in size" }
     }
-    puts "tdc slice: [expr {$width / 200.0}] x [expr {$height / 200.0}] um"
-    set lane [u 3.30]
+    foreach mode {cell dummy} { set latch($mode) [draw_latch_slice $cells $mode] }
+    set xl [expr {$width - [dict get $latch(cell) width]}]
+    set landings [latch_landing [list $slice(plain) $slice(clock)] $latch(cell) $xl]
+    puts "tdc slice: [expr {$width / 200.0}] um pitch, latch inputs from and to [lmap landing $landings { lmap x $landing { expr {$x / 200.0} } }] um"
+    set unit(dummy) [draw_tdc_unit $slice(dummy) $latch(dummy) even $xl]
+    set points [dict get $unit(dummy) points]
 
-    load tdc_ring -silent
-    set first [expr {$width + $lane}]
-    set last [expr {$first + 16 * $width}]
-    foreach x [list 0 [expr {$last + $lane}]] {
-        getcell tdc_slice_dummy child 0 0 parent $x $height
-        getcell tdc_slice_dummy 180 child $width $height parent $x 0
+    # A latch whose inp is its cell's outp stands upright, and one whose inp is outn is turned.
+    set instances {}
+    foreach item [dict get $cells tdc items] { dict set instances [lindex $item 0] $item }
+    set key_of {}
+    for {set cell 0} {$cell < 32} {incr cell} {
+        lassign [dict get $instances xcell$cell] - - - - - outp outn
+        lassign [dict get $instances xlatch$cell] - - inp inn
+        if {$inp eq $outp && $inn eq $outn} {
+            set parity even
+        } elseif {$inp eq $outn && $inn eq $outp} {
+            set parity odd
+        } else {
+            error "latch $cell is not on the rails of cell $cell"
+        }
+        set variant [expr {$cell % 16 == 0 ? "clock" : "plain"}]
+        set key ${variant}_$parity
+        dict set key_of $cell [list $key $variant]
+        if {![info exists unit($key)]} { set unit($key) [draw_tdc_unit $slice($variant) $latch(cell) $parity $xl $landings] }
+    }
+
+    # slices
+    load tdc -silent
+    set right_end [expr {18 * $width}]
+    foreach x [list 0 [expr {17 * $width}]] {
+        getcell [dict get $unit(dummy) name] child 0 0 parent $x 0
+        getcell [dict get $unit(dummy) name] 180 child $width 0 parent $x 0
     }
     set at {}
     for {set i 0} {$i < 16} {incr i} {
-        set x [expr {$first + $i * $width}]
+        set x [expr {($i + 1) * $width}]
         set j [expr {31 - $i}]
-        getcell [dict get $slice([expr {$i == 0 ? "clock" : "plain"}]) name] child 0 0 parent $x $height
-        getcell [dict get $slice([expr {$j == 16 ? "clock" : "plain"}]) name] 180 child $width $height parent $x 0
-        dict set at $i [list $x top [dict get $slice([expr {$i == 0 ? "clock" : "plain"}]) points]]
-        dict set at $j [list $x bottom [dict get $slice([expr {$j == 16 ? "clock" : "plain"}]) points]]
-    }
-
-    # rails across the lanes, and the vdd straps outside the dummies
-    foreach x [list $width $last] {
-        foreach y [list 0 [expr {$height - [u 0.60]}] [expr {2 * $height - [u 0.60]}]] {
-            rect metal1 $x $y [expr {$x + $lane}] [expr {$y + [u 0.60]}]
+        foreach cell [list $i $j] row {top bottom} {
+            lassign [dict get $key_of $cell] key variant
+            if {$row eq "top"} {
+                getcell [dict get $unit($key) name] child 0 0 parent $x 0
+            } else {
+                getcell [dict get $unit($key) name] 180 child $width 0 parent $x 0
+            }
+            dict set at $cell [list $x $row [dict merge [dict get $slice($variant) points] [dict get $unit($key) points]]]
         }
     }
-    set right_end [expr {$last + $lane + $width}]
-    foreach x [list [u -0.60] [expr {$right_end + [u 0.60]}]] {
-        foreach y [list [u 0.30] [expr {2 * $height - [u 0.30]}]] {
-            rect metal1 [expr {min($x, 0)}] [expr {$y - [u 0.30]}] [expr {max($x, $right_end)}] [expr {$y + [u 0.30]}]
-            stack $x $y 1 2
+
+    # supply rails to a vdd and a vss strap at each end
+    set vdd_rails [list [expr {$height - [u 0.30]}] [expr {$height + [u 0.30]}]]
+    set latch_edge [expr {$height + [dict get $latch(cell) height]}]
+    set vss_rails [list 0 [expr {$latch_edge - [u 0.30]}]]
+    foreach side {left right} {
+        set sign [expr {$side eq "left" ? -1 : 1}]
+        set edge [expr {$side eq "left" ? 0 : $right_end}]
+        foreach net {vdd vss} offset {0.80 1.60} {
+            set x [expr {$edge + $sign * [u $offset]}]
+            set ys {}
+            foreach y [set ${net}_rails] { lappend ys $y [expr {-$y}] }
+            set ys [lsort -integer -unique $ys]
+            foreach y $ys {
+                rect metal1 $edge [expr {$y - [u 0.30]}] [expr {$x + $sign * [u 0.15]}] [expr {$y + [u 0.30]}]
+                stack $x $y 1 2
+            }
+            column metal2 $x [expr {[lindex $ys 0] - [u 0.15]}] [expr {[lindex $ys end] + [u 0.15]}]
+            set strap($side,$net) $x
         }
-        column metal2 $x [u 0.15] [expr {2 * $height - [u 0.15]}]
     }
 
-    # turns
-    set points [dict get $slice(plain) points]
-    foreach net {link_n link_p arm} {
-        set top($net) [expr {$height + [dict get $points y_$net]}]
-        set bottom($net) [expr {$height - [dict get $points y_$net]}]
+    # arm: the cells' middle tracks and the latches' channel tracks meet in a column past the right dummy
+    set arm_x [expr {$right_end + [u 2.40]}]
+    set arm_channel [dict get $points arm_y]
+    foreach sign {1 -1} {
+        set y [expr {$sign * [dict get $slice(plain) points y_arm]}]
+        rect metal2 [expr {17 * $width}] [expr {$y - [u 0.10]}] [expr {$right_end + [u 0.40]}] [expr {$y + [u 0.10]}]
+        stack [expr {$right_end + [u 0.25]}] $y 2 3
+        rect metal3 [expr {$right_end + [u 0.10]}] [expr {$y - [u 0.10]}] [expr {$arm_x + [u 0.10]}] [expr {$y + [u 0.10]}]
+        set y [expr {$sign * $arm_channel}]
+        rect metal3 [expr {17 * $width}] [expr {$y - [u 0.10]}] [expr {$arm_x + [u 0.10]}] [expr {$y + [u 0.10]}]
     }
+    column metal3 $arm_x [expr {-$arm_channel - [u 0.10]}] [expr {$arm_channel + [u 0.10]}]
+
+    # turn and closing links, rising inside the end slices
+    set link_p [dict get $slice(plain) points y_link_p]
+    set link_n [dict get $slice(plain) points y_link_n]
     set turns [list \
-        $last [u 0.55] $top(link_p) $bottom(link_p) \
-        $last [u 1.65] $top(arm) $bottom(arm) \
-        $last [u 2.75] $top(link_n) $bottom(link_n) \
-        $first [u -0.55] $top(link_p) $bottom(link_n) \
-        $first [u -1.65] $top(link_n) $bottom(link_p)]
-    foreach {edge offset y1 y2} $turns {
-        set x [expr {$edge + $offset}]
-        foreach y [list $y1 $y2] {
-            rect metal2 [expr {min($edge, $x) - [u 0.15]}] [expr {$y - [u 0.10]}] [expr {max($edge, $x) + [u 0.15]}] [expr {$y + [u 0.10]}]
-            stack $x $y 2 3
-        }
+        [expr {17 * $width - [u 0.35]}] $link_p [expr {-$link_p}] \
+        [expr {17 * $width - [u 0.95]}] $link_n [expr {-$link_n}] \
+        [expr {$width + [u 0.35]}] $link_p [expr {-$link_n}] \
+        [expr {$width + [u 0.95]}] $link_n [expr {-$link_p}]]
+    foreach {x y1 y2} $turns {
+        stack $x $y1 2 3
+        stack $x $y2 2 3
         column metal3 $x [expr {min($y1, $y2) - [u 0.15]}] [expr {max($y1, $y2) + [u 0.15]}]
     }
 
     # port labels, in the order of the .subckt line
     set index 1
-    foreach port [dict get $cells tdc_ring ports] {
+    foreach port [dict get $cells tdc ports] {
+        set cell ""
         switch -regexp -matchvar match -- $port {
             {^en(\d+)$} { set cell [lindex $match 1]; set net en }
+            {^q(\d+)$} { set cell [lindex $match 1]; set net q }
             {^([pn])(\d+)$} {
                 set cell [lindex $match 2]
                 set net [expr {([lindex $match 1] eq "p") == ($cell % 2 == 0) ? "outp" : "outn"}]
             }
             {^clka$} { set cell 0; set net clk }
             {^clkb$} { set cell 16; set net clk }
-            default { set cell 0; set net $port }
+            {^strobe0$} { label_port $port $index [expr {$width + [u 1.00]}] [dict get $points strobe_y] metal3 }
+            {^strobe1$} { label_port $port $index [expr {$width + [u 1.00]}] [expr {-[dict get $points strobe_y]}] metal3 }
+            {^arm$} { label_port $port $index $arm_x 0 metal3 }
+            {^vdd$} { label_port $port $index $strap(left,vdd) [u 1.50] metal2 }
+            {^vss$} { label_port $port $index $strap(left,vss) [u -1.50] metal2 }
+            default { error "no place for port $port" }
         }
-        lassign [dict get $at $cell] x row cell_points
-        lassign [dict get $cell_points $net] px py layer
-        if {$row eq "top"} {
-            label_port $port $index [expr {$x + $px}] [expr {$height + $py}] $layer
-        } else {
-            label_port $port $index [expr {$x + $width - $px}] [expr {$height - $py}] $layer
+        if {$cell ne ""} {
+            lassign [dict get $at $cell] x row cell_points
+            lassign [dict get $cell_points $net] px py layer
+            if {$row eq "top"} {
+                label_port $port $index [expr {$x + $px}] $py $layer
+            } else {
+                label_port $port $index [expr {$x + $width - $px}] [expr {-$py}] $layer
+            }
         }
         incr index
     }
@@ -789,7 +929,9 @@ proc gate_pad {x y} {
     rect metal1 [expr {$x - [u 0.145]}] [expr {$y - [u 0.105]}] [expr {$x + [u 0.145]}] [expr {$y + [u 0.215]}]
 }
 
-proc draw_latch_slice {cells} {
+# mode: cell (the inputs rise on Metal4 through the top edge to the TDC cell beside it) or dummy
+# (inputs, strobe and arm held on the vss rail; q left open).
+proc draw_latch_slice {cells {mode cell}} {
     global latch_nmos latch_pmos latch_middle latch_lower latch_half rail_height
     set params_of {}
     foreach item [dict get $cells sa_latch items] {
@@ -835,7 +977,7 @@ proc draw_latch_slice {cells} {
             lappend plan [list $row $names $offset $nets $info [lindex $gate_nets 0]]
         }
     }
-    load sa_latch_slice -silent
+    load sa_latch_$mode -silent
 
     # rails and ties
     rect metal1 0 0 $width $rail_height
@@ -926,6 +1068,7 @@ proc draw_latch_slice {cells} {
 
     # gates: a strap joins the gates of a column, and the middle tracks join the straps
     set middle_spans {}
+    set inputs {}
     foreach gate $gates {
         lassign $gate row xs y net
         if {$row ne "nmos" || [llength $xs] > 1} continue
@@ -937,6 +1080,11 @@ proc draw_latch_slice {cells} {
         if {$net in $latch_middle} {
             stack $x [dict get $track_y $net] 1 2
             span_add middle_spans $net $x
+        } elseif {$mode eq "cell" && $net in {inp inn}} {
+            gate_pad $x $y
+            stack $x $y 1 4 1
+            column metal4 $x [expr {$y - [u 0.15]}] $height
+            dict set inputs $net [list $x $y]
         } else {
             gate_pad $x $y
             stack $x $y 1 4 1
@@ -969,24 +1117,21 @@ proc draw_latch_slice {cells} {
     column metal4 $xc [expr {$p_gates + [u 0.15]}] 0
     lappend exits [list gate $xc clk]
 
-    # Exits. q leaves opposite arm, and a vss shield stands beside each input, so that every
-    # exit column has the mirror image of its neighbours on Metal4.
+    # exits; q leaves opposite arm
     set x [expr {$xc - [u 5.805]}]
     track $n_gates $x [dict get $riser_x q] metal3
     stack $x $n_gates 3 4
     column metal4 $x [expr {$n_gates + [u 0.15]}] 0
     lappend exits [list gate $x q]
-    foreach side {-1 1} {
-        set x [expr {$xc + $side * [u 2.35]}]
-        stack $x [expr {$rail_height / 2}] 1 4 1
-        column metal4 $x 0 [expr {$n_gates + [u 0.30]}]
+    if {$mode eq "dummy"} {
+        foreach exit $exits {
+            lassign $exit kind x net
+            if {$net ne "q"} { stack $x [expr {$rail_height / 2}] 1 4 1 }
+        }
     }
-    stack [u 0.35] [expr {$height - $rail_height / 2}] 1 4 1
-    column metal4 [u 0.35] [expr {$height - $rail_height / 2 + [u 0.15]}] 0
-    lappend exits [list gate [u 0.35] vdd] [list sd [expr {$width - [u 0.35]}] vss]
 
-    puts "latch slice: [expr {$width / 200.0}] x [expr {$height / 200.0}] um"
-    return [dict create name sa_latch_slice width $width top [expr {$height + [u 0.20]}] bottom 0 \
+    puts "latch slice ($mode): [expr {$width / 200.0}] x [expr {$height / 200.0}] um"
+    return [dict create name sa_latch_$mode width $width height $height inputs $inputs \
         exits [lsort -integer -index 1 $exits] ports [dict get $cells sa_latch ports]]
 }
 set slice_drawers {sa_latch draw_latch_slice}
@@ -1003,12 +1148,6 @@ proc ring_order {count} {
     return $order
 }
 
-# The latch bank follows the TDC ring, latches 0 to 15 left to right above latches 31 to 16 at
-# the width of the TDC slice, so latch i lies under cell i. The pitch is written out because the
-# ring is drawn in a run of its own, and it must change with the slice. Only the lane left of
-# the strobe buffers holds risers, so the latch slots have no lanes between them.
-set tdc_pitch [u 15.51]
-
 switch $block {
     sense_ring {
         set row [list {xidle xgate xrun} {dummy:sense_inv dummy:inv}]
@@ -1024,17 +1163,8 @@ switch $block {
         lappend row {dummy:sense_inv dummy:inv}
         draw_block sense_ring [list $row] {} 0
     }
-    tdc_ring {
-        draw_tdc_ring
-    }
-    latch_bank {
-        set top [list {xstrobe_in xstrobe_branch0 xstrobe_branch1}]
-        set bottom [list {xstrobe_branch2 xstrobe_branch3}]
-        for {set i 0} {$i < 16} {incr i} {
-            lappend top xlatch$i
-            lappend bottom xlatch[expr {31 - $i}]
-        }
-        draw_block latch_bank [list $top $bottom] {vdd 0 vss 0 arm 0 strobe_b 0} [list [u 2.4] 0] $tdc_pitch
+    tdc {
+        draw_tdc_block
     }
 }
 

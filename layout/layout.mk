@@ -1,9 +1,8 @@
 # DRAWN BLOCKS
-LAYOUT_BLOCKS := sense_ring tdc_ring latch_bank
+LAYOUT_BLOCKS := sense_ring tdc
 LAYOUT_MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 sense_ring_LEAVES := sense_nand2 sense_inv nor2 nand2 inv
-tdc_ring_LEAVES := tdc_cell tdc_tap inv
-latch_bank_LEAVES := tdc_buf sa_latch
+tdc_LEAVES := tdc_cell tdc_tap inv sa_latch
 
 .PHONY: layout extract
 

@@ -132,13 +132,11 @@ def test_sparse_follows_the_header_in_both_decks(monkeypatch, tmp_path):
 def extracted_netlist(sense_node_f, rail_f, pair_f, latch_f):
     lines = [".subckt sense_ring start stop ref close vdd vss"]
     lines += [f"C{index} node{index} vss {sense_node_f}" for index in range(14)]
-    lines += [".ends", ".subckt tdc_ring arm clka clkb vdd vss"]
+    lines += [".ends", ".subckt tdc arm strobe0 strobe1 clka clkb vdd vss"]
     for index in range(32):
         lines += [f"Cp{index} p{index} vss {rail_f - pair_f}", f"Cn{index} n{index} vss {rail_f - pair_f}",
                   f"Cx{index} p{index} n{index} {pair_f}"]
-    lines += [".ends", ".subckt latch_bank strobe arm vdd vss"]
-    lines += [f"Cl{index} p{index} vss {latch_f}" for index in range(32)]
-    lines += [f"Cm{index} n{index} vss {latch_f}" for index in range(32)]
+        lines += [f"Cl{index} p{index} vss {latch_f}", f"Cm{index} n{index} vss {latch_f}"]
     lines += [".ends"]
     return "\n".join(lines) + "\n"
 
@@ -151,8 +149,7 @@ def test_wiring_known_answer():
 
 
 def test_schematic_blocks_have_no_wiring_and_fail():
-    text = ".subckt sense_ring start stop ref close vdd vss\n.ends\n.subckt tdc_ring arm\n.ends\n" \
-           ".subckt latch_bank strobe\n.ends\n"
+    text = ".subckt sense_ring start stop ref close vdd vss\n.ends\n.subckt tdc arm\n.ends\n"
     with pytest.raises(bench.BenchError, match="no extracted wiring"):
         jitter.ring_wiring(text)
 

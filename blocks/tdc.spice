@@ -1,10 +1,12 @@
-.subckt tdc_ring arm
+.subckt tdc arm strobe0 strobe1
 + en0 en1 en2 en3 en4 en5 en6 en7 en8 en9 en10 en11 en12 en13 en14 en15
 + en16 en17 en18 en19 en20 en21 en22 en23 en24 en25 en26 en27 en28 en29 en30 en31
 + p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15
 + p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15
 + n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + clka clkb vdd vss
 
 * CELLS
@@ -113,4 +115,46 @@ xtap_n31 n31 tap_n31 vdd vss tdc_tap
 * COUNTER CLOCKS
 xclka tap_p0 clka vdd vss inv
 xclkb tap_p16 clkb vdd vss inv
-.ends tdc_ring
+
+* LATCHES
+* Each strobe leaf runs along one row.
+xlatch0 strobe0 p0 n0 arm q0 vdd vss sa_latch
+xlatch1 strobe0 p1 n1 arm q1 vdd vss sa_latch
+xlatch2 strobe0 p2 n2 arm q2 vdd vss sa_latch
+xlatch3 strobe0 p3 n3 arm q3 vdd vss sa_latch
+xlatch4 strobe0 p4 n4 arm q4 vdd vss sa_latch
+xlatch5 strobe0 p5 n5 arm q5 vdd vss sa_latch
+xlatch6 strobe0 p6 n6 arm q6 vdd vss sa_latch
+xlatch7 strobe0 p7 n7 arm q7 vdd vss sa_latch
+xlatch8 strobe0 p8 n8 arm q8 vdd vss sa_latch
+xlatch9 strobe0 p9 n9 arm q9 vdd vss sa_latch
+xlatch10 strobe0 p10 n10 arm q10 vdd vss sa_latch
+xlatch11 strobe0 p11 n11 arm q11 vdd vss sa_latch
+xlatch12 strobe0 p12 n12 arm q12 vdd vss sa_latch
+xlatch13 strobe0 p13 n13 arm q13 vdd vss sa_latch
+xlatch14 strobe0 p14 n14 arm q14 vdd vss sa_latch
+xlatch15 strobe0 p15 n15 arm q15 vdd vss sa_latch
+xlatch16 strobe1 p16 n16 arm q16 vdd vss sa_latch
+xlatch17 strobe1 p17 n17 arm q17 vdd vss sa_latch
+xlatch18 strobe1 p18 n18 arm q18 vdd vss sa_latch
+xlatch19 strobe1 p19 n19 arm q19 vdd vss sa_latch
+xlatch20 strobe1 p20 n20 arm q20 vdd vss sa_latch
+xlatch21 strobe1 p21 n21 arm q21 vdd vss sa_latch
+xlatch22 strobe1 p22 n22 arm q22 vdd vss sa_latch
+xlatch23 strobe1 p23 n23 arm q23 vdd vss sa_latch
+xlatch24 strobe1 p24 n24 arm q24 vdd vss sa_latch
+xlatch25 strobe1 p25 n25 arm q25 vdd vss sa_latch
+xlatch26 strobe1 p26 n26 arm q26 vdd vss sa_latch
+xlatch27 strobe1 p27 n27 arm q27 vdd vss sa_latch
+xlatch28 strobe1 p28 n28 arm q28 vdd vss sa_latch
+xlatch29 strobe1 p29 n29 arm q29 vdd vss sa_latch
+xlatch30 strobe1 p30 n30 arm q30 vdd vss sa_latch
+xlatch31 strobe1 p31 n31 arm q31 vdd vss sa_latch
+
+* DUMMY LATCHES
+* The latches of the dummy slices at both row ends, held in reset with their inputs on vss.
+xdummy_latch0 vss vss vss vss dummy_q0 vdd vss sa_latch
+xdummy_latch1 vss vss vss vss dummy_q1 vdd vss sa_latch
+xdummy_latch2 vss vss vss vss dummy_q2 vdd vss sa_latch
+xdummy_latch3 vss vss vss vss dummy_q3 vdd vss sa_latch
+.ends tdc
