@@ -226,12 +226,21 @@ def measure_ties(layers, dbu, kit, result):
 # WIDE-LINE SPACING
 
 # A line is wide where an opening by half the width keeps it, as in the kit's deck. The space is measured
-# square to two facing edges (notches of one polygon included), and the run is the longest stretch of that
-# facing length which lies on the edge of a wide part.
+# square to two facing edges (notches of one polygon included). The parts of those facing edges that lie on
+# the edge of a wide part are merged along each edge before the run is measured, because a neighbour that
+# jogs while staying under the space gives one edge pair for each of its steps, and each alone may be short.
 
-def wide_run(edge, wide):
-    pieces = (db.Edges(edge) & wide).merged()
-    return max((piece.length() for piece in pieces.each()), default=0)
+def wide_sides(pair, wide):
+    """The parts of both edges of a pair that lie on the edge of a wide part."""
+    sides = db.Edges()
+    sides.insert(pair.first)
+    sides.insert(pair.second)
+    return list((sides & wide).each())
+
+
+def lies_within(piece, run):
+    same_direction = piece.dx() * run.dx() + piece.dy() * run.dy() > 0
+    return same_direction and run.contains(piece.p1) and run.contains(piece.p2)
 
 
 def spacing_violations(metal, rule, dbu):
@@ -240,16 +249,49 @@ def spacing_violations(metal, rule, dbu):
     if wide.is_empty():
         return 0, []
 
+    pairs = list(metal.space_check(round(rule.space / dbu), False, db.Region.Projection).each())
+    sides = [wide_sides(pair, wide) for pair in pairs]
+
+    # runs beside wide lines, merged over the neighbour's jogs
+    facing = db.Edges()
+    for pieces in sides:
+        for piece in pieces:
+            facing.insert(piece)
     least_run = round(rule.run / dbu)
+    long_runs = [run for run in facing.merged().each() if run.length() > least_run]
+
+    # one violation per group of pairs joined by a long run
+    group = list(range(len(pairs)))
+
+    def root(index):
+        while group[index] != index:
+            group[index] = group[group[index]]
+            index = group[index]
+        return index
+
+    run_of_pair = {}
+    for run in long_runs:
+        members = [index for index, pieces in enumerate(sides) if any(lies_within(piece, run) for piece in pieces)]
+        for index in members:
+            run_of_pair[index] = max(run_of_pair.get(index, 0), run.length())
+            group[root(index)] = root(members[0])
+
+    violations = {}
+    for index in run_of_pair:
+        violations.setdefault(root(index), []).append(index)
+
     found = []
-    for pair in metal.space_check(round(rule.space / dbu), False, db.Region.Projection).each():
-        run = max(wide_run(pair.first, wide), wide_run(pair.second, wide))
-        if run > least_run:
-            center = pair.bbox().center()
-            found.append(
-                f"violation {rule.name}: space {pair.distance() * dbu:.3f} um under {rule.space:g} um beside a "
-                f"{rule.layer} line wider than {rule.width:g} um over a run of {run * dbu:.3f} um, "
-                f"at ({center.x * dbu:.3f}, {center.y * dbu:.3f}) um")
+    for members in violations.values():
+        space = min(pairs[index].distance() for index in members)
+        run = max(run_of_pair[index] for index in members)
+        box = db.Box()
+        for index in members:
+            box += pairs[index].bbox()
+        center = box.center()
+        found.append(
+            f"violation {rule.name}: space {space * dbu:.3f} um under {rule.space:g} um beside a "
+            f"{rule.layer} line wider than {rule.width:g} um over a run of {run * dbu:.3f} um, "
+            f"at ({center.x * dbu:.3f}, {center.y * dbu:.3f}) um")
     return wide.count(), found
 
 

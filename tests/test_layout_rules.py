@@ -185,6 +185,33 @@ def test_topmetal2_wide_line(tmp_path, space, length, violations):
     assert all(line.startswith("violation TM2.bR") for line in result.violations)
 
 
+
+def jogged_pair(layer, width, steps, neighbour_width=0.2, length=10.0):
+    """A wide line and one neighbour drawn as abutting boxes, one (space, length) step each."""
+    boxes = [(0.0, 0.0, length, width)]
+    left = 0.0
+    for space, step in steps:
+        boxes.append((left, width + space, left + step, width + space + neighbour_width))
+        left += step
+    return lines(layer, *boxes)
+
+
+@pytest.mark.parametrize("layer, steps, rule, space, run", [
+    (METAL1, [(0.21, 0.9), (0.19, 0.9)], "M1.e", 0.19, 1.8),
+    (METAL3, [(0.23, 0.6), (0.22, 0.6)], "M3.e", 0.22, 1.2),
+])
+def test_jogged_neighbour_counts_over_its_whole_run(tmp_path, layer, steps, rule, space, run):
+    result = measure(tmp_path, jogged_pair(layer, 0.5, steps))
+    assert result.figures["wide_space_violations"] == 1
+    assert result.violations[0].startswith(f"violation {rule}: space {space:.3f}")
+    assert f"over a run of {run:.3f} um" in result.violations[0]
+
+
+def test_jog_out_to_the_limit_ends_the_run(tmp_path):
+    result = measure(tmp_path, jogged_pair(METAL1, 0.5, [(0.21, 0.9), (0.22, 0.9)]))
+    assert result.figures["wide_space_violations"] == 0
+
+
 # FILES THAT CAN'T BE MEASURED
 
 def test_missing_file_fails(tmp_path):
