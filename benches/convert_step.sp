@@ -14,7 +14,7 @@ vref ref_logic 0 0
 .control
 set num_threads=1
 save v(vdd) v(start) v(done) v(xcore.close) v(xcore.clka)
-+ a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10
++ a0 a1 a2 a3 a4 a5 a6 a7 a8 b0 b1 b2 b3 b4 b5 b6 b7 b8
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
 + q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 
@@ -38,7 +38,7 @@ let t_lsb_ps = (clka_last - clka_first)/10/64*1e12
 let last = length(time) - 1
 let count_a = 0
 let count_b = 0
-foreach bit 0 1 2 3 4 5 6 7 8 9 10
+foreach bit 0 1 2 3 4 5 6 7 8
   let count_a = count_a + 2^$bit*(v(a$bit)[last] gt half)
   let count_b = count_b + 2^$bit*(v(b$bit)[last] gt half)
 end

@@ -21,8 +21,8 @@ rclock clk_source clk_in 1k
 xclock_buf clk clk_in vdd vss sg13g2_buf_2
 
 * CORE
-xcore clk arm start mode ref done a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 
-+ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 
+xcore clk arm start mode ref done a0 a1 a2 a3 a4 a5 a6 a7 a8 
++ b0 b1 b2 b3 b4 b5 b6 b7 b8 
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 
 + vdd_core vss core
 
@@ -35,8 +35,6 @@ xref_buf ref ref_logic vdd vss sg13g2_buf_2
 * OUTPUT LOADS
 
 xload_done done_load done vdd vss sg13g2_inv_1
-xload_a10 a10_load a10 vdd vss sg13g2_inv_1
-xload_a9 a9_load a9 vdd vss sg13g2_inv_1
 xload_a8 a8_load a8 vdd vss sg13g2_inv_1
 xload_a7 a7_load a7 vdd vss sg13g2_inv_1
 xload_a6 a6_load a6 vdd vss sg13g2_inv_1
@@ -46,8 +44,6 @@ xload_a3 a3_load a3 vdd vss sg13g2_inv_1
 xload_a2 a2_load a2 vdd vss sg13g2_inv_1
 xload_a1 a1_load a1 vdd vss sg13g2_inv_1
 xload_a0 a0_load a0 vdd vss sg13g2_inv_1
-xload_b10 b10_load b10 vdd vss sg13g2_inv_1
-xload_b9 b9_load b9 vdd vss sg13g2_inv_1
 xload_b8 b8_load b8 vdd vss sg13g2_inv_1
 xload_b7 b7_load b7 vdd vss sg13g2_inv_1
 xload_b6 b6_load b6 vdd vss sg13g2_inv_1

@@ -1,4 +1,4 @@
-.subckt coarse_counters clka clkb arm a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10 vdd vss
+.subckt coarse_counters clka clkb arm a0 a1 a2 a3 a4 a5 a6 a7 a8 b0 b1 b2 b3 b4 b5 b6 b7 b8 vdd vss
 
 * COUNTER A
 xa0 clka arm a0 a0_n vdd vss tff
@@ -10,8 +10,6 @@ xa5 a4_n arm a5 a5_n vdd vss tff
 xa6 a5_n arm a6 a6_n vdd vss tff
 xa7 a6_n arm a7 a7_n vdd vss tff
 xa8 a7_n arm a8 a8_n vdd vss tff
-xa9 a8_n arm a9 a9_n vdd vss tff
-xa10 a9_n arm a10 a10_n vdd vss tff
 
 * COUNTER B
 xb0 clkb arm b0 b0_n vdd vss tff
@@ -23,8 +21,6 @@ xb5 b4_n arm b5 b5_n vdd vss tff
 xb6 b5_n arm b6 b6_n vdd vss tff
 xb7 b6_n arm b7 b7_n vdd vss tff
 xb8 b7_n arm b8 b8_n vdd vss tff
-xb9 b8_n arm b9 b9_n vdd vss tff
-xb10 b9_n arm b10 b10_n vdd vss tff
 
 * WIRE LOADS
 * 2 fF on each bit for the run to the controller, whose input gate the testbench adds.
@@ -37,8 +33,6 @@ ca5 a5 vss 2f
 ca6 a6 vss 2f
 ca7 a7 vss 2f
 ca8 a8 vss 2f
-ca9 a9 vss 2f
-ca10 a10 vss 2f
 ca0_n a0_n vss 1f
 ca1_n a1_n vss 1f
 ca2_n a2_n vss 1f
@@ -47,8 +41,6 @@ ca4_n a4_n vss 1f
 ca5_n a5_n vss 1f
 ca6_n a6_n vss 1f
 ca7_n a7_n vss 1f
-ca8_n a8_n vss 1f
-ca9_n a9_n vss 1f
 cb0 b0 vss 2f
 cb1 b1 vss 2f
 cb2 b2 vss 2f
@@ -58,8 +50,6 @@ cb5 b5 vss 2f
 cb6 b6 vss 2f
 cb7 b7 vss 2f
 cb8 b8 vss 2f
-cb9 b9 vss 2f
-cb10 b10 vss 2f
 cb0_n b0_n vss 1f
 cb1_n b1_n vss 1f
 cb2_n b2_n vss 1f
@@ -68,7 +58,5 @@ cb4_n b4_n vss 1f
 cb5_n b5_n vss 1f
 cb6_n b6_n vss 1f
 cb7_n b7_n vss 1f
-cb8_n b8_n vss 1f
-cb9_n b9_n vss 1f
 
 .ends

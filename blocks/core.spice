@@ -1,7 +1,7 @@
 * The supply is not called vdd here, because ngspice 45 replaces a node that is named like a parameter on
 * an instance line of more than 100 nodes, and the tdc_ring and latch_bank lines are that long.
-.subckt core clk arm start mode ref done a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10
-+ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10
+.subckt core clk arm start mode ref done a0 a1 a2 a3 a4 a5 a6 a7 a8
++ b0 b1 b2 b3 b4 b5 b6 b7 b8
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + vdd_core vss
 
@@ -49,7 +49,7 @@ xlatch_bank strobe arm_core
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + vdd_core vss latch_bank
 xstrobe_done tdc_enable arm_core strobe done vdd_core vss strobe_done
-xcoarse_counters clka clkb arm_core a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10
-+ b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 b10
+xcoarse_counters clka clkb arm_core a0 a1 a2 a3 a4 a5 a6 a7 a8
++ b0 b1 b2 b3 b4 b5 b6 b7 b8
 + vdd_core vss coarse_counters
 .ends core

@@ -1,6 +1,6 @@
 CELLS = 32
 CODES = 2 * CELLS
-COUNT_BITS = 11
+COUNT_BITS = 9
 FULL_SCALE = (1 << COUNT_BITS) - 1
 ODD_CELLS = int("10" * (CELLS // 2), 2)
 
@@ -70,7 +70,7 @@ def rising_edges(flips, edge):
 
 
 def core_state(flips, edge_a=EDGE_A, edge_b=EDGE_B):
-    """Phase word and 11-bit counts that the core holds after a number of cell flips."""
+    """Phase word and counts that the core holds after a number of cell flips."""
     if not isinstance(flips, int) or isinstance(flips, bool) or flips < 0:
         raise ValueError(f"flips = {flips!r} must be a non-negative int")
     p = flips % CODES

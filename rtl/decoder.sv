@@ -7,13 +7,13 @@ module decoder #(
   parameter int GUARD = 2        // least distance, in codes, of both counters from their edges for the check
 ) (
   input  logic [31:0] phase,
-  input  logic [10:0] count_a,
-  input  logic [10:0] count_b,
+  input  logic [8:0]  count_a,
+  input  logic [8:0]  count_b,
   output logic [16:0] raw_code,
   output logic        error
 );
 
-  localparam logic [10:0] FULL_SCALE = 11'h7ff;
+  localparam logic [8:0]  FULL_SCALE = 9'h1ff;
   localparam logic [31:0] ODD_CELLS = 32'haaaa_aaaa;  // cells whose latched rail is inverted
 
   logic [31:0] cells;
@@ -23,9 +23,9 @@ module decoder #(
   logic [5:0]  position;
   logic        bubble;
   logic        use_a;
-  logic [11:0] coarse_a;
-  logic [11:0] coarse_b;
-  logic [11:0] coarse;
+  logic [9:0]  coarse_a;
+  logic [9:0]  coarse_b;
+  logic [9:0]  coarse;
   logic        settled_a;
   logic        settled_b;
   logic        disagree;
@@ -49,8 +49,8 @@ module decoder #(
 
   // EDGE CORRECTION
   // Each counter has counted the lap that its own clock edge has already passed.
-  assign coarse_a = {1'b0, count_a} - 12'(position >= 6'(EDGE_A));
-  assign coarse_b = {1'b0, count_b} - 12'(position >= 6'(EDGE_B));
+  assign coarse_a = {1'b0, count_a} - 10'(position >= 6'(EDGE_A));
+  assign coarse_b = {1'b0, count_b} - 10'(position >= 6'(EDGE_B));
 
   // COUNTER CHOICE
   assign use_a  = (position >= 6'(WINDOW_LOW) && position <= 6'(WINDOW_HIGH)) ||
@@ -65,7 +65,8 @@ module decoder #(
   assign disagree  = settled_a && settled_b && coarse_a != coarse_b;
 
   // RESULT
-  assign error    = bubble || count_a == FULL_SCALE || count_b == FULL_SCALE || coarse[11] || disagree;
-  assign raw_code = error ? 17'd0 : {coarse[10:0], position};
+  assign error    = bubble || count_a == FULL_SCALE || count_b == FULL_SCALE || coarse[9] || disagree;
+  // raw_code keeps the 17 bits that the calibration takes, with the coarse count zero-extended.
+  assign raw_code = error ? 17'd0 : {2'b00, coarse[8:0], position};
 
 endmodule

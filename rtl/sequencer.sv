@@ -21,8 +21,8 @@ module sequencer #(
   output logic        mode,
   output logic        ref_conversion,     // core port ref
   input  logic        done,
-  input  logic [10:0] count_a,
-  input  logic [10:0] count_b,
+  input  logic [8:0]  count_a,
+  input  logic [8:0]  count_b,
   input  logic [31:0] phase
 );
 

@@ -30,7 +30,7 @@ DECODE_FAULTS = ("timeout", "two_transitions", "full_scale", "disagree")
 PERIODS = (200, 1000)
 DELAYS = (130, 1640)       # ns from start to done, fast and fine
 REFERENCE_DELAY = 102
-LARGEST_CODE = 64 * 2046
+LARGEST_CODE = 64 * (FULL_SCALE - 1)
 
 
 class CaseError(Exception):

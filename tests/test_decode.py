@@ -9,12 +9,13 @@ from fundelaythermometer.decode import (
     uses_counter_a,
 )
 
-TOP_CODE = (1 << 17) - 1
+# the last flip count before counter A wraps to zero
+LAST_UNWRAPPED = CODES * FULL_SCALE + EDGE_A - 1
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def largest_valid_flips():
-    flips = TOP_CODE
+    flips = LAST_UNWRAPPED
     while decode(*core_state(flips))[1]:
         flips -= 1
     return flips
@@ -39,11 +40,18 @@ def test_every_position_once():
 
 def test_top_of_range():
     top = largest_valid_flips()
-    assert top == 64 * 2046
+    assert top == 64 * 510
     for flips in range(top - 70, top + 1):
         assert decode(*core_state(flips)) == (flips, False), flips
-    for flips in range(top + 1, TOP_CODE + 1):
+    for flips in range(top + 1, LAST_UNWRAPPED + 1):
         assert decode(*core_state(flips))[1], flips
+
+
+def test_wrapped_counters_are_not_flagged():
+    # Once both counters have wrapped, the word looks valid and reads 512 * 64 codes low. Only a counter
+    # width of at least twice the largest count keeps a conversion away from this.
+    flips = CODES * (FULL_SCALE + 1) + 30
+    assert decode(*core_state(flips)) == (30, False)
 
 
 # LITERAL WORDS
@@ -60,7 +68,7 @@ LITERAL_WORDS = [
     (0xAAA55555, 4, 4, 212, False),        # cells 0-19, p 20, A's window; A 4 - 1; 192 + 20
     (0xAA555555, 2, 2, 88, False),         # cells 0-23, p 24, A's window edge; A 2 - 1; 64 + 24
     (0xAB555555, 2, 2, 89, False),         # cells 0-24, p 25, B's window edge; B 2 - 1; 64 + 25
-    (0x555555AA, 2046, 2046, 130920, False),  # cells 8-31, 24 set, p 40, B's window; 2046 - 1; 130880 + 40
+    (0x555555AA, 510, 510, 32616, False),  # cells 8-31, 24 set, p 40, B's window; 510 - 1; 32576 + 40
     (0x55554AAA, 8, 8, 493, False),        # cells 13-31, 19 set, p 45, A's window; A 8 - 1; 448 + 45
     (0x5AAAAAAA, 3, 3, 188, False),        # cells 28-31, 4 set, p 60, B's window; B 3 - 1; 128 + 60
     (0xAAAAAAAA, 5, 5, 320, False),        # no cell set, p 0, one before A's edge; B 5 - 0; 320 + 0
@@ -70,7 +78,7 @@ LITERAL_WORDS = [
     (0xAAAB5555, 6, 6, 337, False),        # cells 0-16, p 17, B's edge; A 6 - 1; 320 + 17
     (0xAAAB5555, 6, 5, 337, False),        # the same with B not yet counted, which is not checked there
     (0xAAAAAEB5, 11, 10, 0, True),         # cells 0-4 and 10, two transitions
-    (0xAAA55555, 2047, 4, 0, True),        # p 20 with A at full scale
+    (0xAAA55555, 511, 4, 0, True),         # p 20 with A at full scale
     (0xAAAAAAB5, 12, 10, 0, True),         # p 5 with A 12 - 1 against B 10 - 0, both settled
 ]
 
@@ -83,11 +91,11 @@ def test_literal_word(phase, count_a, count_b, raw_code, error):
 def test_literal_words_in_rtl(tmp_path):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH"
-    lines = ["module tb_literal;", "  logic [31:0] phase;", "  logic [10:0] count_a, count_b;",
+    lines = ["module tb_literal;", "  logic [31:0] phase;", "  logic [8:0] count_a, count_b;",
              "  logic [16:0] raw_code;", "  logic error;",
              "  decoder dut (.phase, .count_a, .count_b, .raw_code, .error);", "  initial begin"]
     for phase, count_a, count_b, _, _ in LITERAL_WORDS:
-        lines += [f"    phase = 32'h{phase:08x}; count_a = 11'd{count_a}; count_b = 11'd{count_b};",
+        lines += [f"    phase = 32'h{phase:08x}; count_a = 9'd{count_a}; count_b = 9'd{count_b};",
                   "    #1 $display(\"%0d %0d\", raw_code, error);"]
     lines += ["  end", "endmodule"]
     bench = tmp_path / "tb_literal.sv"
@@ -195,7 +203,7 @@ def test_wrong_types_raise(args):
 
 
 @pytest.mark.parametrize("args", [
-    (-1, 0, 0), (1 << 32, 0, 0), (0, -1, 0), (0, 2048, 0), (0, 0, -3), (0, 0, 1 << 11),
+    (-1, 0, 0), (1 << 32, 0, 0), (0, -1, 0), (0, 512, 0), (0, 0, -3), (0, 0, 1 << 9),
 ])
 def test_out_of_range_raises(args):
     with pytest.raises(ValueError):

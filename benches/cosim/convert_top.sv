@@ -16,7 +16,7 @@
 // inputs are split in two. The node list still runs rst_n, clk, done, count_a,
 // count_b, phase, because ports are taken in order and each from its MSB.
 module convert_top (
-  input  wire [24:0] control_in,  // rst_n, clk, done, count_a, count_b from the MSB
+  input  wire [20:0] control_in,  // rst_n, clk, done, count_a, count_b from the MSB
   input  wire [31:0] phase,
   output wire [22:0] core_out     // arm, start, mode, ref, converted, error, raw_code from the MSB
 );
@@ -26,15 +26,15 @@ module convert_top (
   // so clk keeps its last known level.
   reg clk = 1'b0;
 
-  always @(control_in[23])
-    if (control_in[23] === 1'b0 || control_in[23] === 1'b1)
-      clk = control_in[23];
+  always @(control_in[19])
+    if (control_in[19] === 1'b0 || control_in[19] === 1'b1)
+      clk = control_in[19];
 
   // The bench releases rst_n before the first clk edge, so arm rises on that edge.
-  wire        rst_n   = control_in[24] === 1'b1;
-  wire        done    = control_in[22];
-  wire [10:0] count_a = control_in[21:11];
-  wire [10:0] count_b = control_in[10:0];
+  wire        rst_n   = control_in[20] === 1'b1;
+  wire        done    = control_in[18];
+  wire [8:0]  count_a = control_in[17:9];
+  wire [8:0]  count_b = control_in[8:0];
 
   wire        arm, start, mode, ref_conversion;
   wire        busy, captured, error, timeout;

@@ -22,8 +22,8 @@ adone [start_late arm_d] done_d gate_done
 * LOGIC
 .model convert d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/cosim/convert_top.vvp"]
 alogic [reset_d clk_d done_d
-+ lo lo lo lo lo hi hi lo hi lo lo
-+ lo lo lo lo lo hi hi lo lo hi hi
++ lo lo lo hi hi lo hi lo lo
++ lo lo lo hi hi lo lo hi hi
 + hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo hi lo lo hi lo hi lo hi]
 + [arm_d start_d mode_d ref_d converted_d error_d
 + r16 r15 r14 r13 r12 r11 r10 r9 r8 r7 r6 r5 r4 r3 r2 r1 r0] convert

@@ -21,8 +21,8 @@ module tb_controller;
   logic [16:0] raw_code;
   logic        arm, start, core_mode, ref_conversion;
   logic        done = 1'b0;
-  logic [10:0] count_a = '0;
-  logic [10:0] count_b = '0;
+  logic [8:0]  count_a = '0;
+  logic [8:0]  count_b = '0;
   logic [31:0] phase = ODD_CELLS;
 
   controller dut (
@@ -132,12 +132,12 @@ module tb_controller;
   // Counts and phase are unknown while the TDC runs, so an early capture shows as X. A conversion
   // number stops a done that was due before a reset from landing in a later conversion.
   logic [31:0] next_phase;
-  logic [10:0] next_count_a, next_count_b;
+  logic [8:0]  next_count_a, next_count_b;
   int          next_delay;
   bit          next_arrives;
   int          conversion_number = 0;
 
-  task automatic deliver(input logic [31:0] held_phase, input logic [10:0] held_a, held_b,
+  task automatic deliver(input logic [31:0] held_phase, input logic [8:0] held_a, held_b,
                          input int delay, input int number);
     #(delay);
     if (arm && start && number == conversion_number) begin
@@ -223,8 +223,8 @@ module tb_controller;
       return;
     end
     next_phase   = word;
-    next_count_a = 11'(a);
-    next_count_b = 11'(b);
+    next_count_a = 9'(a);
+    next_count_b = 9'(b);
     next_delay   = delay;
     next_arrives = fault != TIMEOUT;
     if (role == 3)

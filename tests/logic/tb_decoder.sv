@@ -2,11 +2,12 @@
 
 module tb_decoder;
 
-  localparam int TOP_VALID = 64 * 2046;
+  localparam int TOP_VALID = 64 * 510;
+  localparam int LAST_UNWRAPPED = 64 * 511;  // counter A wraps to zero one flip later
   localparam logic [31:0] ODD_CELLS = 32'haaaa_aaaa;
 
   logic [31:0] phase;
-  logic [10:0] count_a, count_b;
+  logic [8:0]  count_a, count_b;
   logic [16:0] raw_code;
   logic        error;
   int          passed = 0;
@@ -28,8 +29,8 @@ module tb_decoder;
     else
       cells = ~32'((64'd1 << (p - 32)) - 1);
     phase   = cells ^ ODD_CELLS;
-    count_a = 11'(rising_edges(flips, 1));
-    count_b = 11'(rising_edges(flips, 17));
+    count_a = 9'(rising_edges(flips, 1));
+    count_b = 9'(rising_edges(flips, 17));
     #1;
   endtask
 
@@ -61,7 +62,7 @@ module tb_decoder;
       load(flips);
       expect_code(flips);
     end
-    for (int flips = TOP_VALID + 1; flips < 131072; flips++) begin
+    for (int flips = TOP_VALID + 1; flips <= LAST_UNWRAPPED; flips++) begin
       load(flips);
       expect_error($sformatf("past full scale, flips %0d", flips));
     end
@@ -76,11 +77,11 @@ module tb_decoder;
 
     // FULL SCALE
     load(1000);
-    count_a = 11'h7ff;
+    count_a = 9'h1ff;
     #1;
     expect_error("count_a full scale");
     load(1000);
-    count_b = 11'h7ff;
+    count_b = 9'h1ff;
     #1;
     expect_error("count_b full scale");
 
@@ -102,9 +103,9 @@ module tb_decoder;
         for (int slipped = 0; slipped < 2; slipped++) begin
           load(640 + p);
           if (slipped == 0)
-            count_a = 11'(int'(count_a) + offset);
+            count_a = 9'(int'(count_a) + offset);
           else
-            count_b = 11'(int'(count_b) + offset);
+            count_b = 9'(int'(count_b) + offset);
           #1;
           if (!(p <= 2 || (p >= 16 && p <= 18)))
             expect_error($sformatf("counter %s slipped by %0d at p %0d", slipped ? "B" : "A", offset, p));

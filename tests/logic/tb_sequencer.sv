@@ -13,8 +13,8 @@ module tb_sequencer;
   logic [16:0] raw_code;
   logic        arm, start, mode, ref_conversion;
   logic        done = 1'b0;
-  logic [10:0] count_a = '0;
-  logic [10:0] count_b = '0;
+  logic [8:0]  count_a = '0;
+  logic [8:0]  count_b = '0;
   logic [31:0] phase = ODD_CELLS;
 
   int passed = 0;
@@ -95,8 +95,8 @@ module tb_sequencer;
     if (deliver_done) begin
       #(done_delay);
       if (arm && start) begin
-        count_a = 11'(rising_edges(flips, 1));
-        count_b = 11'(rising_edges(flips, 17));
+        count_a = 9'(rising_edges(flips, 1));
+        count_b = 9'(rising_edges(flips, 17));
         phase   = phase_of(flips) ^ (bubble ? 32'h0000_1000 : 32'h0);
         #0.5 done = 1'b1;
       end

@@ -13,7 +13,7 @@ A start edge launches a NAND-gated ring of long-channel sg13_lv inverters, and a
                                                                                             ▼
               counter A (cell 0) ◄─ tdc_ring, 32 pseudo-differential cells ─► latch_bank, 32 sense-amplifier latches
               counter B (cell 16) ◄─┘                                                       │
- core outputs: count_a[10:0], count_b[10:0], phase[31:0], done ─► controller: sequencer, decoder, calibration, timer
+ core outputs: count_a[8:0], count_b[8:0], phase[31:0], done ─► controller: sequencer, decoder, calibration, timer
 ```
 
 ## Results
