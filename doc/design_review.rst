@@ -137,6 +137,11 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - serious
      - Every simulating target depends on the cell netlists, the co-simulated logic and the layout.
      - tests/test_make_prerequisites.py runs ``make -n`` of each simulating target in a fresh clone of HEAD. The run of ``make typical`` on a fresh clone with an empty HOME is in doc/runs.md.
+   * - D8
+     - The supplies of sense_ring were single 0.2 um Metal3 tracks, about 93 ohm from end to end, while the TDC draws 0.55 mA on average. Each ohm that the ring shares with the TDC costs 0.09 to 0.19 C, and capacitance-only extraction shows none of it.
+     - moderate
+     - vdd and vss of sense_ring are each a strap of its own, 7 um of Metal2 and Metal3 from edge to edge of the block (1.34 ohm at typical sheet resistance and 25 C), sized for under 1 mV at the far cell at the ring's peak current.
+     - The rows vdd_peak and vss_peak of signoff/sense_ring.toml (at most 250 uA, 222 and 227 uA at ff, 1.32 V, 100 C, extracted) and the note Supply strap of the sensing ring, which gives 0.89 mV at most with the high sheet resistance at 100 C.
    * - D9
      - Decoder tests that build their phase words with the module's own core_state pass a bit order or an edge constant changed on both sides.
      - low

@@ -271,8 +271,11 @@ proc lane_width {widths k} {
 # risers: net -> lane index (lane k lies left of slot k).
 # lane_widths: one width for every lane, or a list whose last width holds for the lanes after it.
 # A cell named in slice_drawers is drawn by its own procedure instead of draw_cell.
-proc draw_block {block rows risers lane_widths {pitch 0}} {
-    global root cell_gap block_pitch slice_drawers
+# straps: net -> width, supply rails drawn wide below the channel of a one-row block, from
+# the top down, each from edge to edge on Metal2 and Metal3.
+proc draw_block {block rows risers lane_widths {pitch 0} {straps {}}} {
+    global root cell_gap block_pitch slice_drawers half_wire
+    if {[llength $straps] && [llength $rows] > 1} { error "straps need a block of one row" }
     set cells [read_subckts $root/build/layout/$block.spice]
     set ports [dict get $cells $block ports]
     set instances {}
@@ -369,7 +372,11 @@ proc draw_block {block rows risers lane_widths {pitch 0}} {
 
         # the row's channel
         set spans {}
-        foreach exit $exits { span_add spans [lindex $exit 3] [lindex $exit 1] }
+        set strap_exits {}
+        foreach exit $exits {
+            if {[dict exists $straps [lindex $exit 3]]} { lappend strap_exits $exit; continue }
+            span_add spans [lindex $exit 3] [lindex $exit 1]
+        }
         dict for {net lane} $risers {
             if {[dict exists $spans $net]} {
                 if {![dict exists $lane_used $net]} {
@@ -391,10 +398,44 @@ proc draw_block {block rows risers lane_widths {pitch 0}} {
         }
         foreach exit $exits {
             lassign $exit kind x y net
+            if {[dict exists $straps $net]} continue
             drop $kind $x $y [expr {$first - [dict get $assigned $net] * $block_pitch}]
         }
         set last_track [expr {$first - ($count - 1) * $block_pitch}]
         incr row_index
+    }
+
+    # supply straps
+    # Every source column lands on its rail through a column of via1 cuts, and a grid of via2
+    # cuts joins the two metals away from the columns.
+    set strap_top [expr {$last_track - $block_pitch + $half_wire}]
+    set block_right [lindex $lanes end]
+    foreach {net width} $straps {
+        set strap_bottom [expr {$strap_top - $width}]
+        set middle [expr {($strap_top + $strap_bottom) / 2}]
+        rect metal2 0 $strap_bottom $block_right $strap_top
+        rect metal3 0 $strap_bottom $block_right $strap_top
+        set taps {}
+        foreach exit $strap_exits {
+            lassign $exit kind x y exit_net
+            if {$exit_net ne $net} continue
+            lappend taps $x
+            if {$kind eq "gate"} { drop gate $x $y $middle; continue }
+            column metal1 $x $y [expr {$strap_bottom + [u 0.15]}]
+            for {set via_y [expr {$strap_top - [u 0.30]}]} {$via_y >= $strap_bottom + [u 0.30]} {incr via_y [u -0.50]} {
+                stack $x $via_y 1 2
+            }
+        }
+        for {set via_y [expr {$strap_top - [u 0.50]}]} {$via_y >= $strap_bottom + [u 0.50]} {incr via_y [u -1.00]} {
+            for {set via_x [u 0.50]} {$via_x <= $block_right - [u 0.50]} {incr via_x [u 1.00]} {
+                set clear 1
+                foreach x $taps { if {abs($x - $via_x) < [u 0.60]} { set clear 0; break } }
+                if {$clear} { pad via2 $via_x $via_y [u 0.20] [u 0.20] }
+            }
+        }
+        dict set label_at $net [list [u 0.42] $middle]
+        puts "strap $net: [expr {$block_right / 200.0}] x [expr {$width / 200.0}] um, [llength $taps] taps"
+        set strap_top [expr {$strap_bottom - $block_pitch + 2 * $half_wire}]
     }
 
     # risers on Metal2 in the lanes
@@ -1022,7 +1063,7 @@ switch $block {
             }
         }
         lappend row {dummy:sense_inv dummy:inv}
-        draw_block sense_ring [list $row] {} 0
+        draw_block sense_ring [list $row] {} 0 0 [list vss [u 7.00] vdd [u 7.00]]
     }
     tdc_ring {
         draw_tdc_ring

@@ -34,7 +34,7 @@ The whole-circuit decks use the truncation-controlled step. `make convergence` s
 | fine conversions at tt, ss, ff, sf and fs, 1.08 to 1.32 V, 0 to 100 C (75 runs) | all converted, codes 6094 to 10493, rising 362 LSB at least per 25 C, longest 972 ns from start to done (ss, 1.08 V, 100 C) | the 75 runs of `make corners MODE=fine`, one `signoff sim` a point (doc/runs.md), extracted |
 | fast resolution at 25 C, typical | 0.4447 C per LSB (W 71.82 and 75.68 ns, LSB 73.61 and 74.16 ps at 15 and 35 C) | resolution, whole CI run of 2c6bf8f, extracted |
 | TDC period and worst bin at tt, no mismatch | 4.75 ns, 0.049 LSB, freeze word right; worst bin over 150 mismatch runs at five corners 0.108 LSB | dnl, whole CI run of 8a8e235, extracted |
-| drawn blocks | sense_ring lap 4.57 ns, tdc_ring period 4.44 ns, latch_bank resolves 10 mV at tt, ss and ff (row at 20 mV), all DRC and LVS clean | `signoff run signoff/BLOCK.toml` and `signoff sim`, extracted |
+| drawn blocks | sense_ring lap 4.41 ns on its own supply straps (at most 0.89 mV at the far cell), tdc_ring period 4.44 ns, latch_bank resolves 10 mV at tt, ss and ff (row at 20 mV), all DRC and LVS clean | `signoff run signoff/BLOCK.toml` and `signoff sim`, extracted |
 | own rule measures on the GDS | LU.b worst 3.07 / 5.83 / 2.48 um (sense_ring, tdc_ring, latch_bank), no wide-line spacing error | `make rules` on the drawn GDS |
 | freeze sweep, five corners | every word right, latest crossing after a cell's own enable fall 3.3 LSB | `make freeze`, schematic (doc/freeze_sweep.md) |
 | model at five corners (fine resolution, fine conversion time, calibrated error at 1.2 V) | 0.052 to 0.067 C per LSB, at most 0.942 us (ss, 1.08 V), worst error per corner 0.3 to 2.4 C (sf, fast mode) | model bench, whole CI run of 2c6bf8f, model of the extracted blocks |

@@ -11,3 +11,5 @@ The enable gates (xidle, xgate, xrun) sat at the far end of the row, so the run 
 ## Fix
 
 The enable gates are placed at the start of the row, beside stage 0, and the block channel tracks are at a pitch of 0.84 um. The ring nodes now carry 6.1 to 8.9 fF (7.7 fF on average), and the lap is 4.57 ns at tt, 5.82 ns at ss and 4.38 ns at ff, measured by running `signoff run signoff/sense_ring.toml`.
+
+With the supply straps described in the note Supply strap of the sensing ring, the signal tracks sit one pitch nearer the cells, and the lap is 4.41 ns at tt, 5.60 ns at ss and 4.23 ns at ff.
