@@ -120,9 +120,12 @@ delete all
 stop when time gt $&read_at
 resume
 
-* ENABLE ARRIVAL
+* ENABLE EDGES
+* The cells freeze on the fall of their own enable, so each crossing is timed against that fall and
+* not against the rise, whose skew can differ. The pulse has ended by now, so every fall is in the run.
 let missing = 0
 let arrival = vector(32)
+let release = vector(32)
 let cell = 0
 while cell lt 32
   let t = -1
@@ -131,6 +134,12 @@ while cell lt 32
     let missing = missing + 1
   end
   let arrival[cell] = t
+  let t = -1
+  meas tran t when v(en$&cell)=$&half fall=1 from=$&trunk
+  if t lt 0
+    let missing = missing + 1
+  end
+  let release[cell] = t
   let cell = cell + 1
 end
 
@@ -149,7 +158,7 @@ while j lt 129
   if t lt 0
     let missing = missing + 1
   end
-  let stamp[j] = t - arrival[cell]
+  let stamp[j] = t - release[cell]
   let j = j + 1
 end
 
@@ -171,7 +180,7 @@ let lsb = mean(bins)
 let worst_lsb = maximum(abs(bins / lsb - 1))
 let period_ns = 64 * lsb * 1e9
 let t_lsb_ps = lsb * 1e12
-let skew_ps = (maximum(arrival) - minimum(arrival)) * 1e12
+let skew_ps = (maximum(release) - minimum(release)) * 1e12
 let tree_ps = mean(arrival - trunk) * 1e12
 
 * FREEZE CHECK
@@ -200,11 +209,9 @@ let edge_cell = -1
 let edge_at = -1
 let cell = 0
 while cell lt 32
-  let fall = -1
-  meas tran fall when v(en$&cell)=$&half fall=1 from=$&trunk
-  if fall lt 0
-    let missing = missing + 1
-  end
+  let fall = release[cell]
+  * make freeze reads each cell's fall from the log
+  print fall
   let last = -1
   meas tran last when v(p$&cell)=v(n$&cell) cross=LAST from=$&trunk
   if last lt 0

@@ -23,11 +23,11 @@ def deck_text():
     return (ROOT / "benches" / "dnl.sp").read_text()
 
 
-# The bench's own measurement text, from its ENABLE ARRIVAL heading to .endc, runs after ideal
+# The bench's own measurement text, from its ENABLE EDGES heading to .endc, runs after ideal
 # piecewise-linear rails, so the test follows any change to the bench.
 def measurement_text():
     deck = deck_text()
-    start = deck.index("* ENABLE ARRIVAL")
+    start = deck.index("* ENABLE EDGES")
     end = deck.index(".endc", start)
     return deck[start:end]
 
@@ -63,10 +63,13 @@ def freeze_after(flips):
 
 class Synthetic:
     """Ideal rails p and n = 1.2 - p that cross at 0.6 V at the flip times, with 1 ps ramps,
-    enables that rise at ARRIVAL and fall at the freeze, and a latched word q."""
+    enables that rise at ARRIVAL and fall at the freeze, and a latched word q. skew delays a cell's
+    rails and both enable edges; rise_skew and fall_skew delay one enable edge alone."""
 
-    def __init__(self, widths=None, skew=None, last_flip=None, freeze=None):
+    def __init__(self, widths=None, skew=None, last_flip=None, freeze=None, rise_skew=None, fall_skew=None):
         self.skew = skew or {}
+        self.rise_skew = rise_skew or {}
+        self.fall_skew = fall_skew or {}
         self.freeze = freeze if freeze is not None else freeze_after(150)
         count = last_flip or int((self.freeze - FIRST_FLIP) / LSB) + 40
         self.times = flip_times(widths or {}, self.skew, count)
@@ -81,7 +84,7 @@ class Synthetic:
         self.word = self.predicted()
 
     def fall(self, cell):
-        return self.freeze + self.skew.get(cell, 0.0)
+        return self.freeze + self.skew.get(cell, 0.0) + self.fall_skew.get(cell, 0.0)
 
     def predicted(self):
         return [(cell + len(self.crossings[cell])) % 2 for cell in range(CELLS)]
@@ -93,7 +96,7 @@ class Synthetic:
                  f"vtrunk tdc_enable 0 {pwl([(0, 0), (TRUNK - 1e-12, 0), (TRUNK + 1e-12, RAIL)])}",
                  f"vstrobe strobe 0 {pwl([(0, 0), (strobe - 1e-12, 0), (strobe + 1e-12, RAIL)])}"]
         for cell in range(CELLS):
-            arrive = ARRIVAL + self.skew.get(cell, 0.0)
+            arrive = ARRIVAL + self.skew.get(cell, 0.0) + self.rise_skew.get(cell, 0.0)
             fall = self.fall(cell)
             lines.append(f"ven{cell} en{cell} 0 "
                          + pwl([(0, 0), (arrive - 1e-12, 0), (arrive + 1e-12, RAIL), (fall - 1e-12, RAIL),
@@ -175,6 +178,28 @@ def test_late_enable_is_taken_off_the_crossings(tmp_path):
     log, figures = run(tmp_path, Synthetic(skew={7: 15e-12}))
     assert figures["worst_lsb"] == pytest.approx(0, abs=1e-3), log
     assert figures["skew_ps"] == pytest.approx(15, abs=0.01)
+    assert figures["tree_ps"] == pytest.approx(100 + 15 / 32, abs=0.01)
+    assert figures["freeze_errors"] == 0
+
+
+# Cell 7 makes flips 8, 40, 72 and 104, so codes 6 and 38 end at its crossings and codes 7 and 39
+# start there. The cells freeze on the fall, so a fall 15 ps late takes 15 ps from the first pair
+# and gives it to the second.
+def test_late_enable_fall_alone_moves_the_bins(tmp_path):
+    """Cell 7's enable falls 15 ps late and rises on time: its bins are 25 and 55 ps at a 40 ps LSB."""
+    log, figures = run(tmp_path, Synthetic(fall_skew={7: 15e-12}))
+    assert figures["worst_lsb"] == pytest.approx(0.375, abs=2e-3), log
+    assert figures["t_lsb_ps"] == pytest.approx(40, abs=0.01)
+    assert figures["skew_ps"] == pytest.approx(15, abs=0.01)
+    assert figures["tree_ps"] == pytest.approx(100, abs=0.01)
+    assert figures["freeze_errors"] == 0
+
+
+def test_late_enable_rise_alone_leaves_the_bins(tmp_path):
+    """Cell 7's enable rises 15 ps late and falls on time: every bin stays 40 ps."""
+    log, figures = run(tmp_path, Synthetic(rise_skew={7: 15e-12}))
+    assert figures["worst_lsb"] == pytest.approx(0, abs=1e-3), log
+    assert figures["skew_ps"] == pytest.approx(0, abs=0.01)
     assert figures["tree_ps"] == pytest.approx(100 + 15 / 32, abs=0.01)
     assert figures["freeze_errors"] == 0
 
@@ -336,3 +361,15 @@ def test_sweep_counts_as_the_deck():
     synthetic.word[5] ^= 1
     assert sweep.check_word(sweep_cells(synthetic), RAIL, **settings) == (1, [5])
     assert sweep.decode(Synthetic(freeze=freeze_after(150)).word) == 22
+
+
+def test_sweep_reads_the_deck_log(tmp_path):
+    """make freeze takes each cell's fall, crossings and latched level from the deck's log."""
+    synthetic = Synthetic(freeze=freeze_after(150), fall_skew={7: 15e-12})
+    log, _ = run(tmp_path, synthetic)
+    _, cells = sweep_module().read_run(log)
+    assert len(cells) == CELLS, log
+    for cell in range(CELLS):
+        assert cells[cell]["fall"] == pytest.approx(synthetic.fall(cell), abs=0.1e-12)
+        assert cells[cell]["crossings"] == pytest.approx(synthetic.crossings[cell], abs=0.1e-12)
+        assert cells[cell]["q"] == pytest.approx(RAIL * synthetic.word[cell])
