@@ -9,8 +9,9 @@ save v(supply) v(clka) v(count2)
 * STEP
 * A 5 ps bound on the step keeps the LSB within 0.4 % of a 1 ps run (architecture, section on
 * simulation accuracy). The period is taken over laps 2 and 3, after the start-up lap.
+* The fourth clka edge comes at 24.6 ns at the slow corner and 1.08 V, so 40 ns is only a bound.
 stop when v(count2) > 0.5 when time > 1n
-tran 5p 20n 0 5p uic
+tran 5p 40n 0 5p uic
 let half = 0.5*v(supply)[0]
 meas tran first when v(clka)=$&half rise=2
 meas tran last when v(clka)=$&half rise=4

@@ -164,15 +164,20 @@ def average_power_uw(vdd, charge_c, idle_a, conversion_s, period_s, controller_u
     return core_w * 1e6 + controller_uw
 
 
-def supply_c_per_v(ratio, step_v, step_c):
-    """Reading change per volt, from the lap-to-LSB ratio at vdd -+ step_v and temp -+ step_c."""
+def supply_c_per_v(ratio, supply_span_v, temperature_span_c):
+    """Signed reading change per volt, from the reading at the low and high supplies and the cold and warm points.
+
+    The figure is positive when the reading rises with supply.
+    """
+    if supply_span_v <= 0 or temperature_span_c <= 0:
+        raise BenchError("the high supply and the warm point must lie above the low and the cold one")
     if min(ratio.values()) <= 0:
         raise BenchError("a ratio must be positive")
-    per_volt = (math.log(ratio["high"]) - math.log(ratio["low"])) / (2 * step_v)
-    per_kelvin = (math.log(ratio["warm"]) - math.log(ratio["cold"])) / (2 * step_c)
+    per_volt = (math.log(ratio["high"]) - math.log(ratio["low"])) / supply_span_v
+    per_kelvin = (math.log(ratio["warm"]) - math.log(ratio["cold"])) / temperature_span_c
     if per_kelvin <= 0:
         raise BenchError("the ratio does not rise with temperature")
-    return abs(per_volt / per_kelvin)
+    return per_volt / per_kelvin
 
 
 def slope_ratio(codes, temperatures):

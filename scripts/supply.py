@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Supply sensitivity of the reading, from the sensing ring and the TDC ring at vdd +- 60 mV, 20 C and 30 C."""
+"""Supply sensitivity of the fast-mode reading, from figure runs of W and the TDC step."""
 
 import os
 import sys
@@ -8,38 +8,22 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fundelaythermometer import bench  # noqa: E402
 
+# The reading is W / LSB, so W comes from the resolution bench's width run (10 ps step, W within 0.15 %
+# of a 5 ps run) and the LSB from its TDC run (5 ps step, within 0.4 % of a 1 ps run). The dnl deck's
+# 20 ps trapezoidal step reads the LSB 0.2 to 1.2 % long, and the old lap deck's step was never compared.
 STEP_V = 0.06
 STEP_C = 5.0
-
-LAP_DECK = """* lap time of the sensing ring
-.include $ROOT/blocks/sense_ring.spice
-vsupply vdd 0 {vdd}
-vground vss 0 0
-vstart start_source 0 pwl(0 0 1n 0 1.05n {vdd})
-rstart start_source start_slow 1k
-xstart1 start_slow start_n vdd vss inv
-xstart2 start_n start vdd vss inv
-vstop stop 0 0
-vref ref 0 0
-xring start stop ref close vdd vss sense_ring
-xload close close_load vdd vss inv
-.control
-set num_threads=1
-save v(vdd) v(close)
-* The sixth close edge comes at about 36 ns at the slow corner with 1.02 V, so the run goes to 45 ns.
-tran 10p 45n uic
-let half = 0.5*v(vdd)[0]
-meas tran first when v(close)=$&half rise=2
-meas tran last when v(close)=$&half rise=6
-let lap_ns = (last - first)/4*1e9
-print lap_ns
-.endc
-.end
-"""
+SUPPLY_MIN_V = 1.08
+SUPPLY_MAX_V = 1.32
 
 
 def points(vdd, temp):
-    return {"low": (vdd - STEP_V, temp), "high": (vdd + STEP_V, temp),
+    """Supply points clipped to the specified range, so the slow and fast corners take a one-sided step."""
+    if not SUPPLY_MIN_V <= vdd <= SUPPLY_MAX_V:
+        raise bench.BenchError(f"the corner's supply {vdd} V lies outside {SUPPLY_MIN_V} to {SUPPLY_MAX_V} V")
+    low = round(max(SUPPLY_MIN_V, vdd - STEP_V), 4)
+    high = round(min(SUPPLY_MAX_V, vdd + STEP_V), 4)
+    return {"low": (low, temp), "high": (high, temp),
             "cold": (vdd, temp - STEP_C), "warm": (vdd, temp + STEP_C)}
 
 
@@ -47,21 +31,27 @@ def main():
     root, header, netlist, folder = bench.corner_files("build/supply")
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    dnl_body = (root / "benches/dnl.sp").read_text()
+    width_body = (root / "benches/pulse_width.sp").read_text()
+    lsb_body = (root / "benches/tdc_lsb.sp").read_text()
 
+    runs = points(vdd, temp)
     decks = {}
-    for name, (supply, temperature) in points(vdd, temp).items():
-        decks[f"lap_{name}"] = bench.whole_circuit_deck(LAP_DECK, header, netlist, root, temperature, supply)
-        decks[f"tdc_{name}"] = bench.whole_circuit_deck(dnl_body, header, netlist, root, temperature, supply)
+    for name, (supply, temperature) in runs.items():
+        decks[f"width_{name}"] = bench.whole_circuit_deck(width_body, header, netlist, root, temperature, supply)
+        decks[f"lsb_{name}"] = bench.whole_circuit_deck(lsb_body, header, netlist, root, temperature, supply)
     logs = bench.run_decks(decks, folder, minutes=25)
 
     ratio = {}
-    for name in points(vdd, temp):
-        lap = bench.read_figures(logs[f"lap_{name}"], ("lap_ns",))["lap_ns"]
-        lsb = bench.read_figures(logs[f"tdc_{name}"], ("t_lsb_ps",))["t_lsb_ps"]
-        ratio[name] = lap * 1e3 / lsb
-        print(f"# {name}: lap {lap:.4f} ns, LSB {lsb:.3f} ps")
-    print(f"c_per_v = {bench.supply_c_per_v(ratio, STEP_V, STEP_C):.3f}")
+    for name, (supply, temperature) in runs.items():
+        width = bench.read_figures(logs[f"width_{name}"], ("w_ns",))["w_ns"]
+        lsb = bench.read_figures(logs[f"lsb_{name}"], ("t_lsb_ps",))["t_lsb_ps"]
+        ratio[name] = bench.ideal_code(width, lsb)
+        print(f"# {name} ({supply:g} V, {temperature:g} C): W {width:.4f} ns, LSB {lsb:.3f} ps, "
+              f"code {ratio[name]:.2f}")
+
+    supply_span = runs["high"][0] - runs["low"][0]
+    temperature_span = runs["warm"][1] - runs["cold"][1]
+    print(f"c_per_v = {bench.supply_c_per_v(ratio, supply_span, temperature_span):.3f}")
     return 0
 
 

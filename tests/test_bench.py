@@ -1,8 +1,12 @@
+import importlib.util
 import os
+from pathlib import Path
 
 import pytest
 
 from fundelaythermometer import bench
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 # FIGURE PARSING
@@ -116,6 +120,14 @@ def test_c_per_lsb_falling_code_fails():
         bench.c_per_lsb(15, 1080, 35, 1000)
 
 
+def script_module(name):
+    path = ROOT / "scripts" / f"{name}.py"
+    spec = importlib.util.spec_from_file_location(name, path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 # POWER
 
 def test_average_power_known_answer():
@@ -138,25 +150,49 @@ def test_average_power_rejects_negative_charge():
 # SUPPLY
 
 def test_supply_known_answer():
-    # 0.2 %/K and -1 %/V of ratio give 5 C per volt
+    # 0.2 %/K and -1 %/V of ratio give -5 C per volt
     ratio = {"cold": 1 - 0.01, "warm": 1 + 0.01, "low": 1 + 0.0006, "high": 1 - 0.0006}
-    assert bench.supply_c_per_v(ratio, 0.06, 5.0) == pytest.approx(5.0, rel=1e-3)
+    assert bench.supply_c_per_v(ratio, 0.12, 10.0) == pytest.approx(-5.0, rel=1e-3)
 
 
-def test_supply_sign_of_the_supply_step_does_not_matter():
+def test_supply_figure_is_positive_when_the_reading_rises_with_supply():
     rising = {"cold": 0.99, "warm": 1.01, "low": 0.9994, "high": 1.0006}
     falling = {"cold": 0.99, "warm": 1.01, "low": 1.0006, "high": 0.9994}
-    assert bench.supply_c_per_v(rising, 0.06, 5.0) == pytest.approx(bench.supply_c_per_v(falling, 0.06, 5.0))
+    assert bench.supply_c_per_v(rising, 0.12, 10.0) == pytest.approx(5.0, rel=1e-3)
+    assert bench.supply_c_per_v(falling, 0.12, 10.0) == pytest.approx(-5.0, rel=1e-3)
+
+
+def test_supply_one_sided_span():
+    # a corner at the edge of the range steps 60 mV one way, so the span is half as wide
+    ratio = {"cold": 0.99, "warm": 1.01, "low": 1.0, "high": 1.0006}
+    assert bench.supply_c_per_v(ratio, 0.06, 10.0) == pytest.approx(5.0, rel=1e-3)
 
 
 def test_supply_falling_with_temperature_fails():
     with pytest.raises(bench.BenchError):
-        bench.supply_c_per_v({"cold": 1.01, "warm": 0.99, "low": 1.0, "high": 1.0}, 0.06, 5.0)
+        bench.supply_c_per_v({"cold": 1.01, "warm": 0.99, "low": 1.0, "high": 1.0}, 0.12, 10.0)
+
+
+def test_supply_empty_span_fails():
+    with pytest.raises(bench.BenchError):
+        bench.supply_c_per_v({"cold": 0.99, "warm": 1.01, "low": 1.0, "high": 1.0}, 0.0, 10.0)
 
 
 def test_supply_missing_point_fails():
     with pytest.raises(KeyError):
-        bench.supply_c_per_v({"cold": 0.99, "warm": 1.01, "low": 1.0}, 0.06, 5.0)
+        bench.supply_c_per_v({"cold": 0.99, "warm": 1.01, "low": 1.0}, 0.12, 10.0)
+
+
+def test_supply_points_stay_inside_the_specified_range():
+    supply = script_module("supply")
+    assert supply.points(1.2, 25.0) == {"low": (1.14, 25.0), "high": (1.26, 25.0),
+                                        "cold": (1.2, 20.0), "warm": (1.2, 30.0)}
+    assert supply.points(1.08, 25.0)["low"] == (1.08, 25.0)
+    assert supply.points(1.08, 25.0)["high"] == (1.14, 25.0)
+    assert supply.points(1.32, 25.0)["low"] == (1.26, 25.0)
+    assert supply.points(1.32, 25.0)["high"] == (1.32, 25.0)
+    with pytest.raises(bench.BenchError):
+        supply.points(1.38, 25.0)
 
 
 # SLOPE RATIO
