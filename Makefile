@@ -18,7 +18,7 @@ SIM_JOBS = $(if $(JOBS),-j $(JOBS))
 CONVERT_BENCH = $(if $(filter fine,$(MODE)),convert_fine,$(if $(filter fast,$(MODE)),convert,$(error MODE is fast or fine)))
 PROCESS_CORNERS := typical,slow,fast,sf,fs
 
-.PHONY: all netlists cosim test typical corners mc mc_fine freeze slope convergence crossings model calibration clean
+.PHONY: all netlists cosim test typical corners mc mc_fine freeze dnl_step slope convergence crossings model calibration clean
 
 all: netlists cosim
 
@@ -80,8 +80,14 @@ mc_fine: $(SIMULATION_INPUTS)
 	signoff sim $(MC_FINE_CONFIG) convert_fine $(SIM_JOBS) --corner slow --samples 3 --at temp=0,100 \
 	  --out build/runs/mc_fine
 
+# The freeze sweep and the dnl deck's step against a 1 ps gear run, at typical, at fast and at ff
+# with 1.32 V and 0 C, where the TDC runs fastest.
+TDC_CORNERS := typical fast fast,temp=0
 freeze: $(SIMULATION_INPUTS)
-	python3 scripts/freeze_sweep.py build/freeze --jobs 4
+	python3 scripts/freeze_sweep.py build/freeze --jobs 4 --corner $(TDC_CORNERS)
+
+dnl_step: $(SIMULATION_INPUTS)
+	python3 scripts/dnl_step.py build/dnl_step --jobs 3 --corner $(TDC_CORNERS)
 
 slope: $(SIMULATION_INPUTS)
 	signoff sim $(CONFIG) slope --corner typical --samples 0 --out build/runs/slope

@@ -79,33 +79,39 @@ save v(supply) v(tdc_enable) v(strobe) v(laps0) v(laps1)
 + v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 
-* LAPS 1 AND 2
-* The step is 20 ps with the trapezoidal rule. Against a 1 ps gear run with the drawn blocks
-* extracted (typical without mismatch and sample 1, fast without mismatch and sample 1, slow, sf
-* and fs), every bin stayed within 0.019 LSB at 20 ps trap, where 20 ps gear reached 0.024 LSB and
-* 25 ps gear 0.029 at the fast corner, 25 ps trap 0.025 and 30 ps trap 0.032 (note on the time step
-* of the dnl deck).
-* A run costs about 60 % of a 10 ps gear one. The LSB reads 0.2 to 1.2 % long, so the LSB for
+* FIRST LAP
+* One lap and the first nine cells of the next give every bin once (laps = 1); laps = 2 averages
+* two laps. The step is 20 ps with the trapezoidal rule. On the drawn blocks, every bin of the
+* one-lap run stayed within 0.03 LSB of a 1 ps gear run at typical, at fast and at ff with 1.32 V
+* and 0 C (note on the time step of the dnl deck). The LSB reads long at this step, so the LSB for
 * resolution comes from a converged step (within 0.5 % at 5 ps), never from t_lsb_ps here.
 * The first nanosecond is left out of the stop, because at the uic start the supply step couples
 * the counter outputs up to 0.7 V before the reset from arm pulls them down. 40 ns is only a bound.
-stop when v(laps0) gt 0.5 when v(laps1) gt 0.5 when time gt 1e-9
+let laps = 1
+if laps eq 1
+  stop when v(laps1) gt 0.5 when time gt 1e-9
+else
+  stop when v(laps0) gt 0.5 when v(laps1) gt 0.5 when time gt 1e-9
+end
 tran 20p 40n 0 20p uic
 
 * END OF THE PULSE
-* The pulse ends the drawn fraction of a ring period (crossings 3 to 5 of cell 0) after the
-* count reaches 3, through a falling edge given to the PWL of vsense.
+* The pulse ends the drawn fraction of a ring period after the count reaches the lap count, and
+* after the first nine cells of the next lap on one lap, through a falling edge given to the PWL of
+* vsense. The period is twice the time from crossing 2 to crossing 3 of cell 0.
 * At a 1 ps step the supply step of the uic start shows as a glitch on tdc_enable, strobe and
 * every enable in the first 50 ps, so every edge is taken after the sense pulse starts at 0.5 ns.
 let half = v(supply)[0] / 2
 let rail = v(supply)[0]
 let trunk = -1
-let lap_start = -1
-let lap_end = -1
+let half_start = -1
+let half_end = -1
 meas tran trunk when v(tdc_enable)=$&half rise=1 from=0.5n
-meas tran lap_start when v(p0)=v(n0) cross=3 from=$&trunk
-meas tran lap_end when v(p0)=v(n0) cross=5 from=$&trunk
-let pulse_end = time[length(time) - 1] + draw * (lap_end - lap_start)
+meas tran half_start when v(p0)=v(n0) cross=2 from=$&trunk
+meas tran half_end when v(p0)=v(n0) cross=3 from=$&trunk
+let period = 2 * (half_end - half_start)
+let lead = (laps eq 1) * 10 / 64
+let pulse_end = time[length(time) - 1] + (lead + draw) * period
 let pulse_edge = pulse_end + 20e-12
 alter @vsense[pwl] = [ 0 0 0.5n 0 0.52n $&rail $&pulse_end $&rail $&pulse_edge 0 ]
 delete all
@@ -117,7 +123,7 @@ resume
 * 410 ps at the slow one), so the word is read a fifth of a period after it and the run ends there.
 let strobe_at = -1
 meas tran strobe_at when v(strobe)=$&half rise=1 from=$&trunk
-let read_at = strobe_at + (lap_end - lap_start) / 5
+let read_at = strobe_at + period / 5
 delete all
 stop when time gt $&read_at
 resume
@@ -145,13 +151,14 @@ while cell lt 32
   let cell = cell + 1
 end
 
-* CROSSINGS OF LAPS 1 AND 2
+* CROSSINGS
 * Flip f (from 1) is crossing number floor((f - 1) / 32) + 1 of cell (f - 1) mod 32.
 * Counting starts at the trunk edge, since the rails are equal for an instant at the uic start.
 * A failed measurement keeps the old value, so each one starts from a negative marker.
-let stamp = vector(129)
+let flips = 73 + (laps - 1) * 56
+let stamp = vector(flips)
 let j = 0
-while j lt 129
+while j lt flips
   let f = 1 + j
   let cell = f - 1 - 32 * floor((f - 1) / 32)
   let count = floor((f - 1) / 32) + 1
@@ -165,16 +172,20 @@ while j lt 129
 end
 
 * BINS
-* Each of the 64 codes occurs once in each lap, and its two widths are averaged. Codes 0 to 7
-* come from lap 2 alone, because the start of the ring still rings through the first cells of
-* lap 1 (code 1 is 5 % narrow there at a 1 ps step, and lap 1 and 2 agree to 0.4 % beyond code 7).
+* Codes 0 to 7 come from the second lap alone, because the start of the ring still rings through the
+* first cells of the first lap (code 1 is 5 % narrow there at a 1 ps step, and the two laps agree to
+* 0.4 % beyond code 7). On two laps the other codes are the mean of both.
 let bins = vector(64)
 let j = 0
 while j lt 64
   if j lt 8
     let bins[j] = stamp[j + 65] - stamp[j + 64]
   else
-    let bins[j] = (stamp[j + 1] - stamp[j] + stamp[j + 65] - stamp[j + 64]) / 2
+    if laps eq 1
+      let bins[j] = stamp[j + 1] - stamp[j]
+    else
+      let bins[j] = (stamp[j + 1] - stamp[j] + stamp[j + 65] - stamp[j + 64]) / 2
+    end
   end
   let j = j + 1
 end
@@ -193,15 +204,16 @@ let tree_ps = mean(arrival - trunk) * 1e12
 * were switching, so they may be left out, and so is either of them that is short of full swing
 * at the strobe without having crossed. A cell left out anywhere else means that a cell did not
 * freeze, and it counts as an error.
-* The band is in LSB of the run. make freeze (the record of the freeze sweep) found no cell that
-* crossed before its own enable fall and then latched wrong or stood short of full swing at the
-* strobe, so the early side only covers the error of a crossing time at this step. A cell that is
-* switching at the fall crosses up to 3.9 LSB after it at typical (1.8 at slow, 2.2 at fast) and
-* latches the flipped state, so the late side is 6 LSB.
+* The early side is in LSB of the run, and the late side in time, because a late crossing is the
+* switching cell running on after its enable falls. make freeze (the record of the freeze sweep)
+* found no cell that crossed before its own enable fall and then latched wrong or stood short of full
+* swing at the strobe, so the early side only covers the error of a crossing time at this step. A
+* cell that is switching at the fall crosses up to 290 ps after it at typical and latches the
+* flipped state, so the late side is 450 ps.
 let band_early_lsb = 0.25
-let band_late_lsb = 6
+let band_late_ps = 450
 let band_early = band_early_lsb * lsb
-let band_late = band_late_lsb * lsb
+let band_late = band_late_ps * 1e-12
 let full_swing = 0.8 * rail
 let predicted = vector(32)
 let latched = vector(32)

@@ -72,7 +72,7 @@ def deck_settings(text):
             raise SweepError(f"benches/dnl.sp has no line matching {pattern!r}")
         return float(match.group(1))
     return {"band_early_lsb": number(r"^let band_early_lsb = (\S+)"),
-            "band_late_lsb": number(r"^let band_late_lsb = (\S+)"),
+            "band_late_ps": number(r"^let band_late_ps = (\S+)"),
             "full_swing": number(r"^let full_swing = (\S+) \* rail")}
 
 
@@ -83,22 +83,25 @@ def kit_folder(kit):
     return folder
 
 
-def corner_header(corner, options, kit):
-    models = kit_folder(kit) / "models"
-    return "\n".join([
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner['process']}",
-        f".option seed=1 {options}",
-        f".temp {corner['temp']}",
-        f".param vdd={corner['vdd']}",
-        f".include {ROOT / 'build' / 'cells' / 'all.spice'}",
-    ])
+def base_run(corner, folder):
+    """The dnl run deck that signoff sim writes for the corner, with the drawn blocks extracted."""
+    base = folder / "base"
+    command = ["signoff", "sim", str(CONFIG), "dnl", "--corner", corner["name"], "--samples", "0",
+               "--out", str(base)]
+    for key in ("vdd", "temp"):
+        if key in corner.get("at", {}):
+            command += ["--at", f"{key}={corner['at'][key]}"]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    decks = sorted(base.glob("spec/dnl/*/run.sp"))
+    if result.returncode or len(decks) != 1:
+        raise SweepError(f"signoff sim wrote {len(decks)} dnl decks for {corner['name']}: {result.stderr[-400:]}")
+    return decks[0]
 
 
-def freeze_deck(text, header, draw):
+def freeze_deck(text, draw):
     if DRAW_LINE not in text:
-        raise SweepError("benches/dnl.sp has no seeded freeze draw to replace")
-    lines = text.replace(DRAW_LINE, f".param freeze_draw = {draw:.6f}").replace("$ROOT", str(ROOT)).splitlines()
-    return "\n".join([lines[0], header, *lines[1:]]) + "\n"
+        raise SweepError("the dnl run deck has no seeded freeze draw to replace")
+    return text.replace(DRAW_LINE, f".param freeze_draw = {draw:.6f}")
 
 
 # RUNS
@@ -136,28 +139,32 @@ def read_run(log):
     return figures, cells
 
 
-def sweep_corner(corner, steps, args, text, options, settings, kit):
-    folder = Path(args.folder).resolve() / corner["name"]
+def sweep_corner(corner, steps, args, settings, kit):
+    folder = Path(args.folder).resolve() / corner["label"]
     folder.mkdir(parents=True, exist_ok=True)
+    deck = base_run(corner, folder)
+    text = deck.read_text()
+    shutil.copy(deck.parent / "cells.spice", folder / "cells.spice")
     shutil.copy(kit_folder(kit) / ".spiceinit", folder / ".spiceinit")
-    header = corner_header(corner, options, kit)
 
     # Each step is a period over the steps, stretched by a 64th, so the freeze walks through the
     # codes and, over the whole sweep, through one cell in steps of a cell over the steps.
     draws = [step / steps * (1 + 1 / CODES) for step in range(steps)]
 
     def one(step):
-        log = run(folder, f"freeze_{step:02d}", freeze_deck(text, header, draws[step]), kit)
+        log = run(folder, f"freeze_{step:02d}", freeze_deck(text, draws[step]), kit)
         return step, read_run(log)
 
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         results = sorted(pool.map(one, range(steps)))
 
-    rail = corner["vdd"]
+    rail = corner.get("at", {}).get("vdd", corner["vdd"])
     failures = 0
     offsets, undecided, short = [], [], []
     positions, margins, lsbs = [], [], []
-    print(f"corner {corner['name']} ({corner['process']}, {corner['vdd']} V, {corner['temp']} C), {steps} steps")
+    at = corner.get("at", {})
+    print(f"corner {corner['label']} ({corner['process']}, {at.get('vdd', corner['vdd'])} V, "
+          f"{at.get('temp', corner['temp'])} C), {steps} steps")
     print("step draw word(q31..q0) p deck_errors own_errors skipped edge_offset_ps edge_swing_v")
     for step, (figures, cells) in results:
         if len(cells) != CELLS or "freeze_errors" not in figures:
@@ -167,7 +174,7 @@ def sweep_corner(corner, steps, args, text, options, settings, kit):
         word = [int(cell["q"] > rail / 2) for cell in cells]
         lsb = figures["t_lsb_ps"] * 1e-12
         lsbs.append(lsb)
-        errors, skipped = check_word(cells, rail, settings["band_early_lsb"] * lsb, settings["band_late_lsb"] * lsb,
+        errors, skipped = check_word(cells, rail, settings["band_early_lsb"] * lsb, settings["band_late_ps"] * 1e-12,
                                      settings["full_swing"])
         deck_errors = int(figures["freeze_errors"])
         failures += (errors > 0) + (deck_errors != errors)
@@ -205,7 +212,7 @@ def sweep_corner(corner, steps, args, text, options, settings, kit):
     late = max(after + [value for value in undecided if value > 0], default=0.0)
     lsb = np.mean(lsbs) if lsbs else float("nan")
     print(f"band_early_lsb = {early:.2f} (LSB {lsb * 1e12:.1f} ps)")
-    print(f"band_late_lsb = {late:.2f}")
+    print(f"latest crossing after the own enable fall = {late:.2f} LSB, {late * lsb * 1e12:.0f} ps")
 
     # CODES
     # The sub-cell walk adds one extra code at most once over the sweep.
@@ -214,8 +221,22 @@ def sweep_corner(corner, steps, args, text, options, settings, kit):
     advancing = len(positions) == steps and all(move in (advance, advance + 1) for move in moves)
     print(f"p advances by {advance} or {advance + 1} each step = {advancing}, {len(set(positions))} codes seen")
     failures += not advancing
-    print(f"freeze_failures {corner['name']} = {failures}")
+    print(f"freeze_failures {corner['label']} = {failures}")
     return failures
+
+
+def corner_of(text, corners):
+    """A lock corner by name, with commas before any supply or temperature set in place of its own."""
+    name, *settings = text.split(",")
+    if name not in corners:
+        raise SweepError(f"no corner {name} in the lock")
+    corner = dict(corners[name], label=text.replace(",", "_").replace("=", ""), at={})
+    for setting in settings:
+        key, _, value = setting.partition("=")
+        if key not in ("vdd", "temp") or not value:
+            raise SweepError(f"{setting!r}: only vdd=VALUE or temp=VALUE may follow a corner")
+        corner["at"][key] = float(value)
+    return corner
 
 
 def main():
@@ -223,24 +244,24 @@ def main():
     corners = {corner["name"]: corner for corner in limits["corner"]}
     parser = argparse.ArgumentParser(description="freeze sweep of the TDC ring and latches through the dnl deck")
     parser.add_argument("folder", nargs="?", default=str(ROOT / "build" / "freeze"))
-    parser.add_argument("--corner", nargs="+", choices=list(corners), default=list(corners))
+    parser.add_argument("--corner", nargs="+", default=list(corners),
+                        help="lock corners, each perhaps with ,vdd=V or ,temp=C (fast,temp=0)")
     parser.add_argument("--steps", type=int, default=32, help="steps at the typical corner")
     parser.add_argument("--other-steps", type=int, default=8, help="steps at every other corner")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
 
-    text = DECK.read_text()
-    settings = deck_settings(text)
-    options = tomllib.loads(CONFIG.read_text())["spice"]["options"]
-    print(f"band in the deck: {settings['band_early_lsb']:g} LSB before and {settings['band_late_lsb']:g} LSB "
+    settings = deck_settings(DECK.read_text())
+    print(f"band in the deck: {settings['band_early_lsb']:g} LSB before and {settings['band_late_ps']:g} ps "
           f"after the own enable fall; full swing {settings['full_swing']:g} of the supply")
 
     failures = 0
-    for name in args.corner:
-        steps = args.steps if name == "typical" else args.other_steps
+    for text in args.corner:
+        corner = corner_of(text, corners)
+        steps = args.steps if text == "typical" else args.other_steps
         if CODES % steps:
             raise SweepError(f"{steps} steps do not divide {CODES} codes")
-        failures += sweep_corner(corners[name], steps, args, text, options, settings, limits["kit"])
+        failures += sweep_corner(corner, steps, args, settings, limits["kit"])
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.1f}")
     print(f"freeze_failures = {failures}")

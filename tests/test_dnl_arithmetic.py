@@ -36,8 +36,12 @@ def band():
     """The deck's band in seconds at the synthetic LSB, which every synthetic run keeps."""
     deck = deck_text()
     early = float(re.search(r"^let band_early_lsb = (\S+)", deck, re.M).group(1))
-    late = float(re.search(r"^let band_late_lsb = (\S+)", deck, re.M).group(1))
-    return early * LSB, late * LSB
+    late = float(re.search(r"^let band_late_ps = (\S+)", deck, re.M).group(1))
+    return early * LSB, late * 1e-12
+
+
+def deck_laps():
+    return int(re.search(r"^let laps = (\d+)$", deck_text(), re.M).group(1))
 
 
 def flip_times(widths, skew, count):
@@ -66,7 +70,9 @@ class Synthetic:
     enables that rise at ARRIVAL and fall at the freeze, and a latched word q. skew delays a cell's
     rails and both enable edges; rise_skew and fall_skew delay one enable edge alone."""
 
-    def __init__(self, widths=None, skew=None, last_flip=None, freeze=None, rise_skew=None, fall_skew=None):
+    def __init__(self, widths=None, skew=None, last_flip=None, freeze=None, rise_skew=None, fall_skew=None,
+                 laps=None):
+        self.laps = laps or deck_laps()
         self.skew = skew or {}
         self.rise_skew = rise_skew or {}
         self.fall_skew = fall_skew or {}
@@ -120,6 +126,7 @@ class Synthetic:
                   "meas tran trunk when v(tdc_enable)=$&half rise=1",
                   "meas tran strobe_at when v(strobe)=$&half rise=1",
                   f"let read_at = strobe_at + {READ_DELAY}",
+                  f"let laps = {self.laps}",
                   measurement_text(), ".endc", ".end", ""]
         return "\n".join(lines)
 
@@ -157,10 +164,19 @@ def test_worst_bin_in_either_direction(tmp_path, wide, narrow, expected):
     assert figures["t_lsb_ps"] == pytest.approx((62 * 40 + (wide + narrow) * 1e12) / 64, abs=0.01)
 
 
-def test_one_lap_alone_counts_half(tmp_path):
-    log, figures = run(tmp_path, Synthetic(widths={75: 60e-12}))
+def test_one_lap_alone_counts_half_on_two_laps(tmp_path):
+    log, figures = run(tmp_path, Synthetic(widths={75: 60e-12}, laps=2))
     mean = (63 * 40 + 50) / 64
     assert figures["worst_lsb"] == pytest.approx(50 / mean - 1, abs=2e-3), log
+
+
+# On one lap, code 10 is the gap from flip 11 to 12 alone, and the second lap's gap is not read.
+def test_one_lap_reads_each_code_once(tmp_path):
+    log, figures = run(tmp_path, Synthetic(widths={11: 60e-12}, laps=1))
+    mean = (63 * 40 + 60) / 64
+    assert figures["worst_lsb"] == pytest.approx(60 / mean - 1, abs=2e-3), log
+    log, figures = run(tmp_path, Synthetic(widths={75: 60e-12}, laps=1))
+    assert figures["worst_lsb"] == pytest.approx(0, abs=1e-3), log
 
 
 # Codes 0 to 7 are taken from lap 2 alone: code 1 is the gap from flip 2 to 3 in lap 1 and
@@ -204,8 +220,9 @@ def test_late_enable_rise_alone_leaves_the_bins(tmp_path):
     assert figures["freeze_errors"] == 0
 
 
-def test_missing_crossings_fail(tmp_path):
-    log, figures = run(tmp_path, Synthetic(last_flip=100))
+@pytest.mark.parametrize("laps", [1, 2])
+def test_missing_crossings_fail(tmp_path, laps):
+    log, figures = run(tmp_path, Synthetic(last_flip=60, laps=laps))
     assert "dnl failed" in log
     assert "worst_lsb" not in figures
 

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SIMULATING_TARGETS = ["typical", "corners", "mc", "mc_fine", "freeze", "slope", "convergence", "crossings", "model",
+SIMULATING_TARGETS = ["typical", "corners", "mc", "mc_fine", "freeze", "dnl_step", "slope", "convergence", "crossings", "model",
                       "calibration"]
 REMAKE = re.compile(r"Must remake target '([^']+)'")
 
