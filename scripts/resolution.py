@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Fast-mode temperature step of one LSB at 25 C, from figure runs of W and the TDC step at 15 and 35 C."""
+"""Fast-mode temperature step of one LSB, from figure runs of W and the TDC step 10 C either side of the corner."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -10,8 +11,12 @@ from fundelaythermometer import bench  # noqa: E402
 # Two whole conversions would carry the 7 % stretch of the truncation-controlled step into the LSB, while
 # figure runs of W (10 ps step) and the LSB (5 ps step) lie within 0.4 % of converged runs. The code is
 # straight across 15 to 35 C (1462.5, 1496.5 and 1530.9 at typical, 34.05 and 34.36 LSB a step), so the
-# central difference needs no run at 25 C.
-TEMPERATURES = (15, 35)
+# central difference needs no run at the corner's own temperature.
+SPAN_C = 10.0
+
+
+def temperatures(temp):
+    return (temp - SPAN_C, temp + SPAN_C)
 
 
 def main():
@@ -19,20 +24,21 @@ def main():
     width_body = (root / "benches/pulse_width.sp").read_text()
     lsb_body = (root / "benches/tdc_lsb.sp").read_text()
 
+    points = temperatures(float(os.environ["SIGNOFF_TEMP"]))
     decks = {}
-    for temp in TEMPERATURES:
-        decks[f"width_{temp}c"] = bench.whole_circuit_deck(width_body, header, netlist, root, temp=temp)
-        decks[f"lsb_{temp}c"] = bench.whole_circuit_deck(lsb_body, header, netlist, root, temp=temp)
+    for temp in points:
+        decks[f"width_{temp:g}c"] = bench.whole_circuit_deck(width_body, header, netlist, root, temp=temp)
+        decks[f"lsb_{temp:g}c"] = bench.whole_circuit_deck(lsb_body, header, netlist, root, temp=temp)
     logs = bench.run_decks(decks, folder, minutes=20)
 
     codes = {}
-    for temp in TEMPERATURES:
-        width = bench.read_figures(logs[f"width_{temp}c"], ("w_ns",))["w_ns"]
-        lsb = bench.read_figures(logs[f"lsb_{temp}c"], ("t_lsb_ps",))["t_lsb_ps"]
+    for temp in points:
+        width = bench.read_figures(logs[f"width_{temp:g}c"], ("w_ns",))["w_ns"]
+        lsb = bench.read_figures(logs[f"lsb_{temp:g}c"], ("t_lsb_ps",))["t_lsb_ps"]
         codes[temp] = bench.ideal_code(width, lsb)
-        print(f"# {temp} C: W {width:.4f} ns, LSB {lsb:.3f} ps, code {codes[temp]:.2f}")
+        print(f"# {temp:g} C: W {width:.4f} ns, LSB {lsb:.3f} ps, code {codes[temp]:.2f}")
 
-    low, high = TEMPERATURES
+    low, high = points
     print(f"c_per_lsb = {bench.c_per_lsb(low, codes[low], high, codes[high]):.4f}")
     return 0
 

@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 from pathlib import Path
 
 import pytest
@@ -126,6 +127,21 @@ def script_module(name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+@pytest.mark.parametrize("corner, points", [(25.0, (15.0, 35.0)), (0.0, (-10.0, 10.0)), (100.0, (90.0, 110.0))])
+def test_resolution_points_are_centred_on_the_corner(corner, points):
+    assert script_module("resolution").temperatures(corner) == points
+
+
+def test_width_run_carries_the_core_loads():
+    core = (ROOT / "blocks" / "core.spice").read_text()
+    width = (ROOT / "benches" / "pulse_width.sp").read_text()
+    for name in ("cw_launch", "cw_stop", "cw_sensepulse"):
+        node, value = re.search(rf"^{name} (\S+) vss (\S+)$", core, re.M).groups()
+        assert re.search(rf"^{name} {node} vss {value}$", width, re.M), name
+    assert re.search(r"^xref_gate \S+ launch ", core, re.M)
+    assert re.search(r"^xref_gate \S+ launch .* ref_gate$", width, re.M)
 
 
 # POWER
