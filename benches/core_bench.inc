@@ -10,15 +10,17 @@
 .include $ROOT/blocks/coarse_counters.spice
 
 * SUPPLIES
-* The core has its own supply source, so its current is not mixed with the bench buffers.
+* The core has its own supply source, so its current is not mixed with the bench buffers. The clk
+* buffer has one too, because the charge that it puts into the core's clk pin belongs to the macro.
 vcore vdd_core 0 {vdd}
+vclock_supply vdd_clock 0 {vdd}
 vbench vdd 0 {vdd}
 vground vss 0 0
 
 * CLOCK
 vclock clk_source 0 pulse(0 {vdd} 40n 50p 50p 49.95n 100n)
 rclock clk_source clk_in 1k
-xclock_buf clk clk_in vdd vss sg13g2_buf_2
+xclock_buf clk clk_in vdd_clock vss sg13g2_buf_2
 
 * CORE
 xcore clk arm start mode ref done a0 a1 a2 a3 a4 a5 a6 a7 a8 a9 a10 

@@ -3,7 +3,7 @@
 .include $ROOT/benches/whole_circuit.inc
 .model controller d_cosim delay=10p simulation="ivlng" sim_args=["$ROOT/build/cosim/convert_top.vvp"]
 
-.save v(vdd) v(arm) v(start) v(done) v(converted) i(vcore)
+.save v(vdd) v(arm) v(start) v(done) v(converted) i(vcore) i(vclock_supply)
 
 .control
 set num_threads=1
@@ -29,6 +29,14 @@ meas tran idle_charge integ i(vcore) from=t_window_end to=t_idle_end
 let charge_pc = -supply_charge*1e12
 let idle_na = -idle_charge/400n*1e9
 let window_ns = (t_window_end - t_arm_rise)*1e9
-print charge_pc idle_na window_ns
+
+* CLK PIN
+* The clk buffer's own source carries the charge into the core's clk pin and the buffer's own
+* switching, so the figure is an upper bound on the pin's share.
+meas tran clock_supply_charge integ i(vclock_supply) from=t_arm_rise to=t_window_end
+meas tran clock_idle_charge integ i(vclock_supply) from=t_window_end to=t_idle_end
+let clock_charge_pc = -clock_supply_charge*1e12
+let clock_idle_na = -clock_idle_charge/400n*1e9
+print charge_pc idle_na window_ns clock_charge_pc clock_idle_na
 .endc
 .end

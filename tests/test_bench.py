@@ -1,6 +1,8 @@
 import importlib.util
 import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -161,6 +163,44 @@ def test_average_power_rejects_a_conversion_longer_than_the_period():
 def test_average_power_rejects_negative_charge():
     with pytest.raises(bench.BenchError):
         bench.average_power_uw(1.2, -1e-12, 1e-9, 1e-6, 20e-6, 0.0)
+
+
+def power_total(tmp_path, log, controller_uw=None):
+    (tmp_path / "run.log").write_text(log)
+    if controller_uw is not None:
+        (tmp_path / "build" / "logic").mkdir(parents=True)
+        (tmp_path / "build" / "logic" / "power_uw.txt").write_text(f"{controller_uw}\n")
+    script = ROOT / "scripts" / "power_total.py"
+    return subprocess.run([sys.executable, str(script)], cwd=tmp_path, capture_output=True, text=True,
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2"))
+
+
+POWER_LOG = "charge_pc = 12\nidle_na = 100\nwindow_ns = 1000\nclock_charge_pc = 0.6\nclock_idle_na = 30\n"
+
+
+def test_power_total_adds_the_clk_buffer(tmp_path):
+    result = power_total(tmp_path, POWER_LOG, controller_uw=5.0)
+    assert result.returncode == 0, result.stderr
+    figures = bench.read_figures(result.stdout, ("core_uw", "clock_uw", "average_uw"))
+    clock_uw = 1.2 * (0.6e-12 + 30e-9 * 19e-6) / 20e-6 * 1e6
+    assert figures["core_uw"] == pytest.approx(0.834, abs=1e-3)
+    assert figures["clock_uw"] == pytest.approx(clock_uw, abs=1e-4)
+    assert figures["average_uw"] == pytest.approx(0.834 + clock_uw + 5.0, abs=1e-3)
+
+
+def test_power_total_without_the_clk_figures_fails(tmp_path):
+    log = "charge_pc = 12\nidle_na = 100\nwindow_ns = 1000\n"
+    result = power_total(tmp_path, log, controller_uw=5.0)
+    assert result.returncode == 1
+    assert "clock_charge_pc" in result.stderr
+    assert "average_uw" not in result.stdout
+
+
+def test_power_total_without_the_controller_fails(tmp_path):
+    result = power_total(tmp_path, POWER_LOG)
+    assert result.returncode == 1
+    assert "clock_uw" in result.stdout
+    assert "average_uw" not in result.stdout
 
 
 # SUPPLY
