@@ -27,5 +27,6 @@ At the slow corner and 1.08 V the pulse of the width run ends at 114 ns and the 
 | typical, before | 1.14, 1.26 V | lap 4.9426, 4.2692 | 82.736, 67.415 (dnl deck) | | 213.82 (magnitude) | 3.1 min |
 | typical | 1.14, 1.26 V | 79.6597, 68.7743 | 82.426, 67.028 | 986.75, 1009.24 | +221.36 | 13.5 min |
 | slow | 1.08, 1.14 V | 99.9038, 90.7222 | 118.984, 103.441 | 829.91, 849.45 | +312.17 | 19.1 min |
+| typical, width run with the core's loads | 1.14, 1.26 V | 79.6817, 68.7920 | 82.426, 67.028 | 987.02, 1009.51 | +221.35 | 14.7 min |
 
 The figure still misses the stretch limit of 10 C/V for the reason in the note on supply sensitivity. CPU is the user time of the whole `signoff sim` run. The figure runs cost about four times as much as the old decks at typical, most of it in the 5 ps LSB runs, and the five corners of a CI run will cost in proportion.
