@@ -1,5 +1,6 @@
 .include $ROOT/blocks/core.spice
 .include $ROOT/blocks/sense_ring.spice
+.include $ROOT/blocks/sense_wires.spice
 .include $ROOT/blocks/lap_counter.spice
 .include $ROOT/blocks/pulse_former.spice
 .include $ROOT/blocks/ref_gate.spice

@@ -2,15 +2,6 @@ Fast-mode pulse width of the time base at the run's temperature
 
 .param arm_at=10n start_at=12n
 .include $ROOT/benches/time_base.inc
-.include $ROOT/blocks/ref_gate.spice
-
-* CORE LOADS
-* With ref low the reference gate never clocks a one in, so its clk is held low here, and launch sees
-* the same nand2 input as in the core.
-cw_launch launch vss 3f
-cw_stop stop vss 3f
-cw_sensepulse sensepulse vss 3f
-xref_gate 0 launch 0 arm refpulse vdd vss ref_gate
 
 .control
 set num_threads=1

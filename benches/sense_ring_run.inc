@@ -1,5 +1,6 @@
 .include $ROOT/blocks/sense_ring.spice
 .include $ROOT/blocks/lap_counter.spice
+.include $ROOT/blocks/sense_wires.spice
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -25,3 +26,4 @@ xlaunch_inv launch_b launch vdd vss inv
 * TIME BASE
 xring launch stop 0 close vdd vss sense_ring
 xlaps close 0 arm stop vdd vss lap_counter
+xsense_wires launch stop close vss sense_wires

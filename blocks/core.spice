@@ -23,14 +23,12 @@ cw_arm_core arm_core vss 50f $ 330 um
 * start is held by arm, so the ring and the XOR stay quiet from arm falling until start falls.
 xlaunch_nand start arm_core launch_b vdd_core vss nand2
 xlaunch_inv launch_b launch vdd_core vss inv
-cw_launch launch vss 4.5f $ 30 um, to the sensing ring's start, the pulse former and the reference gate
 
 * SENSING PULSE
 xsense_ring launch stop ref close vdd_core vss sense_ring
 xlap_counter close mode arm_core stop vdd_core vss lap_counter
 xpulse_former launch stop sensepulse vdd_core vss pulse_former
-cw_stop stop vss 3.8f $ 25 um, to the pulse former and the sensing ring's stop
-cw_close close vss 8.3f $ 55 um, from the sensing ring's close to the lap counter
+xsense_wires launch stop close vss sense_wires
 cw_sensepulse sensepulse vss 3f $ 20 um, inside the logic column
 
 * REFERENCE PULSE

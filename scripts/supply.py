@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Supply sensitivity of the fast-mode reading, from figure runs of W and the TDC step."""
+"""Supply sensitivity of the fast-mode reading, from figure runs of the sensing ring's lap and the TDC step."""
 
 import os
 import sys
@@ -8,9 +8,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fundelaythermometer import bench  # noqa: E402
 
-# The reading is W / LSB, so W comes from the resolution bench's width run (10 ps step, W within 0.15 %
-# of a 5 ps run) and the LSB from its TDC run (5 ps step, within 0.4 % of a 1 ps run). The dnl deck's
-# 20 ps trapezoidal step reads the LSB 0.2 to 1.2 % long, and the old lap deck's step was never compared.
+# The reading is about 16 laps over the LSB, so the lap comes from the model's lap run (20 ps
+# trapezoidal, 0.12 % above a 2.5 ps gear step) and the LSB from the resolution bench's TDC run (5 ps
+# step, within 0.4 % of a 1 ps run). The pulse former's offset is left out, and a whole width run at
+# each point cost four times as much. The dnl deck's 20 ps step reads the LSB 0.2 to 1.2 % long.
 STEP_V = 0.06
 STEP_C = 5.0
 SUPPLY_MIN_V = 1.08
@@ -31,23 +32,23 @@ def main():
     root, header, netlist, folder = bench.corner_files("build/supply")
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    width_body = (root / "benches/pulse_width.sp").read_text()
+    lap_body = (root / "benches/model_lap.sp").read_text()
     lsb_body = (root / "benches/tdc_lsb.sp").read_text()
 
     runs = points(vdd, temp)
     decks = {}
     for name, (supply, temperature) in runs.items():
-        decks[f"width_{name}"] = bench.whole_circuit_deck(width_body, header, netlist, root, temperature, supply)
+        decks[f"lap_{name}"] = bench.whole_circuit_deck(lap_body, header, netlist, root, temperature, supply)
         decks[f"lsb_{name}"] = bench.whole_circuit_deck(lsb_body, header, netlist, root, temperature, supply)
     logs = bench.run_decks(decks, folder, minutes=25)
 
     ratio = {}
     for name, (supply, temperature) in runs.items():
-        width = bench.read_figures(logs[f"width_{name}"], ("w_ns",))["w_ns"]
+        lap = bench.read_figures(logs[f"lap_{name}"], ("lap_ns",))["lap_ns"]
         lsb = bench.read_figures(logs[f"lsb_{name}"], ("t_lsb_ps",))["t_lsb_ps"]
-        ratio[name] = bench.ideal_code(width, lsb)
-        print(f"# {name} ({supply:g} V, {temperature:g} C): W {width:.4f} ns, LSB {lsb:.3f} ps, "
-              f"code {ratio[name]:.2f}")
+        ratio[name] = lap * 1e3 / lsb
+        print(f"# {name} ({supply:g} V, {temperature:g} C): lap {lap:.4f} ns, LSB {lsb:.3f} ps, "
+              f"LSB per lap {ratio[name]:.3f}")
 
     supply_span = runs["high"][0] - runs["low"][0]
     temperature_span = runs["warm"][1] - runs["cold"][1]

@@ -138,12 +138,18 @@ def test_resolution_points_are_centred_on_the_corner(corner, points):
 
 def test_width_run_carries_the_core_loads():
     core = (ROOT / "blocks" / "core.spice").read_text()
+    ring = (ROOT / "benches" / "sense_ring_run.inc").read_text()
+    base = (ROOT / "benches" / "time_base.inc").read_text()
     width = (ROOT / "benches" / "pulse_width.sp").read_text()
-    for name in ("cw_launch", "cw_stop", "cw_sensepulse"):
-        node, value = re.search(rf"^{name} (\S+) vss (\S+)$", core, re.M).groups()
-        assert re.search(rf"^{name} {node} vss {value}$", width, re.M), name
+    assert ".include $ROOT/benches/time_base.inc" in width
+    assert ".include $ROOT/benches/sense_ring_run.inc" in base
+    for text in (core, ring):
+        assert re.search(r"^xsense_wires launch stop close vss sense_wires$", text, re.M)
+    node, value = re.search(r"^cw_sensepulse (\S+) vss (\S+)", core, re.M).groups()
+    assert re.search(rf"^cw_sensepulse {node} vss {value}$", base, re.M)
     assert re.search(r"^xref_gate \S+ launch ", core, re.M)
-    assert re.search(r"^xref_gate \S+ launch .* ref_gate$", width, re.M)
+    assert re.search(r"^xref_gate \S+ launch .* ref_gate$", base, re.M)
+    assert re.search(r"^xwires en0 ", base, re.M)
 
 
 # POWER
