@@ -12,7 +12,7 @@ C {opin.sym} 400 -140 0 0 {name=p5 lab=outp}
 C {opin.sym} 400 -100 0 0 {name=p6 lab=outn}
 C {iopin.sym} 400 -60 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 400 -20 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=M1 l=0.13u w=2.52u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=M1 l=0.13u w=2.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {local enable inverter, turns the header off soon after the footer} -260 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -320 0 0 0 {name=l2 lab=en}
@@ -30,13 +30,13 @@ C {lab_pin.sym} 320 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=enb}
 C {lab_pin.sym} 320 30 0 1 {name=l11 lab=hp}
 C {lab_pin.sym} 320 0 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M4 l=0.13u w=5.04u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M4 l=0.13u w=5.04u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {footer shared by both rails; four times the input nmos} 640 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=hn}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 180 0 0 {name=M5 l=0.13u w=2.52u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 180 0 0 {name=M5 l=0.13u w=2.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {true rail input; about 43 ps with its loads, and wider gains little because the stack loads itself} -260 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 150 0 1 {name=l17 lab=hp}
 C {lab_pin.sym} -320 180 0 0 {name=l18 lab=inp}
@@ -48,7 +48,7 @@ C {lab_pin.sym} 20 150 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} -20 180 0 0 {name=l22 lab=inp}
 C {lab_pin.sym} 20 210 0 1 {name=l23 lab=hn}
 C {lab_pin.sym} 20 180 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 180 0 0 {name=M7 l=0.13u w=2.52u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 180 0 0 {name=M7 l=0.13u w=2.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {other rail, same as the true rail} 340 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 150 0 1 {name=l25 lab=hp}
 C {lab_pin.sym} 280 180 0 0 {name=l26 lab=inn}

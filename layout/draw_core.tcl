@@ -419,245 +419,269 @@ proc draw_block {block rows risers lane_widths {pitch 0}} {
 }
 
 # COMPACT TDC SLICE
-# One TDC cell with the taps of its two rails and, in cells 0 and 16, the clock inverter. Each
-# column holds a PMOS over an NMOS with their first gates on one x. Gates are contacted towards
-# the middle channel, sources and drains towards the outer channels along the rails. Tracks are
-# Metal2, columns Metal1 and the risers between channels Metal3. The link tracks run to both
-# edges, so slices join by abutment: link_n carries inp on the left and outn on the right, and
-# link_p carries inn and outp, which is the crossing of every link but the closing one.
-set slice_columns {
-    {xm3 xm4} {xm5 xm6} {xm7 xm8} {xm9 xm10} {xm11 xm12} {xtapa.xm1 xtapa.xm2}
-    {xtapb.xm1 xtapb.xm2} {xm1 xm2} {xm13 {}} {xm14 {}} {xclk.xm1 xclk.xm2}
+# One TDC cell with the taps of its two rails and, in cells 0 and 16, the clock inverter, drawn
+# from Magic's own layers at the pitch of the latch. The header and both input devices share one
+# PMOS strip, and the footer and both input devices one NMOS strip, in the order outp, inp, hp or
+# hn, the four header or footer gates, inn and outn, so each rail ends a strip. The keepers branch
+# off the outn contact of both strips, the reset and its dummy off the keepers' outp contact, and
+# the taps and the clock inverter stand beyond them. Gates shared by a PMOS and an NMOS run through
+# the gap between the strips, which also holds link_n (inp on the left, outn on the right) and the
+# first stretch of outp. outp then drops to link_p above the vss rail, which carries inn on the left
+# and outp on the right, so both links cross between neighbours and lie 3.35 um apart.
+set slice_sizes {
+    tdc_cell {xm1 {2.52 1} xm2 {1.26 1} xm3 {10.08 4} xm4 {5.04 4} xm5 {2.52 1} xm6 {1.26 1} xm7 {2.52 1}
+              xm8 {1.26 1} xm9 {0.15 1} xm10 {0.15 1} xm11 {0.15 1} xm12 {0.15 1} xm13 {0.84 1} xm14 {0.84 1}}
+    tdc_tap {xm1 {0.3 1} xm2 {0.15 1}}
+    inv {xm1 {0.84 1} xm2 {0.42 1}}
 }
-# The static nets run between the two link tracks, so the rails, which swing in opposite
-# directions, couple to them rather than to each other. arm lies beside neither link.
-set middle_tracks {vdd link_n enb arm en tapa link_p vss}
-set riser_at {outp xtapa.xm1 outn xm9 enb xm1 tapa xm11 tapb xtapb.xm1 clk xclk.xm1 vdd xm14 vss xm2}
-set slice_gap [u 0.30]
-set outer_pitch [u 0.42]
-set outer_tracks 6
-set middle_pitch [u 0.50]
-set rail_height [u 0.60]
 
-proc middle_track {net} {
-    global middle_tracks
-    switch $net { inp - outn { set net link_n } inn - outp { set net link_p } }
-    return [lsearch $middle_tracks $net]
+# Geometry in um. Main strip contacts at x0 + 0.51 i; rows from the vss rail up.
+set slice_x0 5.00
+set rail_height [u 0.60]
+set slice_rows {
+    link_p 1.00 foot_bar 1.36 n_bottom 1.85 n_top 3.11 outp_track 3.70 link_n 4.35
+    p_bottom 4.75 p_top 7.27 head_bar 7.63 landing 7.62 arm 8.20 height 9.20
 }
+
+proc slice_box {layer x1 y1 x2 y2} { rect $layer [u $x1] [u $y1] [u $x2] [u $y2] }
+
+# Diffusion contact column over a region from y1 to y2
+proc slice_contact {type x y1 y2} {
+    slice_box $type [expr {$x - 0.08}] [expr {$y1 + 0.07}] [expr {$x + 0.08}] [expr {$y2 - 0.07}]
+    slice_box metal1 [expr {$x - 0.08}] [expr {$y1 + 0.02}] [expr {$x + 0.08}] [expr {$y2 - 0.02}]
+}
+
+# The Metal1 pad is sized for the minimum area, since some pads carry nothing but a via.
+proc slice_gate_contact {x y} {
+    slice_box poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    slice_box polycont [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    slice_box metal1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+}
+
+proc slice_column {layer x y1 y2} { slice_box $layer [expr {$x - 0.08}] $y1 [expr {$x + 0.08}] $y2 }
+proc slice_gate {x y1 y2} { slice_box poly [expr {$x - 0.065}] $y1 [expr {$x + 0.065}] $y2 }
+proc slice_via {x y} { stack [u $x] [u $y] 1 2 }
+proc slice_track {y x1 x2} { track [u $y] [u $x1] [u $x2] metal2 }
 
 # variant: plain, clock (with the clock inverter) or dummy (every terminal on its rail)
 proc draw_slice {cells variant} {
-    global slice_columns middle_tracks riser_at slice_gap outer_pitch outer_tracks middle_pitch rail_height
-    set dummy [expr {$variant eq "dummy"}]
-    set parts {{} tdc_cell {} xtapa tdc_tap {a outp y tapa} xtapb tdc_tap {a outn y tapb} xclk inv {a tapa y clk}}
-    set nets_of {}
-    foreach {prefix cell map} $parts {
-        if {$prefix ne ""} { append prefix . }
+    global slice_sizes slice_x0 slice_rows latch_half rail_height
+    dict for {cell sizes} $slice_sizes {
         foreach item [dict get $cells $cell items] {
-            lassign $item instance drain gate source bulk type
             set params {}
-            foreach word [lrange $item 6 end] {
-                lassign [split $word =] key value
-                dict set params $key [spice_value $value]
-            }
-            set nets {}
-            foreach net [list $drain $gate $source] {
-                if {[dict exists $map $net]} { set net [dict get $map $net] }
-                if {$dummy} { set net [expr {$type eq "sg13_lv_nmos" ? "vss" : "vdd"}] }
-                lappend nets $net
-            }
-            dict set nets_of $prefix$instance [list $type [dict get $params w] [dict get $params l] [dict get $params ng] {*}$nets]
+            foreach word [lrange $item 6 end] { lassign [split $word =] key value; dict set params $key [spice_value $value] }
+            set drawn [dict get $sizes [lindex $item 0]]
+            if {[list [dict get $params w] [dict get $params ng]] ne $drawn} { error "$cell [lindex $item 0] is drawn as w ng $drawn" }
         }
     }
-    foreach column $slice_columns {
-        foreach name $column side {bottom top} {
-            if {$name ne ""} { dict set nets_of $name [linsert [dict get $nets_of $name] 4 $side] }
-        }
-    }
-    dict for {name spec} $nets_of { device {*}[lrange $spec 0 4] }
-
-    # columns, and the heights of both rows about their gate contacts
-    set cursor [expr {$slice_gap / 2}]
-    set placed {}
-    set n_reach 0; set p_reach 0
-    foreach column $slice_columns {
-        set reach 0
-        foreach name $column {
-            if {$name eq ""} continue
-            set info [device {*}[lrange [dict get $nets_of $name] 0 4]]
-            set reach [expr {max($reach, [lindex [dict get $info gates] 0 0] - [dict get $info xmin])}]
-        }
-        set gx [expr {$cursor + $reach}]
-        set right $cursor
-        foreach name $column {
-            if {$name eq ""} continue
-            set info [device {*}[lrange [dict get $nets_of $name] 0 4]]
-            lassign [lindex [dict get $info gates] 0] gate_x gate_y
-            set ox [expr {$gx - $gate_x}]
-            set right [expr {max($right, $ox + [dict get $info xmax])}]
-            dict set placed $name [list $ox $info]
-            if {[lindex [dict get $nets_of $name] 4] eq "top"} {
-                set n_reach [expr {max($n_reach, $gate_y - [dict get $info ymin])}]
-            } else {
-                set p_reach [expr {max($p_reach, [dict get $info ymax] - $gate_y)}]
-            }
-        }
-        set cursor [expr {$right + $slice_gap}]
-    }
-    set width [expr {$cursor - $slice_gap / 2}]
-    set outer_n [expr {$rail_height + [u 0.45]}]
-    set n_gates [expr {$outer_n + ($outer_tracks - 1) * $outer_pitch + [u 0.45] + $n_reach}]
-    set middle_y [expr {$n_gates + [u 0.55]}]
-    set p_gates [expr {$middle_y + ([llength $middle_tracks] - 1) * $middle_pitch + [u 0.55]}]
-    set outer_p [expr {$p_gates + $p_reach + [u 0.45]}]
-    set height [expr {$outer_p + ($outer_tracks - 1) * $outer_pitch + [u 0.45] + $rail_height}]
+    set dummy [expr {$variant eq "dummy"}]
+    set clock [expr {$variant eq "clock"}]
+    dict with slice_rows {}
+    set width [expr {2 * $latch_half / 200.0}]
+    set x0 $slice_x0
+    set xr [expr {$x0 + 3.06}]
+    set xe 3.50
+    set mid [expr {($n_top + $p_bottom) / 2}]
+    set rail [expr {$rail_height / 200.0}]
+    set vdd_y [expr {$height - $rail / 2}]
+    set vss_y [expr {$rail / 2}]
     set name tdc_slice_$variant
     load $name -silent
 
     # rails and ties
-    rect metal1 0 0 $width $rail_height
-    rect metal1 0 [expr {$height - $rail_height}] $width $height
-    rect psd [u 0.15] [u 0.13] [expr {$width - [u 0.15]}] [u 0.47]
-    rect nwell [u -0.20] [expr {$p_gates - [u 0.40]}] [expr {$width + [u 0.20]}] [expr {$height + [u 0.20]}]
-    rect nsd [u 0.15] [expr {$height - [u 0.47]}] [expr {$width - [u 0.15]}] [expr {$height - [u 0.13]}]
-    for {set x [u 0.50]} {$x < $width - [u 0.40]} {incr x [u 1.00]} {
-        pad psc $x [u 0.30] [u 0.16] [u 0.16]
-        pad nsc $x [expr {$height - [u 0.30]}] [u 0.16] [u 0.16]
+    slice_box metal1 0 0 $width $rail
+    slice_box metal1 0 [expr {$height - $rail}] $width $height
+    slice_box psd 0.15 0.13 [expr {$width - 0.15}] 0.47
+    slice_box nwell -0.20 [expr {$p_bottom - 0.31}] [expr {$width + 0.20}] [expr {$height + 0.20}]
+    slice_box nsd 0.15 [expr {$height - 0.47}] [expr {$width - 0.15}] [expr {$height - 0.13}]
+    for {set x 0.50} {$x < $width - 0.40} {set x [expr {$x + 1.00}]} {
+        slice_box psc [expr {$x - 0.08}] 0.22 [expr {$x + 0.08}] 0.38
+        slice_box nsc [expr {$x - 0.08}] [expr {$height - 0.38}] [expr {$x + 0.08}] [expr {$height - 0.22}]
     }
 
-    # devices, each terminal noted as {channel x y net}
-    set terminals {}
-    dict for {device_name where} $placed {
-        if {$variant ne "clock" && [string match xclk.* $device_name]} continue
-        lassign $where ox info
-        lassign [dict get $nets_of $device_name] type width_ length fingers side drain gate source
-        set p_side [expr {$side eq "bottom"}]
-        set gate_y [lindex [dict get $info gates] 0 1]
-        set oy [expr {($p_side ? $p_gates : $n_gates) - $gate_y}]
-        getcell [dict get $info def] child 0 0 parent $ox $oy
-        set index 0
-        foreach contact [dict get $info contacts] {
-            lassign $contact cx y1 y2
-            set net [expr {$index % 2 == 0 ? $drain : $source}]
-            if {$p_side} {
-                lappend terminals [list up [expr {$ox + $cx}] [expr {$oy + $y2 - [u 0.10]}] $net]
-            } else {
-                lappend terminals [list down [expr {$ox + $cx}] [expr {$oy + $y1 + [u 0.10]}] $net]
-            }
-            incr index
+    # DIFFUSION
+    # Contacts are {x y1 y2 net}, nets as drawn in the plain slice. The keepers' channels are 0.15 um
+    # bands 0.075 um inside the contact rows, as in the kit's narrow devices.
+    set p_row [expr {$p_bottom + 0.30}]
+    set n_row [expr {$n_top - 0.30}]
+    set r_top [expr {$p_bottom + 0.84}]
+    lassign [list [expr {$p_bottom + 0.075}] [expr {$p_bottom + 0.225}]] p_band_low p_band_high
+    lassign [list [expr {$n_top - 0.225}] [expr {$n_top - 0.075}]] n_band_low n_band_high
+    set p_areas [list \
+        [list [expr {$x0 - 0.15}] $p_bottom [expr {$xr + 0.15}] $p_top] \
+        [list [expr {$xe - 0.405}] $p_bottom [expr {$xe + 0.405}] $p_top] \
+        [list [expr {$xr + 0.15}] $p_band_low [expr {$xr + 0.99}] $p_band_high] \
+        [list [expr {$xr + 0.42}] $p_bottom [expr {$xr + 0.72}] $p_row] \
+        [list [expr {$xr + 0.99}] $p_bottom [expr {$xr + 2.31}] $r_top] \
+        [list [expr {$xr + 2.52}] $p_bottom [expr {$xr + 3.96}] $p_row]]
+    set n_areas [list \
+        [list [expr {$x0 - 0.15}] $n_bottom [expr {$xr + 0.15}] $n_top] \
+        [list [expr {$xe - 0.405}] $n_bottom [expr {$xe + 0.405}] $n_top] \
+        [list [expr {$xr + 0.15}] $n_band_low [expr {$xr + 0.99}] $n_band_high] \
+        [list [expr {$xr + 0.42}] $n_row [expr {$xr + 0.72}] $n_top] \
+        [list [expr {$xr + 0.99}] $n_row [expr {$xr + 1.29}] $n_top] \
+        [list [expr {$xr + 2.82}] $n_band_low [expr {$xr + 3.66}] $n_band_high]]
+    foreach dx {2.52 3.09 3.66} { lappend n_areas [list [expr {$xr + $dx}] $n_row [expr {$xr + $dx + 0.30}] $n_top] }
+    set p_contacts {}; set n_contacts {}
+    foreach index {0 1 2 3 4 5 6} net {outp hp vdd hp vdd hp outn} {
+        set x [expr {$x0 + 0.51 * $index}]
+        lappend p_contacts [list $x $p_bottom $p_top $net]
+        lappend n_contacts [list $x $n_bottom $n_top [string map {hp hn vdd vss} $net]]
+    }
+    foreach {dx net} {0.57 vdd 1.14 outp} {
+        lappend n_contacts [list [expr {$xr + $dx}] $n_row $n_top [string map {vdd vss} $net]]
+    }
+    lappend p_contacts [list [expr {$xr + 0.57}] $p_bottom $p_row vdd]
+    foreach {dx net} {1.14 outp 1.65 vdd 2.16 outn} { lappend p_contacts [list [expr {$xr + $dx}] $p_bottom $r_top $net] }
+    foreach {dx net} {2.67 tapb 3.24 vdd 3.81 tapa} {
+        lappend p_contacts [list [expr {$xr + $dx}] $p_bottom $p_row $net]
+        lappend n_contacts [list [expr {$xr + $dx}] $n_row $n_top [string map {vdd vss} $net]]
+    }
+    lappend p_contacts [list [expr {$xe - 0.255}] $p_bottom $p_top enb] [list [expr {$xe + 0.255}] $p_bottom $p_top vdd]
+    lappend n_contacts [list [expr {$xe - 0.255}] $n_bottom $n_top enb] [list [expr {$xe + 0.255}] $n_bottom $n_top vss]
+    if {$clock} {
+        lappend p_areas [list [expr {$xr + 4.17}] $p_bottom [expr {$xr + 4.98}] $r_top]
+        lappend n_areas [list [expr {$xr + 4.17}] [expr {$n_top - 0.42}] [expr {$xr + 4.98}] $n_top]
+        lappend p_contacts [list [expr {$xr + 4.32}] $p_bottom $r_top vdd] [list [expr {$xr + 4.83}] $p_bottom $r_top clk]
+        lappend n_contacts [list [expr {$xr + 4.32}] [expr {$n_top - 0.42}] $n_top vss] [list [expr {$xr + 4.83}] [expr {$n_top - 0.42}] $n_top clk]
+    }
+    foreach area $p_areas { slice_box pdiff {*}$area }
+    foreach area $n_areas { slice_box ndiff {*}$area }
+    foreach contact $p_contacts { slice_contact pdiffc {*}[lrange $contact 0 2] }
+    foreach contact $n_contacts { slice_contact ndiffc {*}[lrange $contact 0 2] }
+
+    # GATES
+    # Each is {x bottom top}; shared gates cross the gap, and a dummy cuts them there.
+    set p_end [expr {$p_top + 0.18}]
+    set n_end [expr {$n_bottom - 0.18}]
+    set k_low [expr {$n_band_low - 0.18}]
+    set k_high [expr {$p_band_high + 0.18}]
+    set t_high [expr {$p_row + 0.18}]
+    set shared [list \
+        [list [expr {$x0 + 0.255}] $n_end $p_end] [list [expr {$xr - 0.255}] [expr {$link_p - 0.15}] $p_end] \
+        [list $xe $foot_bar $p_end] \
+        [list [expr {$xr + 0.285}] $k_low $k_high] [list [expr {$xr + 0.855}] $k_low $k_high] \
+        [list [expr {$xr + 2.955}] $k_low $t_high] [list [expr {$xr + 3.525}] [expr {$link_p - 0.15}] $t_high]]
+    if {$clock} { lappend shared [list [expr {$xr + 4.575}] [expr {$n_top - 0.60}] [expr {$r_top + 0.18}]] }
+    set p_only [list [list [expr {$xr + 1.395}] [expr {$p_bottom - 0.18}] [expr {$r_top + 0.28}]] \
+        [list [expr {$xr + 1.905}] [expr {$p_bottom - 0.18}] $arm]]
+    set head [list $head_bar [expr {$head_bar + 0.13}]]
+    set foot [list $foot_bar [expr {$foot_bar + 0.13}]]
+    foreach index {1 2 3 4} {
+        set x [expr {$x0 + 0.255 + 0.51 * $index}]
+        slice_gate $x [expr {$p_bottom - 0.18}] [lindex $head 1]
+        slice_gate $x [lindex $foot 0] [expr {$n_top + 0.18}]
+    }
+    set g4_right [expr {$x0 + 0.255 + 0.51 * 4 + 0.065}]
+    if {$dummy} {
+        # every PMOS gate up to the head bar and every NMOS gate down to the foot bar
+        set right [expr {$xr + 3.59}]
+        foreach gate $shared {
+            lassign $gate x
+            slice_gate $x [expr {$mid + 0.09}] [lindex $head 1]
+            slice_gate $x [lindex $foot 0] [expr {$mid - 0.09}]
         }
-        set gates [dict get $info gates]
-        set first [expr {$ox + [lindex $gates 0 0]}]
-        set last [expr {$ox + [lindex $gates end 0]}]
-        set y [expr {$oy + $gate_y}]
-        if {$last > $first} { rect metal1 [expr {$first - [u 0.13]}] [expr {$y - [u 0.08]}] [expr {$last + [u 0.13]}] [expr {$y + [u 0.08]}] }
-        lappend terminals [list middle $first $y $gate]
-        dict set placed $device_name [list $ox $info $first]
+        foreach gate $p_only { slice_gate [lindex $gate 0] [lindex $gate 1] [lindex $head 1] }
+        slice_box poly [expr {$xe - 0.60}] [lindex $head 0] $right [lindex $head 1]
+        slice_box poly 1.35 [lindex $foot 0] $right [lindex $foot 1]
+        slice_gate_contact [expr {$xe - 0.45}] [expr {$head_bar + 0.065}]
+        slice_box metal1 [expr {$xe - 0.58}] [expr {$head_bar - 0.015}] [expr {$xe - 0.175}] [expr {$head_bar + 0.145}]
+        slice_gate_contact 1.50 [expr {$foot_bar + 0.065}]
+        slice_column metal1 1.50 $vss_y [expr {$foot_bar + 0.2}]
+        foreach contact $p_contacts { slice_column metal1 [lindex $contact 0] [expr {[lindex $contact 1] + 0.02}] $vdd_y }
+        foreach contact $n_contacts { slice_column metal1 [lindex $contact 0] $vss_y [expr {[lindex $contact 2] - 0.02}] }
+        return [dict create name $name width [u $width] height [u $height] \
+            points [dict create vdd [list [u 0.60] [u $vdd_y] metal1] vss [list [u 0.60] [u $vss_y] metal1]]]
+    }
+    foreach gate $shared { slice_gate {*}$gate }
+    foreach gate $p_only { slice_gate {*}$gate }
+    slice_box poly [expr {$xe - 0.60}] [lindex $head 0] $g4_right [lindex $head 1]
+    slice_box poly 1.35 [lindex $foot 0] $g4_right [lindex $foot 1]
+
+    # ROUTING
+    # supplies
+    foreach contact $p_contacts { if {[lindex $contact 3] eq "vdd"} { slice_column metal1 [lindex $contact 0] [expr {[lindex $contact 1] + 0.02}] $vdd_y } }
+    foreach contact $n_contacts { if {[lindex $contact 3] eq "vss"} { slice_column metal1 [lindex $contact 0] $vss_y [expr {[lindex $contact 2] - 0.02}] } }
+
+    # hp and hn bars under and over the strips
+    set bar_left [expr {$x0 + 0.51 - 0.08}]
+    set bar_right [expr {$x0 + 0.51 * 5 + 0.08}]
+    slice_box metal1 $bar_left [expr {$p_bottom - 0.32}] $bar_right [expr {$p_bottom - 0.16}]
+    slice_box metal1 $bar_left [expr {$n_top + 0.16}] $bar_right [expr {$n_top + 0.32}]
+    foreach index {1 3 5} {
+        set x [expr {$x0 + 0.51 * $index}]
+        slice_column metal1 $x [expr {$p_bottom - 0.32}] $p_top
+        slice_column metal1 $x $n_bottom [expr {$n_top + 0.32}]
     }
 
-    # risers between channels
-    set channels_of {}
-    foreach terminal $terminals {
-        lassign $terminal channel x y net
-        if {$channel ne "middle" && $net in {vdd vss}} continue
-        if {![dict exists $channels_of $net] || $channel ni [dict get $channels_of $net]} { dict lappend channels_of $net $channel }
-    }
-    set riser_x {}
-    dict for {net channels} $channels_of {
-        if {[llength $channels] > 1 || $net in {vdd vss}} { dict set riser_x $net [lindex [dict get $placed [dict get $riser_at $net]] 2] }
+    # enable inverter: en on the foot bar, enb to the head bar
+    slice_gate_contact 1.50 [expr {$foot_bar + 0.065}]
+    slice_box metal1 1.10 [expr {$foot_bar - 0.035}] 1.90 [expr {$foot_bar + 0.165}]
+    slice_column metal1 [expr {$xe - 0.255}] [expr {$n_bottom + 0.02}] [expr {$head_bar + 0.145}]
+    slice_gate_contact [expr {$xe - 0.45}] [expr {$head_bar + 0.065}]
+    slice_box metal1 [expr {$xe - 0.58}] [expr {$head_bar - 0.015}] [expr {$xe - 0.175}] [expr {$head_bar + 0.145}]
+
+    # outp: strip ends, first stretch in the gap, drop to link_p past the keepers' contact
+    slice_column metal1 $x0 [expr {$n_bottom + 0.02}] $landing
+    slice_column metal1 [expr {$xr + 1.14}] [expr {$link_p - 0.15}] [expr {$r_top - 0.02}]
+    slice_via $x0 $outp_track
+    slice_gate_contact [expr {$xr + 0.39}] $outp_track
+    slice_via [expr {$xr + 0.39}] $outp_track
+    slice_via [expr {$xr + 1.14}] $outp_track
+    slice_via [expr {$xr + 1.14}] $link_p
+    slice_gate_contact [expr {$xr + 3.64}] $link_p
+    slice_via [expr {$xr + 3.64}] $link_p
+    slice_track $outp_track $x0 [expr {$xr + 1.14}]
+
+    # outn: strip ends, keeper gate, reset drain and tap gate on link_n
+    slice_column metal1 $xr [expr {$n_bottom + 0.02}] $landing
+    slice_column metal1 [expr {$xr + 2.16}] [expr {$link_n - 0.15}] [expr {$r_top - 0.02}]
+    slice_gate_contact [expr {$xr + 0.74}] $link_n
+    slice_gate_contact [expr {$xr + 3.07}] $link_n
+    foreach dx {0 0.74 2.16 3.07} { slice_via [expr {$xr + $dx}] $link_n }
+
+    # inputs from the previous slice
+    slice_box poly [expr {$x0 - 0.40}] [expr {$link_n - 0.065}] [expr {$x0 + 0.32}] [expr {$link_n + 0.065}]
+    slice_gate_contact [expr {$x0 - 0.40}] $link_n
+    slice_via [expr {$x0 - 0.40}] $link_n
+    slice_gate_contact [expr {$xr - 0.255}] $link_p
+    slice_via [expr {$xr - 0.255}] $link_p
+
+    # links, edge to edge
+    slice_track $link_n 0.15 [expr {$x0 - 0.40}]
+    slice_track $link_n $xr [expr {$width - 0.15}]
+    slice_track $link_p 0.15 [expr {$xr - 0.255}]
+    slice_track $link_p [expr {$xr + 1.14}] [expr {$width - 0.15}]
+
+    # reset dummy on vdd, reset on arm
+    set r_gate [expr {$r_top + 0.43}]
+    slice_gate_contact [expr {$xr + 1.395}] $r_gate
+    slice_box metal1 [expr {$xr + 1.395}] [expr {$r_gate - 0.18}] [expr {$xr + 1.73}] [expr {$r_gate + 0.18}]
+    slice_gate_contact [expr {$xr + 2.04}] $arm
+    slice_via [expr {$xr + 2.04}] $arm
+    slice_track $arm 0.15 [expr {$width - 0.15}]
+
+    # tap outputs
+    foreach dx {2.67 3.81} { slice_column metal1 [expr {$xr + $dx}] [expr {$n_top - 0.28}] [expr {$p_bottom + 0.28}] }
+
+    # clock inverter on tapa
+    set points [dict create vdd [list [u 0.60] [u $vdd_y] metal1] vss [list [u 0.60] [u $vss_y] metal1] \
+        en [list [u 1.50] [u [expr {$foot_bar + 0.065}]] metal1] arm [list [u 0.40] [u $arm] metal2] \
+        outp [list [u [expr {$width - 0.30}]] [u $link_p] metal2] outn [list [u [expr {$width - 0.30}]] [u $link_n] metal2] \
+        y_link_p [u $link_p] y_link_n [u $link_n] y_arm [u $arm]]
+    if {$clock} {
+        set y [expr {($outp_track + $link_n) / 2}]
+        slice_gate_contact [expr {$xr + 4.39}] $y
+        slice_box metal1 [expr {$xr + 3.81}] [expr {$y - 0.08}] [expr {$xr + 4.39}] [expr {$y + 0.08}]
+        set clk_y [expr {$r_top + 0.61}]
+        slice_column metal1 [expr {$xr + 4.83}] [expr {$n_top - 0.40}] [expr {$clk_y + 0.15}]
+        slice_via [expr {$xr + 4.83}] $clk_y
+        slice_box metal2 [expr {$xr + 4.43}] [expr {$clk_y - 0.10}] [expr {$xr + 5.23}] [expr {$clk_y + 0.10}]
+        dict set points clk [list [u [expr {$xr + 4.83}]] [u $clk_y] metal2]
     }
 
-    # spans of the tracks in each channel
-    set spans {up {} down {} middle {}}
-    foreach terminal $terminals {
-        lassign $terminal channel x y net
-        if {$channel ne "middle" && $net in {vdd vss}} continue
-        dict with spans { span_add $channel $net $x }
-    }
-    dict for {net x} $riser_x {
-        foreach channel [dict get $channels_of $net] { dict with spans { span_add $channel $net $x } }
-    }
-    set edge_left [u 0.15]
-    set edge_right [expr {$width - [u 0.15]}]
-    foreach {net edge} {inp left inn left outp right outn right arm left arm right} {
-        if {![dict exists $spans middle $net]} continue
-        dict with spans { span_add middle $net [set edge_$edge] }
-    }
-
-    # middle channel
-    set track_y {}
-    foreach terminal $terminals {
-        lassign $terminal channel x y net
-        if {$channel ne "middle"} continue
-        set index [middle_track $net]
-        set y_track [expr {$middle_y + ([llength $middle_tracks] - 1 - $index) * $middle_pitch}]
-        dict set track_y middle $net $y_track
-        set end [expr {$y > $y_track ? $y_track - [u 0.15] : $y_track + [u 0.15]}]
-        column metal1 $x $y $end
-        stack $x $y_track 1 2
-    }
-    dict for {net span} [dict get $spans middle] { track [dict get $track_y middle $net] {*}$span metal2 }
-    foreach {index a b} {link_n inp outn link_p inn outp} {
-        if {[dict exists $spans middle $a] && [dict exists $spans middle $b] &&
-            [lindex [dict get $spans middle $a] 1] + [u 0.80] > [lindex [dict get $spans middle $b] 0]} { error "$a and $b overlap on $index" }
-    }
-
-    # outer channels
-    foreach channel {up down} {
-        set joined [dict filter [dict get $spans $channel] script {net span} { expr {[lindex $span 0] != [lindex $span 1] || [dict exists $riser_x $net]} }]
-        # outp and outn take the two ends of the channel, apart from each other
-        set ends [dict filter $joined key outp outn]
-        lassign [pack [dict remove $joined outp outn]] assigned count
-        if {$count > $outer_tracks - 2} { error "$name: $count tracks in the $channel channel" }
-        dict for {net index} $assigned { dict set assigned $net [expr {$index + 1}] }
-        if {[dict exists $ends outp]} { dict set assigned outp 0 }
-        if {[dict exists $ends outn]} { dict set assigned outn [expr {$outer_tracks - 1}] }
-        dict for {net index} $assigned {
-            set y_track [expr {$channel eq "up" ? $outer_p + $index * $outer_pitch : $outer_n + ($outer_tracks - 1 - $index) * $outer_pitch}]
-            dict set track_y $channel $net $y_track
-            track $y_track {*}[dict get $joined $net] metal2
-        }
-        foreach terminal $terminals {
-            lassign $terminal kind x y net
-            if {$kind ne $channel} continue
-            if {$net eq "vdd"} {
-                column metal1 $x $y [expr {$height - $rail_height / 2}]
-            } elseif {$net eq "vss"} {
-                column metal1 $x $y [expr {$rail_height / 2}]
-            } elseif {[dict exists $track_y $channel $net]} {
-                set y_track [dict get $track_y $channel $net]
-                column metal1 $x $y [expr {$channel eq "up" ? $y_track + [u 0.15] : $y_track - [u 0.15]}]
-                stack $x $y_track 1 2
-            }
-        }
-    }
-
-    # risers
-    dict for {net x} $riser_x {
-        set ys {}
-        foreach channel [dict get $channels_of $net] { lappend ys [dict get $track_y $channel $net] }
-        foreach y $ys { stack $x $y 2 3 }
-        if {$net eq "vdd"} { lappend ys [expr {$height - $rail_height / 2}]; stack $x [lindex $ys end] 1 3 }
-        if {$net eq "vss"} { lappend ys [expr {$rail_height / 2}]; stack $x [lindex $ys end] 1 3 }
-        set ys [lsort -integer $ys]
-        column metal3 $x [expr {[lindex $ys 0] - [u 0.15]}] [expr {[lindex $ys end] + [u 0.15]}]
-    }
-
-    # points for the block: link and port tracks, rails
-    set points [dict create vdd [list [u 0.60] [expr {$height - $rail_height / 2}] metal1] vss [list [u 0.60] [expr {$rail_height / 2}] metal1]]
-    foreach net {arm en} {
-        if {[dict exists $track_y middle $net]} { dict set points $net [list [expr {[lindex [dict get $spans middle $net] 0] + [u 0.25]}] [dict get $track_y middle $net] metal2] }
-    }
-    foreach net {outp outn} {
-        if {[dict exists $track_y middle $net]} { dict set points $net [list [expr {$width - [u 0.30]}] [dict get $track_y middle $net] metal2] }
-    }
-    if {[dict exists $track_y up clk]} { dict set points clk [list [expr {[lindex [dict get $spans up clk] 0] + [u 0.25]}] [dict get $track_y up clk] metal2] }
-    foreach net {link_n link_p arm} {
-        dict set points y_$net [expr {$middle_y + ([llength $middle_tracks] - 1 - [middle_track $net]) * $middle_pitch}]
-    }
-    set segments [dict filter [dict get $spans middle] key inp inn outp outn]
-    return [dict create name $name width $width height $height points $points segments $segments \
-        risers [lsort -integer [dict values $riser_x]]]
+    set landings [dict create outp [list [u $x0] [u $landing]] outn [list [u $xr] [u $landing]]]
+    return [dict create name $name width [u $width] height [u $height] points $points landings $landings]
 }
 
 proc label_port {port index x y layer} {
@@ -683,30 +707,12 @@ proc latch_point {latch parity xl base point} {
     return [list [expr {$xl + $x}] [expr {$base + [dict get $latch height] - $y}]]
 }
 
-# The latch sits at the right of the slice, and each input drops to the nearest point of its link
-# track inside the segment of the cell's output there and clear of the cell's Metal3 risers, with a
-# Metal4 jog where it must. Odd slices put the other input at the same x.
-proc latch_landing {slices latch xl} {
-    set landings {}
+# Each latch input drops to the landing of the cell output it reads, the left one to outp and the
+# right one to outn, with a Metal4 jog 1 um below the slice's top edge. Odd slices put the other
+# input at the same x.
+proc latch_landing {slice latch xl} {
     set xs [lsort -integer [lmap net {inp inn} { lindex [latch_point $latch even $xl 0 [dict get $latch inputs $net]] 0 }]]
-    foreach x $xs output {outp outn} {
-        set best ""
-        for {set offset 0} {$offset < [u 4.00]} {incr offset} {
-            foreach candidate [list [expr {$x + $offset}] [expr {$x - $offset}]] {
-                set fits 1
-                foreach slice $slices {
-                    lassign [dict get $slice segments $output] low high
-                    if {$candidate < $low + [u 0.30] || $candidate > $high - [u 0.30]} { set fits 0 }
-                    foreach riser [dict get $slice risers] { if {abs($candidate - $riser) < [u 0.46]} { set fits 0 } }
-                }
-                if {$fits} { set best $candidate; break }
-            }
-            if {$best ne ""} break
-        }
-        if {$best eq ""} { error "no landing for the latch input at $x on $output" }
-        lappend landings [list $x $best]
-    }
-    return $landings
+    lmap x $xs output {outp outn} { list $x {*}[dict get $slice landings $output] }
 }
 
 proc draw_tdc_unit {slice latch parity xl {landings {}}} {
@@ -726,21 +732,24 @@ proc draw_tdc_unit {slice latch parity xl {landings {}}} {
     }
     rect metal1 0 $base $width [expr {$base + $rail_height}]
     rect metal1 0 [expr {$edge - $rail_height}] $width $edge
+    # The wells of the edge PMOS in neighbouring latches lie closer than the well spacing, so every
+    # unit carries the latch's well band edge to edge.
+    lassign [dict get $latch well] low high
+    rect nwell 0 [expr {$edge - $high}] $width [expr {$edge - $low}]
     set arm_y [expr {$edge + $channel_first}]
     set strobe_y [expr {$arm_y + $block_pitch}]
     set top [expr {$strobe_y + [u 0.60]}]
     set points [dict create arm_y $arm_y strobe_y $strobe_y top $top]
     if {$dummy} { return [dict create name $name points $points] }
 
-    # inputs, the left one on link_p and the right one on link_n
+    # inputs down to the rails
     set jog [expr {$base - [u 1.00]}]
-    foreach landing $landings link {link_p link_n} {
-        lassign $landing x target
-        set y [dict get $slice points y_$link]
+    foreach landing $landings {
+        lassign $landing x target y
         column metal4 $x [expr {$jog - [u 0.10]}] [expr {$base + [u 0.20]}]
         rect metal4 [expr {min($x, $target) - [u 0.10]}] [expr {$jog - [u 0.10]}] [expr {max($x, $target) + [u 0.10]}] [expr {$jog + [u 0.10]}]
         column metal4 $target [expr {$y - [u 0.15]}] [expr {$jog + [u 0.10]}]
-        stack $target $y 2 4
+        stack $target $y 1 4
     }
 
     # channel
@@ -767,10 +776,21 @@ proc draw_tdc_block {} {
     foreach variant {clock dummy} {
         if {[dict get $slice($variant) width] != $width || [dict get $slice($variant) height] != $height} { error "slice $variant differs in size" }
     }
-    foreach mode {cell dummy} { set latch($mode) [draw_latch_slice $cells $mode] }
+    foreach mode {cell dummy} {
+        set latch($mode) [draw_latch_slice $cells $mode]
+        load [dict get $latch($mode) name] -silent
+        select top cell
+        expand
+        select clear
+        box values 0 0 [dict get $latch($mode) width] [dict get $latch($mode) height]
+        select area nwell
+        lassign [select bbox] - low - high
+        select clear
+        dict set latch($mode) well [list $low $high]
+    }
     set xl [expr {$width - [dict get $latch(cell) width]}]
-    set landings [latch_landing [list $slice(plain) $slice(clock)] $latch(cell) $xl]
-    puts "tdc slice: [expr {$width / 200.0}] um pitch, latch inputs from and to [lmap landing $landings { lmap x $landing { expr {$x / 200.0} } }] um"
+    set landings [latch_landing $slice(plain) $latch(cell) $xl]
+    puts "tdc slice: [expr {$width / 200.0}] x [expr {$height / 200.0}] um, latch inputs from and to [lmap landing $landings { lmap x $landing { expr {$x / 200.0} } }] um"
     set unit(dummy) [draw_tdc_unit $slice(dummy) $latch(dummy) even $xl]
     set points [dict get $unit(dummy) points]
 
