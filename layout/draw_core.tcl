@@ -439,7 +439,7 @@ set slice_sizes {
 set slice_x0 5.00
 set rail_height [u 0.60]
 set slice_rows {
-    link_p 1.00 foot_bar 1.36 n_bottom 1.85 n_top 3.11 outp_track 3.70 link_n 4.35
+    link_p 1.00 link_n 1.60 foot_bar 1.36 n_bottom 1.85 n_top 3.11 outp_track 3.70 outn_track 4.35
     p_bottom 4.75 p_top 7.27 head_bar 7.63 landing 7.62 arm 8.20 height 9.20
 }
 
@@ -633,23 +633,26 @@ proc draw_slice {cells variant} {
     slice_via [expr {$xr + 3.64}] $link_p
     slice_track $outp_track $x0 [expr {$xr + 1.14}]
 
-    # outn: strip ends, keeper gate, reset drain and tap gate on link_n
-    slice_column metal1 $xr [expr {$n_bottom + 0.02}] $landing
-    slice_column metal1 [expr {$xr + 2.16}] [expr {$link_n - 0.15}] [expr {$r_top - 0.02}]
-    slice_gate_contact [expr {$xr + 0.74}] $link_n
-    slice_gate_contact [expr {$xr + 3.07}] $link_n
-    foreach dx {0 0.74 2.16 3.07} { slice_via [expr {$xr + $dx}] $link_n }
+    # outn: strip ends down to link_n, keeper gate, reset drain and tap gate in the gap
+    slice_column metal1 $xr [expr {$link_n - 0.145}] $landing
+    stack [u $xr] [u $link_n] 1 3
+    slice_column metal1 [expr {$xr + 2.16}] [expr {$outn_track - 0.15}] [expr {$r_top - 0.02}]
+    slice_gate_contact [expr {$xr + 0.74}] $outn_track
+    slice_gate_contact [expr {$xr + 3.07}] $outn_track
+    foreach dx {0 0.74 2.16 3.07} { slice_via [expr {$xr + $dx}] $outn_track }
+    slice_track $outn_track $xr [expr {$xr + 3.07}]
 
-    # inputs from the previous slice
-    slice_box poly [expr {$x0 - 0.40}] [expr {$link_n - 0.065}] [expr {$x0 + 0.32}] [expr {$link_n + 0.065}]
-    slice_gate_contact [expr {$x0 - 0.40}] $link_n
-    slice_via [expr {$x0 - 0.40}] $link_n
+    # inputs from the previous slice, inp rising from link_n into the gap
+    slice_box poly [expr {$x0 - 0.40}] [expr {$outn_track - 0.065}] [expr {$x0 + 0.32}] [expr {$outn_track + 0.065}]
+    slice_gate_contact [expr {$x0 - 0.40}] $outn_track
+    stack [u [expr {$x0 - 0.40}]] [u $outn_track] 1 3
+    slice_box metal3 [expr {$x0 - 0.50}] [expr {$link_n - 0.10}] [expr {$x0 - 0.30}] [expr {$outn_track + 0.15}]
     slice_gate_contact [expr {$xr - 0.255}] $link_p
     slice_via [expr {$xr - 0.255}] $link_p
 
     # links, edge to edge
-    slice_track $link_n 0.15 [expr {$x0 - 0.40}]
-    slice_track $link_n $xr [expr {$width - 0.15}]
+    track [u $link_n] [u 0.15] [u [expr {$x0 - 0.40}]] metal3
+    track [u $link_n] [u $xr] [u [expr {$width - 0.15}]] metal3
     slice_track $link_p 0.15 [expr {$xr - 0.255}]
     slice_track $link_p [expr {$xr + 1.14}] [expr {$width - 0.15}]
 
@@ -667,10 +670,10 @@ proc draw_slice {cells variant} {
     # clock inverter on tapa
     set points [dict create vdd [list [u 0.60] [u $vdd_y] metal1] vss [list [u 0.60] [u $vss_y] metal1] \
         en [list [u 1.50] [u [expr {$foot_bar + 0.065}]] metal1] arm [list [u 0.40] [u $arm] metal2] \
-        outp [list [u [expr {$width - 0.30}]] [u $link_p] metal2] outn [list [u [expr {$width - 0.30}]] [u $link_n] metal2] \
-        y_link_p [u $link_p] y_link_n [u $link_n] y_arm [u $arm]]
+        outp [list [u [expr {$width - 0.30}]] [u $link_p] metal2] outn [list [u [expr {$width - 0.30}]] [u $link_n] metal3] \
+        y_link_p [u $link_p] y_link_n [u $link_n] y_arm [u $arm] link_layers {link_p metal2 link_n metal3}]
     if {$clock} {
-        set y [expr {($outp_track + $link_n) / 2}]
+        set y [expr {($outp_track + $outn_track) / 2}]
         slice_gate_contact [expr {$xr + 4.39}] $y
         slice_box metal1 [expr {$xr + 3.81}] [expr {$y - 0.08}] [expr {$xr + 4.39}] [expr {$y + 0.08}]
         set clk_y [expr {$r_top + 0.61}]
@@ -871,17 +874,22 @@ proc draw_tdc_block {} {
     column metal3 $arm_x [expr {-$arm_channel - [u 0.10]}] [expr {$arm_channel + [u 0.10]}]
 
     # turn and closing links, rising inside the end slices
-    set link_p [dict get $slice(plain) points y_link_p]
-    set link_n [dict get $slice(plain) points y_link_n]
+    set link_layers [dict get $slice(plain) points link_layers]
     set turns [list \
-        [expr {17 * $width - [u 0.35]}] $link_p [expr {-$link_p}] \
-        [expr {17 * $width - [u 0.95]}] $link_n [expr {-$link_n}] \
-        [expr {$width + [u 0.35]}] $link_p [expr {-$link_n}] \
-        [expr {$width + [u 0.95]}] $link_n [expr {-$link_p}]]
-    foreach {x y1 y2} $turns {
-        stack $x $y1 2 3
-        stack $x $y2 2 3
-        column metal3 $x [expr {min($y1, $y2) - [u 0.15]}] [expr {max($y1, $y2) + [u 0.15]}]
+        [expr {17 * $width - [u 0.35]}] link_p link_p \
+        [expr {17 * $width - [u 0.95]}] link_n link_n \
+        [expr {$width + [u 0.35]}] link_p link_n \
+        [expr {$width + [u 0.95]}] link_n link_p]
+    # Each half of a riser stays on its own link's layer, so the two risers of an end never run side by
+    # side on one layer, and a via joins the halves at the rows' boundary where the layers differ.
+    foreach {x top bottom} $turns {
+        set y_top [dict get $slice(plain) points y_$top]
+        set y_bottom [expr {-[dict get $slice(plain) points y_$bottom]}]
+        set layer_top [dict get $link_layers $top]
+        set layer_bottom [dict get $link_layers $bottom]
+        column $layer_top $x [u -0.15] [expr {$y_top + [u 0.15]}]
+        column $layer_bottom $x [expr {$y_bottom - [u 0.15]}] [u 0.15]
+        if {$layer_top ne $layer_bottom} { stack $x 0 2 3 }
     }
 
     # port labels, in the order of the .subckt line
