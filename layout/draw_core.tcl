@@ -424,10 +424,12 @@ proc draw_block {block rows risers lane_widths {pitch 0}} {
 # PMOS strip, and the footer and both input devices one NMOS strip, in the order outp, inp, hp or
 # hn, the four header or footer gates, inn and outn, so each rail ends a strip. The keepers branch
 # off the outn contact of both strips, the reset and its dummy off the keepers' outp contact, and
-# the taps and the clock inverter stand beyond them. Gates shared by a PMOS and an NMOS run through
-# the gap between the strips, which also holds link_n (inp on the left, outn on the right) and the
-# first stretch of outp. outp then drops to link_p above the vss rail, which carries inn on the left
-# and outp on the right, so both links cross between neighbours and lie 3.35 um apart.
+# the taps and the clock inverter stand beyond them. Gates shared by a PMOS and an NMOS cross the
+# gap between the strips, which also holds the first stretch of outp and a local stretch of outn.
+# The links run edge to edge just above the vss rail, so the risers of the turns stay short:
+# link_p on Metal2 carries inn on the left and outp on the right, and link_n on Metal3 carries inp
+# and outn. Both links cross between neighbours, and the two rails of a cell never run side by side
+# on one layer.
 set slice_sizes {
     tdc_cell {xm1 {2.52 1} xm2 {1.26 1} xm3 {10.08 4} xm4 {5.04 4} xm5 {2.52 1} xm6 {1.26 1} xm7 {2.52 1}
               xm8 {1.26 1} xm9 {0.15 1} xm10 {0.15 1} xm11 {0.15 1} xm12 {0.15 1} xm13 {0.84 1} xm14 {0.84 1}}
@@ -667,11 +669,14 @@ proc draw_slice {cells variant} {
     # tap outputs
     foreach dx {2.67 3.81} { slice_column metal1 [expr {$xr + $dx}] [expr {$n_top - 0.28}] [expr {$p_bottom + 0.28}] }
 
-    # clock inverter on tapa
+    # points for the block
     set points [dict create vdd [list [u 0.60] [u $vdd_y] metal1] vss [list [u 0.60] [u $vss_y] metal1] \
         en [list [u 1.50] [u [expr {$foot_bar + 0.065}]] metal1] arm [list [u 0.40] [u $arm] metal2] \
         outp [list [u [expr {$width - 0.30}]] [u $link_p] metal2] outn [list [u [expr {$width - 0.30}]] [u $link_n] metal3] \
         y_link_p [u $link_p] y_link_n [u $link_n] y_arm [u $arm] link_layers {link_p metal2 link_n metal3}]
+    set landings [dict create outp [list [u $x0] [u $landing]] outn [list [u $xr] [u $landing]]]
+
+    # clock inverter on tapa
     if {$clock} {
         set y [expr {($outp_track + $outn_track) / 2}]
         slice_gate_contact [expr {$xr + 4.39}] $y
@@ -682,8 +687,6 @@ proc draw_slice {cells variant} {
         slice_box metal2 [expr {$xr + 4.43}] [expr {$clk_y - 0.10}] [expr {$xr + 5.23}] [expr {$clk_y + 0.10}]
         dict set points clk [list [u [expr {$xr + 4.83}]] [u $clk_y] metal2]
     }
-
-    set landings [dict create outp [list [u $x0] [u $landing]] outn [list [u $xr] [u $landing]]]
     return [dict create name $name width [u $width] height [u $height] points $points landings $landings]
 }
 
@@ -697,11 +700,11 @@ proc label_port {port index x y layer} {
 # TDC BLOCK
 # 32 slices in two rows, cells 0 to 15 left to right above cells 31 to 16 turned by 180 degrees, the
 # rows meeting at their shared vss rail. Each slice is a TDC cell with its latch on the row's outer
-# side, upside down so that its vdd rail meets the cell's and its inputs drop straight to the link
-# tracks, and beyond the latch a channel with arm, the strobe leaf and q. Odd slices turn the latch
-# by 180 degrees instead, which swaps its inputs as the rails of an odd cell are swapped. Dummy
-# slices abut both ends of each row, and the turn and closing links rise inside the end slices,
-# in the column that the clock inverter takes in cells 0 and 16.
+# side, upside down so that its vdd rail meets the cell's and its inputs drop to the tops of the
+# cell's output columns, and beyond the latch a channel with arm, the strobe leaf and q. Odd slices
+# turn the latch by 180 degrees instead, which swaps its inputs as the rails of an odd cell are
+# swapped. Dummy slices abut both ends of each row, and the turn and closing links rise inside the
+# end slices, at the input end of cells 0 and 16, away from their clock inverters.
 set channel_first [u 0.60]
 
 proc latch_point {latch parity xl base point} {
