@@ -12,49 +12,49 @@ C {opin.sym} 400 -140 0 0 {name=p5 lab=outp}
 C {opin.sym} 400 -100 0 0 {name=p6 lab=outn}
 C {iopin.sym} 400 -60 0 0 {name=p7 lab=vdd}
 C {iopin.sym} 400 -20 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=M1 l=0.13u w=2.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 0 0 0 {name=M1 l=0.13u w=1.92u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {local enable inverter, turns the header off soon after the footer} -260 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -320 0 0 0 {name=l2 lab=en}
 C {lab_pin.sym} -280 30 0 1 {name=l3 lab=enb}
 C {lab_pin.sym} -280 0 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=1.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=0.96u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {half the pmos for equal edges} 40 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=enb}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M3 l=0.13u w=10.08u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M3 l=0.13u w=7.68u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {header shared by both rails, since only one rail rises at a time; four times the input pmos} 340 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -30 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=enb}
 C {lab_pin.sym} 320 30 0 1 {name=l11 lab=hp}
 C {lab_pin.sym} 320 0 0 1 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M4 l=0.13u w=5.04u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M4 l=0.13u w=3.84u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {footer shared by both rails; four times the input nmos} 640 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -30 0 1 {name=l13 lab=hn}
 C {lab_pin.sym} 580 0 0 0 {name=l14 lab=en}
 C {lab_pin.sym} 620 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 620 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 180 0 0 {name=M5 l=0.13u w=2.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {true rail input; about 43 ps with its loads, and wider gains little because the stack loads itself} -260 160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 180 0 0 {name=M5 l=0.13u w=1.92u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {true rail input; sized for an LSB of 60 ps in the drawn block, since a faster ring costs time points in every conversion} -260 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} -280 150 0 1 {name=l17 lab=hp}
 C {lab_pin.sym} -320 180 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} -280 210 0 1 {name=l19 lab=outp}
 C {lab_pin.sym} -280 180 0 1 {name=l20 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M6 l=0.13u w=1.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M6 l=0.13u w=0.96u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {half the pmos for equal edges} 40 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 150 0 1 {name=l21 lab=outp}
 C {lab_pin.sym} -20 180 0 0 {name=l22 lab=inp}
 C {lab_pin.sym} 20 210 0 1 {name=l23 lab=hn}
 C {lab_pin.sym} 20 180 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 180 0 0 {name=M7 l=0.13u w=2.52u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 180 0 0 {name=M7 l=0.13u w=1.92u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {other rail, same as the true rail} 340 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 150 0 1 {name=l25 lab=hp}
 C {lab_pin.sym} 280 180 0 0 {name=l26 lab=inn}
 C {lab_pin.sym} 320 210 0 1 {name=l27 lab=outn}
 C {lab_pin.sym} 320 180 0 1 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=M8 l=0.13u w=1.26u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=M8 l=0.13u w=0.96u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {other rail, same as the true rail} 640 160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 150 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} 580 180 0 0 {name=l30 lab=inn}

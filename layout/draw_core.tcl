@@ -472,8 +472,8 @@ proc draw_block {block rows risers lane_widths {pitch 0} {straps {}}} {
 # and outn. Both links cross between neighbours, and the two rails of a cell never run side by side
 # on one layer.
 set slice_sizes {
-    tdc_cell {xm1 {2.52 1} xm2 {1.26 1} xm3 {10.08 4} xm4 {5.04 4} xm5 {2.52 1} xm6 {1.26 1} xm7 {2.52 1}
-              xm8 {1.26 1} xm9 {0.15 1} xm10 {0.15 1} xm11 {0.15 1} xm12 {0.15 1} xm13 {0.84 1} xm14 {0.84 1}}
+    tdc_cell {xm1 {1.92 1} xm2 {0.96 1} xm3 {7.68 4} xm4 {3.84 4} xm5 {1.92 1} xm6 {0.96 1} xm7 {1.92 1}
+              xm8 {0.96 1} xm9 {0.15 1} xm10 {0.15 1} xm11 {0.15 1} xm12 {0.15 1} xm13 {0.84 1} xm14 {0.84 1}}
     tdc_tap {xm1 {0.3 1} xm2 {0.15 1}}
     inv {xm1 {0.84 1} xm2 {0.42 1}}
 }
@@ -482,8 +482,8 @@ set slice_sizes {
 set slice_x0 5.00
 set rail_height [u 0.60]
 set slice_rows {
-    link_p 1.00 link_n 1.60 foot_bar 1.36 n_bottom 1.85 n_top 3.11 outp_track 3.70 outn_track 4.35
-    p_bottom 4.75 p_top 7.27 head_bar 7.63 landing 7.62 arm 8.20 height 9.20
+    link_p 1.00 link_n 1.60 foot_bar 1.36 n_bottom 2.15 n_top 3.11 outp_track 3.70 outn_track 4.35
+    p_bottom 4.75 p_top 6.67 head_bar 7.63 landing 7.62 arm 8.20 height 9.20
 }
 
 proc slice_box {layer x1 y1 x2 y2} { rect $layer [u $x1] [u $y1] [u $x2] [u $y2] }

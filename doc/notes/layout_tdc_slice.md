@@ -25,34 +25,44 @@ The slice is now drawn from Magic's own layers (draw_slice in layout/draw_core.t
 | block area | 15931 um2 | 9662 um2 |
 | rail wiring, mean (min, max) | 14.6 (13.9, 17.6) fF | 5.8 (5.3, 6.3) fF |
 | coupling between a cell's two rails | 1.87 fF | 0.84 fF (1.16 fF at the closing link) |
-| period at tt | 4.94 ns | 3.19 ns |
+| period at tt | 4.94 ns | 3.19 ns at the old sizes, 3.76 ns at the final sizes |
 
 Both periods come from the extracted tdc block, row ring_period of `signoff run signoff/tdc.toml` (4.94 ns on b7028b8, 3.19 ns on d0859b2, which ends with DRC, LVS, pex and both spec rows passed). `make layout` ends with Magic's DRC count at 0, and `make layout rules` finds no LU.b or wide-line violation.
 
-At 3.19 ns the LSB is 50 ps, well inside the budget of 62 ps. The ring is faster than the budget asks, so a whole conversion now simulates about 24 % more TDC transitions than it would at 3.97 ns, and each transition costs about one accepted time point.
+## Sizing
+
+At 3.19 ns the LSB was 50 ps, well inside the budget of 62 ps, and a whole conversion would have simulated about 24 % more TDC transitions than at 3.97 ns, each at about one accepted time point. The ring is sized for the resolution margin and not beyond, so both strips were narrowed with every ratio kept: the PMOS fingers from 2.52 to 1.92 um (M1, M5 and M7 1.92 um, M3 7.68 um) and the NMOS fingers from 1.26 to 0.96 um (M2, M6 and M8 0.96 um, M4 3.84 um). The strips keep their edge nearest the gap, so the slice stays 9.20 um high. `signoff run signoff/tdc.toml` gave these periods at tt, each run ending with DRC, LVS and pex passed.
+
+| strip fingers, PMOS and NMOS | period at tt | LSB |
+|---|---|---|
+| 2.52 and 1.26 um | 3.19 ns | 49.9 ps |
+| 1.82 and 0.91 um | 3.90 ns | 60.9 ps |
+| 1.92 and 0.96 um (kept) | 3.76 ns | 58.8 ps |
+
+The kept sizes leave 5 % to the budget of 62 ps for the wiring around the block in the core.
 
 ## Rail loads by cell
 
-Each figure is the sum of the C lines on the rail in the extracted tdc block of d0859b2 (build/signoff/tdc/netlists/tdc.spice), the latch input included. In even cells p is outp and n is outn, and odd cells swap them. An outp rail carries 6.2 fF and an outn rail 5.3 fF, because outp runs a second stretch in the gap and its link_p lies closer to the vss rail. Every cell drives one rail of each kind, so every cell sees the same pair of loads.
+Each figure is the sum of the C lines on the rail in the extracted tdc block with the final device sizes (below), the latch input included, from `signoff run signoff/tdc.toml`. In even cells p is outp and n is outn, and odd cells swap them. An outp rail carries 6.1 fF and an outn rail 5.3 fF, because outp runs a second stretch in the gap and its link_p lies closer to the vss rail. Every cell drives one rail of each kind, so every cell sees the same pair of loads.
 
 | cell | p | n | p to n | cell | p | n | p to n |
 |---|---|---|---|---|---|---|---|
-| 0 | 6.23 | 5.34 | 0.84 | 1 | 5.34 | 6.20 | 0.84 |
-| 2 | 6.21 | 5.33 | 0.84 | 3 | 5.34 | 6.20 | 0.84 |
-| 4 | 6.21 | 5.33 | 0.84 | 5 | 5.34 | 6.20 | 0.84 |
-| 6 | 6.21 | 5.33 | 0.84 | 7 | 5.34 | 6.20 | 0.84 |
-| 8 | 6.21 | 5.33 | 0.84 | 9 | 5.34 | 6.20 | 0.84 |
-| 10 | 6.21 | 5.33 | 0.84 | 11 | 5.34 | 6.20 | 0.84 |
-| 12 | 6.21 | 5.33 | 0.84 | 13 | 5.34 | 6.20 | 0.84 |
-| 14 | 6.21 | 5.33 | 0.84 | 15 | 5.52 | 6.27 | 0.93 |
-| 16 | 6.23 | 5.34 | 0.84 | 17 | 5.34 | 6.20 | 0.84 |
-| 18 | 6.21 | 5.33 | 0.84 | 19 | 5.34 | 6.20 | 0.84 |
-| 20 | 6.21 | 5.33 | 0.84 | 21 | 5.34 | 6.20 | 0.84 |
-| 22 | 6.21 | 5.33 | 0.84 | 23 | 5.34 | 6.20 | 0.84 |
-| 24 | 6.21 | 5.33 | 0.84 | 25 | 5.34 | 6.20 | 0.84 |
-| 26 | 6.21 | 5.33 | 0.84 | 27 | 5.34 | 6.20 | 0.84 |
-| 28 | 6.21 | 5.33 | 0.84 | 29 | 5.34 | 6.20 | 0.84 |
-| 30 | 6.21 | 5.33 | 0.84 | 31 | 5.94 | 6.34 | 1.16 |
+| 0 | 6.16 | 5.26 | 0.84 | 1 | 5.26 | 6.13 | 0.84 |
+| 2 | 6.14 | 5.25 | 0.84 | 3 | 5.26 | 6.13 | 0.84 |
+| 4 | 6.14 | 5.25 | 0.84 | 5 | 5.26 | 6.13 | 0.84 |
+| 6 | 6.14 | 5.25 | 0.84 | 7 | 5.26 | 6.13 | 0.84 |
+| 8 | 6.14 | 5.25 | 0.84 | 9 | 5.26 | 6.13 | 0.84 |
+| 10 | 6.14 | 5.25 | 0.84 | 11 | 5.26 | 6.13 | 0.84 |
+| 12 | 6.14 | 5.25 | 0.84 | 13 | 5.26 | 6.13 | 0.84 |
+| 14 | 6.14 | 5.25 | 0.84 | 15 | 5.44 | 6.21 | 0.93 |
+| 16 | 6.16 | 5.26 | 0.84 | 17 | 5.26 | 6.13 | 0.84 |
+| 18 | 6.14 | 5.25 | 0.84 | 19 | 5.26 | 6.13 | 0.84 |
+| 20 | 6.14 | 5.25 | 0.84 | 21 | 5.26 | 6.13 | 0.84 |
+| 22 | 6.14 | 5.25 | 0.84 | 23 | 5.26 | 6.13 | 0.84 |
+| 24 | 6.14 | 5.25 | 0.84 | 25 | 5.26 | 6.13 | 0.84 |
+| 26 | 6.14 | 5.25 | 0.84 | 27 | 5.26 | 6.13 | 0.84 |
+| 28 | 6.14 | 5.25 | 0.84 | 29 | 5.26 | 6.13 | 0.84 |
+| 30 | 6.14 | 5.25 | 0.84 | 31 | 5.90 | 6.23 | 1.16 |
 
 The turn links are p15 and n15, and the closing links p31 and n31. On an ordinary outp rail the largest neighbours are vss (2.42 fF), n4 (0.84 fF), vdd (0.76 fF), hp (0.32 fF) and a rail of the other row (0.22 fF).
 
@@ -70,4 +80,4 @@ The turn and closing links rise on Metal3 inside the end slices at 0.35 and 0.95
 
 With link_n in the gap, the riser of every outn turn was 8.7 um long. Bringing link_n down beside link_p on another layer shortened it to 3.2 um and cost each outn rail 0.65 fF. Splitting each riser at the rows' boundary, so that the two risers of an end never run side by side on one layer, took a further 0.08 to 0.19 fF off every turn and closing link.
 
-p31 stays 0.1 fF above the aim of 0.5 fF. Every other link feeds outn to inp, but at the closing link outn of cell 31 feeds inn of cell 0, so p31 carries the stretch of link_p that runs beside the vss rail, while n31 carries the lighter stretch of link_n. Raising both links made every ordinary rail lighter and the ring faster, but left p31 at 0.56 fF over its ordinary rail. The links stay at 1.0 and 1.6 um. At about 2.7 ps of delay per fF on a rail, the 0.6 fF on p31 moves one bin by about 0.03 LSB.
+At the final sizes p15 is 0.18 fF, n15 0.07 fF, p31 0.64 fF and n31 0.09 fF above an ordinary rail of the same output. p31 stays 0.14 fF above the aim of 0.5 fF. Every other link feeds outn to inp, but at the closing link outn of cell 31 feeds inn of cell 0, so p31 carries the stretch of link_p that runs beside the vss rail, while n31 carries the lighter stretch of link_n. Raising both links made every ordinary rail lighter and the ring faster, but left p31 at 0.56 fF over its ordinary rail. The links stay at 1.0 and 1.6 um. At about 2.7 ps of delay per fF on a rail, the 0.6 fF on p31 moves one bin by about 0.03 LSB.
