@@ -17,7 +17,7 @@ xarm_drive0 arm_b arm_core vdd_core vss tdc_buf
 xarm_drive1 arm_b arm_core vdd_core vss tdc_buf
 xarm_drive2 arm_b arm_core vdd_core vss tdc_buf
 xarm_drive3 arm_b arm_core vdd_core vss tdc_buf
-cw_arm_core arm_core vss 50f $ 330 um
+cw_arm_core arm_core vss 44f $ 292 um
 
 * LAUNCH GATING
 * start is held by arm, so the ring and the XOR stay quiet from arm falling until start falls.

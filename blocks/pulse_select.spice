@@ -17,19 +17,19 @@ xpre_leaf enable_pre enable_pre_b vdd vss tdc_leaf
 xtrunk0 enable_pre_b tdc_enable vdd vss tdc_buf
 xtrunk1 enable_pre_b tdc_enable vdd vss tdc_buf
 cw_pre enable_pre_b vss 2f
-cw_trunk tdc_enable vss 70f $ 470 um, from the logic column along both strips to the four branch buffers
+cw_trunk tdc_enable vss 60f $ 400 um, from the logic column along both strips to the four branch buffers
 
 * BRANCHES
 * Each branch feeds eight neighbouring cells from the middle of its quarter row, and every branch
 * and leaf carries the same wire. The leaves' wires are with the core's other wires to the tdc block.
 xbranch0 tdc_enable branch_b0 vdd vss tdc_buf
-cw_branch0 branch_b0 vss 16.5f $ 110 um
+cw_branch0 branch_b0 vss 14.3f $ 95 um
 xbranch1 tdc_enable branch_b1 vdd vss tdc_buf
-cw_branch1 branch_b1 vss 16.5f $ 110 um
+cw_branch1 branch_b1 vss 14.3f $ 95 um
 xbranch2 tdc_enable branch_b2 vdd vss tdc_buf
-cw_branch2 branch_b2 vss 16.5f $ 110 um
+cw_branch2 branch_b2 vss 14.3f $ 95 um
 xbranch3 tdc_enable branch_b3 vdd vss tdc_buf
-cw_branch3 branch_b3 vss 16.5f $ 110 um
+cw_branch3 branch_b3 vss 14.3f $ 95 um
 
 * LEAVES
 xleaf0 branch_b0 en0 vdd vss tdc_leaf

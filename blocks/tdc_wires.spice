@@ -11,44 +11,44 @@
 
 * ENABLE LEAVES
 * From each leaf buffer in the strip above its slice down to the enable track of the cell.
-cw_en0 en0 vss 3.3f $ 22 um
-cw_en1 en1 vss 3.3f $ 22 um
-cw_en2 en2 vss 3.3f $ 22 um
-cw_en3 en3 vss 3.3f $ 22 um
-cw_en4 en4 vss 3.3f $ 22 um
-cw_en5 en5 vss 3.3f $ 22 um
-cw_en6 en6 vss 3.3f $ 22 um
-cw_en7 en7 vss 3.3f $ 22 um
-cw_en8 en8 vss 3.3f $ 22 um
-cw_en9 en9 vss 3.3f $ 22 um
-cw_en10 en10 vss 3.3f $ 22 um
-cw_en11 en11 vss 3.3f $ 22 um
-cw_en12 en12 vss 3.3f $ 22 um
-cw_en13 en13 vss 3.3f $ 22 um
-cw_en14 en14 vss 3.3f $ 22 um
-cw_en15 en15 vss 3.3f $ 22 um
-cw_en16 en16 vss 3.3f $ 22 um
-cw_en17 en17 vss 3.3f $ 22 um
-cw_en18 en18 vss 3.3f $ 22 um
-cw_en19 en19 vss 3.3f $ 22 um
-cw_en20 en20 vss 3.3f $ 22 um
-cw_en21 en21 vss 3.3f $ 22 um
-cw_en22 en22 vss 3.3f $ 22 um
-cw_en23 en23 vss 3.3f $ 22 um
-cw_en24 en24 vss 3.3f $ 22 um
-cw_en25 en25 vss 3.3f $ 22 um
-cw_en26 en26 vss 3.3f $ 22 um
-cw_en27 en27 vss 3.3f $ 22 um
-cw_en28 en28 vss 3.3f $ 22 um
-cw_en29 en29 vss 3.3f $ 22 um
-cw_en30 en30 vss 3.3f $ 22 um
-cw_en31 en31 vss 3.3f $ 22 um
+cw_en0 en0 vss 3f $ 20 um
+cw_en1 en1 vss 3f $ 20 um
+cw_en2 en2 vss 3f $ 20 um
+cw_en3 en3 vss 3f $ 20 um
+cw_en4 en4 vss 3f $ 20 um
+cw_en5 en5 vss 3f $ 20 um
+cw_en6 en6 vss 3f $ 20 um
+cw_en7 en7 vss 3f $ 20 um
+cw_en8 en8 vss 3f $ 20 um
+cw_en9 en9 vss 3f $ 20 um
+cw_en10 en10 vss 3f $ 20 um
+cw_en11 en11 vss 3f $ 20 um
+cw_en12 en12 vss 3f $ 20 um
+cw_en13 en13 vss 3f $ 20 um
+cw_en14 en14 vss 3f $ 20 um
+cw_en15 en15 vss 3f $ 20 um
+cw_en16 en16 vss 3f $ 20 um
+cw_en17 en17 vss 3f $ 20 um
+cw_en18 en18 vss 3f $ 20 um
+cw_en19 en19 vss 3f $ 20 um
+cw_en20 en20 vss 3f $ 20 um
+cw_en21 en21 vss 3f $ 20 um
+cw_en22 en22 vss 3f $ 20 um
+cw_en23 en23 vss 3f $ 20 um
+cw_en24 en24 vss 3f $ 20 um
+cw_en25 en25 vss 3f $ 20 um
+cw_en26 en26 vss 3f $ 20 um
+cw_en27 en27 vss 3f $ 20 um
+cw_en28 en28 vss 3f $ 20 um
+cw_en29 en29 vss 3f $ 20 um
+cw_en30 en30 vss 3f $ 20 um
+cw_en31 en31 vss 3f $ 20 um
 
 * STROBE AND COUNTER CLOCKS
-cw_strobe0 strobe0 vss 3.8f $ 25 um, from the strobe tree at the left end to the upper channel
-cw_strobe1 strobe1 vss 3.8f $ 25 um, to the lower channel
-cw_clka clka vss 6f $ 40 um, from the clock inverter of cell 0 to counter A in the logic column
-cw_clkb clkb vss 6.3f $ 42 um, from the clock inverter of cell 16 to counter B past the right end
+cw_strobe0 strobe0 vss 3.5f $ 23 um, from the strobe tree at the left end to the upper channel
+cw_strobe1 strobe1 vss 3.5f $ 23 um, to the lower channel
+cw_clka clka vss 6.3f $ 42 um, from the clock inverter of cell 0 to counter A in the logic column
+cw_clkb clkb vss 5.9f $ 39 um, from the clock inverter of cell 16 to counter B past the right end
 
 * PHASE OUTPUTS
 * From the q pins on the block's long edges across the strips to the core's edge.
