@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings R1 to R8 are the faults listed in the Design review of the architecture, S1 and S2 come from a second reading of the plan, F1 to F8 and N1 to N6 from the readings of the first cut and of the changed plan, and D5 to E3 from the readings of the drawn core and the plan after it. Each is stated here in the project's own words with its failing case, its fix in the built design, and the test or run that covers it. Where the test is not in yet, the pending row that says so is named.
+Findings R1 to R8 are the faults listed in the Design review of the architecture, S1 and S2 come from a second reading of the plan, F1 to F8 and N1 to N6 from the readings of the first cut and of the changed plan, and D1 to E3 from the readings of the drawn core and the plan after it. Each is stated here in the project's own words with its failing case, its fix in the built design, and the test or run that covers it. Where the test is not in yet, the pending row that says so is named.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
    * - R7
      - A 2 ps skew budget does not hold under mismatch, and the cells freeze on tdc_enable, so its skew sets the bins while the first DNL bench timed the strobe.
      - moderate
-     - tdc_enable skew is budgeted at 3 sigma within 0.1 LSB at the fast corner, and the DNL bench times each crossing against that cell's own tdc_enable arrival.
-     - dnl bench, 30 samples at every corner. Its bin arithmetic is run on ideal rails with known bins and a late enable in tests/test_dnl_arithmetic.py.
+     - tdc_enable skew is budgeted at 3 sigma within 0.1 LSB at the fast corner, and the DNL bench times each crossing against the fall of that cell's own tdc_enable, on which the cell freezes (D3).
+     - dnl bench, 30 samples at every corner. Its bin arithmetic is run on ideal rails with known bins and late enable edges in tests/test_dnl_arithmetic.py.
    * - R8
      - Counter B on cell 16 rises only a quarter period after counter A, which leaves the decoder one code of margin.
      - moderate
@@ -65,13 +65,13 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
    * - F1
      - The CI run cost about 430 CPU-minutes, 54 minutes on 8 cores and about 215 on 2, before the extracted blocks, the model, the flow and the faults were in.
      - serious
-     - Each conversion run starts arm on the first clk edge, stops at the capture and bounds the idle step at 5 ns. The toggle flip-flop of the 29 counter stages has 22 devices in place of 28. The dnl run times two laps at the step that its convergence run allows, and resolution comes from block runs.
+     - Each conversion run starts arm on the first clk edge, stops at the capture and bounds the idle step at 5 ns. The toggle flip-flop of the counter stages has 22 devices in place of 28, and the coarse counters are 9 bits wide (D11). The dnl run times two laps at the step that its convergence run allows, and resolution comes from block runs.
      - The CPU-minutes of every bench from the last whole CI run, in doc/runs.md, against the budget of 240.
    * - F2
      - The truncation-controlled step of the whole-circuit runs stretches the TDC LSB by about 7 % and the lap by about 1.6 %, so raw codes are about 5 % low, and a resolution from two whole conversions is pessimistic by as much.
      - serious
      - Function runs keep the cheap step and state its measured scale error. Figure runs use a step within 0.5 % (W at 10 ps, the LSB at 5 ps). The calibration works on code / code25, where a uniform scale cancels.
-     - ``make convergence`` at typical and slow, 25 and 100 C, against a 2.5 ps gear step (doc/runs.md). The resolution bench takes W and the LSB from figure runs at 15 and 35 C.
+     - ``make convergence`` at typical and slow, 25 and 100 C, against a 2.5 ps gear step (doc/runs.md). The resolution bench takes W and the LSB from figure runs 10 C either side of the corner's temperature (D10).
    * - F3
      - Start to a registered raw code was t_done plus the synchroniser, a decode state and the captured flag, about 510 ns at the slow corner and 100 C.
      - moderate
@@ -132,11 +132,41 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - moderate
      - The calibrated-error row holds at 1.2 V as specified, and the generator prints the error at 1.08 and 1.32 V for the datasheet.
      - scripts/calibration_constants.py prints the model's error at every corner at 1.08, 1.2 and 1.32 V (doc/runs.md). The datasheet is pending (``datasheet``).
+   * - D1
+     - The wiring between the drawn blocks was modelled nowhere. The rails ran about 43 to 54 um from each TDC cell to its latch, clka and clkb had no load, and the enable leaves 2 fF on branches that span 124 um. 5 fF more on every rail moved the TDC period from 4.44 to 5.30 ns, which would have put the fast resolution near 0.52 to 0.58 C against 0.5.
+     - serious
+     - The TDC ring and its latches are one drawn block of slices, tdc, so every rail's path to its latch is extracted. Every net between a drawn block and a schematic block carries its floorplan length at 0.15 fF/um, in the subcircuits tdc_wires and sense_wires that the core and the block decks share (note on the wires between the drawn and the schematic blocks).
+     - The resolution bench and tdc_dnl on the new block with those loads, in the whole CI run (doc/runs.md).
+   * - D2
+     - The TDC cell's PMOS devices shared no diffusion, so the slice was 15.51 um wide and each rail carried about 13 fF of its own wiring against 8.6 fF of gates. The drawn LSB was 74 ps against 43 ps on the schematic.
+     - serious
+     - The TDC slice is drawn from Magic's layers at the latch pitch, 13.42 x 9.20 um, with the header and both input PMOS on one strip and the footer and both input NMOS on another. Each rail carries 5.3 to 6.2 fF with its drop to the latch. The strips were then narrowed to put the period at 3.76 ns at tt (LSB 59 ps), inside the budget of 62 ps and not beyond it, since a faster ring costs time points in every conversion.
+     - Row ring_period of signoff/tdc.toml (at most 3.97 ns), the rail loads by cell in the note on shared diffusion in the TDC slice, and the resolution bench.
+   * - D3
+     - The dnl run timed each crossing against the rise of that cell's enable, but the cells freeze on its fall. With cell 7's enable falling 15 ps late and rising on time, it printed a worst bin of 0.0 where the true bins are 25 and 55 ps at a 40 ps LSB.
+     - serious
+     - Each crossing is timed against the fall of its own cell's enable, and the freeze check uses the same falls.
+     - tests/test_dnl_arithmetic.py gives 0.375 LSB on that case and 0.0 with the rise alone late, and tdc_dnl at every corner and sample.
+   * - D4
+     - The wide-line spacing measure judged each edge pair's run alone, so a neighbour that jogs (0.21 then 0.19 um from a 0.5 um Metal1 line, 0.9 um each; 0.23 then 0.22 um on Metal3, 0.6 um each) passed although its run beside the wide line is over 1 um.
+     - serious
+     - The stretches of wide-line edge that face a neighbour closer than the rule are joined along the edge before the run is measured.
+     - Both jogged cases and a control case that steps out to the rule, in tests/test_layout_rules.py.
    * - D5
      - On a fresh clone ``make typical MODE=fast TEMP=25`` stopped at once, because the simulation targets did not build the layout whose extraction they simulate.
      - serious
      - Every simulating target depends on the cell netlists, the co-simulated logic and the layout.
      - tests/test_make_prerequisites.py runs ``make -n`` of each simulating target in a fresh clone of HEAD. The run of ``make typical`` on a fresh clone with an empty HOME is in doc/runs.md.
+   * - D6
+     - The supply bench took the TDC LSB from the dnl deck, whose 20 ps trapezoidal step reads it 0.2 to 1.2 % long, stepped to 1.02 V at the slow corner and 1.38 V at the fast one, and printed the magnitude.
+     - moderate
+     - The lap and the LSB come from figure runs (the model's lap run and the resolution bench's TDC run) at two supplies inside 1.08 to 1.32 V and at the temperature +- 5 C, and the figure keeps its sign.
+     - The supply bench at five corners in the whole CI run, and tests/test_bench.py for the points and the sign.
+   * - D7
+     - The dummy slices stood across a 3.3 um turn lane, so no end cell had an abutting neighbour, and the latch bank had no dummies. The end cells also carried the turn loads (13.4 to 16.3 fF against 12.1 and 13.8).
+     - moderate
+     - Dummy slices, each a dummy TDC cell with a dummy latch, abut both ends of both rows, and the turn and closing links rise inside the end slices. p15, n15 and n31 lie within 0.18 fF of an ordinary rail of their kind and p31 0.64 fF above (the aim was 0.5 fF, three drawings tried).
+     - The rail loads by cell in the note on shared diffusion in the TDC slice, and tdc_dnl.
    * - D8
      - The supplies of sense_ring were single 0.2 um Metal3 tracks, about 93 ohm from end to end, while the TDC draws 0.55 mA on average. Each ohm that the ring shares with the TDC costs 0.09 to 0.19 C, and capacitance-only extraction shows none of it.
      - moderate
@@ -147,11 +177,16 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - low
      - Literal phase words with codes worked out by hand.
      - tests/test_decode.py, 18 literal words in both counters' windows and at their edges, on the Python and RTL decoders.
+   * - D10
+     - The resolution bench ran at 15 and 35 C whatever the corner's temperature, the width run left out the core's loads on launch, stop and sensepulse and the reference gate's input on launch, and the charge into the core's clk pin was counted nowhere.
+     - low
+     - Figure points 10 C either side of the corner's temperature, the core's loads in the lap and width runs through the shared wire subcircuits, and the clk buffer on its own source in the power deck, its charge printed beside the core's.
+     - The resolution and power benches, and tests/test_bench.py.
    * - D11
-     - A whole conversion costs one time point per TDC transition, so the CPU of the whole run cannot reach the budget with every row in.
+     - A whole conversion costs one time point per TDC transition, so the CPU of the whole run cannot reach the budget with every row in, and a faster TDC costs more.
      - moderate
-     - cpu_budget stays pending with its analysis, and no bench adds a whole conversion beyond its rows.
-     - The CPU table of the last whole CI run in doc/runs.md.
+     - cpu_budget stays pending with its analysis, no bench adds a whole conversion beyond its rows, the TDC is sized for its LSB budget and not beyond, the dnl run times one lap and the first nine cells of the next, and both coarse counters are 9 bits wide (twice the largest converged count of about 233 at a 55 ps LSB).
+     - ``make dnl_step`` (the one-lap run against a 1 ps gear run at typical, fast and ff with 1.32 V and 0 C), tests/test_decode.py and the logic bench at 9 bits, and the CPU table of the last whole CI run in doc/runs.md.
    * - E1
      - The model's block runs at figure steps were left out of the run cost, and five corners of lap, W and LSB runs could cost 32 to 63 CPU-minutes.
      - serious

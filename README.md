@@ -11,14 +11,14 @@ A start edge launches a NAND-gated ring of long-channel sg13_lv inverters, and a
               └──── stop (16 or 128 laps) ─────────┘                             ├─► pulse_select ─► tdc_enable
  clk ──► ref_gate (one clk period when ref = 1) ─► reference pulse ───────────────┘          │
                                                                                             ▼
-              counter A (cell 0) ◄─ tdc_ring, 32 pseudo-differential cells ─► latch_bank, 32 sense-amplifier latches
+              counter A (cell 0) ◄─ tdc: 32 slices, each a pseudo-differential cell and its sense-amplifier latch
               counter B (cell 16) ◄─┘                                                       │
  core outputs: count_a[8:0], count_b[8:0], phase[31:0], done ─► controller: sequencer, decoder, calibration, timer
 ```
 
 ## Results
 
-sense_ring, tdc_ring and latch_bank are drawn in Magic and every bench simulates them extracted (capacitance only). The other blocks and the leaf cells stay schematic with estimated wire loads. Figures marked "signoff sim" come from `signoff sim signoff/thermometer.toml BENCH --corner CORNER` on that design, unless the row says schematic. The table of the last whole CI run, with its CPU time per bench, is in doc/runs.md.
+sense_ring and the tdc block (the TDC ring with its latches) are drawn in Magic and every bench simulates them extracted (capacitance only). The other blocks and the leaf cells stay schematic, and every net between them and the drawn blocks carries its length in the floorplan at 0.15 fF/um (doc/notes/floorplan_wires.md). Figures marked "signoff sim" come from `signoff sim signoff/thermometer.toml BENCH --corner CORNER` on that design, unless the row says schematic. The table of the last whole CI run, with its CPU time per bench, is in doc/runs.md.
 
 The whole-circuit decks use the truncation-controlled step. `make convergence` showed that on the drawn design it reads codes 2.1 to 3.0 % low at typical and slow against a 2.5 ps gear step, and not uniformly: the relative code at 100 C reads 3.3 C high at slow. Every raw code and conversion time below carries that error. Resolution, the LSB, W and the model's parameters come from block runs within 0.4 % of converged steps.
 
@@ -75,13 +75,14 @@ It prepares the corner's netlists with `signoff sim` (bench model_blocks), so it
 | `make corners MODE=fast` | conversions at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V, at 0 to 100 C |
 | `make mc VDD=1.08` | 30 fixed-seed mismatch conversions at the slow corner and 0 C |
 | `make mc_fine`, extracted | three fine conversions with mismatch at ss, 1.08 V, each at 0 and 100 C |
-| `make freeze` | the freeze sweep of the TDC ring and latches at the five corners of the lock |
+| `make freeze` | the freeze sweep of the tdc block at typical, fast and ff with 1.32 V and 0 C |
+| `make dnl_step` | the dnl run's step and lap count against a 1 ps gear run at the same three corners |
 | `make slope` | fast and fine conversions at 25 and 100 C, their code-slope ratio, and the model's ratio from its block runs at the same temperatures |
 | `make convergence` | fast conversions at typical and slow, 25 and 100 C, at the function step and a 2.5 ps gear step |
-| `make crossings` | convert, reference and dnl runs, and each drawn block's own bench, at the crossings of the ranges beyond the locked corners |
+| `make crossings` | convert, reference, dnl and latch runs, and each drawn block's own bench, at the crossings of the ranges beyond the locked corners |
 | `make model MODE=fine CORNER=slow MODEL_VDD=1.08` | the model's block runs at one corner and its calibrated error from 0 to 100 C |
 | `make calibration` | the model at five corners and three supplies, and the calibration constants fitted at tt, ss and ff, 1.2 V |
-| `make layout` | the three drawn blocks into `build/layout` (Magic), and `make extract` their extracted netlists |
+| `make layout` | the two drawn blocks into `build/layout` (Magic), and `make extract` their extracted netlists |
 | `make rules` on the drawn GDS | the project's own LU.b and wide-line spacing measures on every drawn GDS |
 
 ## Layout of the repository
@@ -90,7 +91,7 @@ It prepares the corner's netlists with `signoff sim` (bench model_blocks), so it
 |---|---|
 | `cells/` | xschem leaf cells (sg13_lv devices only) |
 | `blocks/` | hand-written SPICE blocks and the core top |
-| `layout/` | the Magic Tcl drawing of sense_ring, tdc_ring and latch_bank, and the make rules for layout and rule measures |
+| `layout/` | the Magic Tcl drawing of sense_ring and the tdc block, and the make rules for layout and rule measures |
 | `benches/` | ngspice decks, the whole-circuit circuit and measures, the d_cosim wrapper |
 | `rtl/` | the controller in SystemVerilog: sequencer, decoder, calibration, timer, and the generated calibration constants |
 | `scripts/` | command benches (sweep, resolution, supply, slope, model, logic), the generator of the calibration constants, the freeze sweep and the power sum |

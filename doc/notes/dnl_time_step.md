@@ -45,3 +45,15 @@ The drawn ring is slower (LSB 52 to 119 ps against 31 to 43 ps on the schematic)
 | 30 ps trap | 0.0486, 0.0188, +1.36 %, 37 s | 0.0745, 0.0170, +1.36 %, 34 s | 0.0521, 0.0321, +2.75 %, 24 s | 0.1088, 0.0319, +2.75 %, 25 s | not run | not run | not run |
 
 The deck now runs at 20 ps with the trapezoidal rule (`.options method=trap` in the deck, over the gear of the configuration): the largest bin difference is 0.019 LSB at the fast corner, and a run costs 28 to 60 CPU-seconds against 47 to 98 at 10 ps gear. 25 ps trap holds 0.025 LSB and 25 ps gear 0.029 LSB, too close to 0.03 LSB to take. The freeze band of the deck was measured by `make freeze` at the 10 ps gear step before this change, and `make freeze` has not been run again at 20 ps trap.
+
+## On the tdc block, one lap
+
+The tdc block, with its shared-diffusion slice, has an LSB of 58 ps at typical and 38 to 41 ps at ff, about three quarters of what the 20 ps step was chosen on. The deck also gives every bin once from one lap and the first nine cells of the next, in place of the mean of two laps. `make dnl_step` (scripts/dnl_step.py) reran the dnl deck that `signoff sim signoff/thermometer.toml dnl` wrote at typical, at fast (ff, 1.32 V, 100 C) and at ff with 1.32 V and 0 C, with only the step, the integration method and the lap count changed, and compared the 64 bins with a 1 ps gear run over two laps. Each figure is the worst bin, the largest difference of any bin from the 1 ps run, the LSB and the ngspice CPU time of one run, with other runs beside it. Every run had no freeze error.
+
+| run | typical | fast | ff, 1.32 V, 0 C |
+|---|---|---|---|
+| 1 ps gear, two laps | 0.0292, 0, 57.48 ps, 408 s | 0.0299, 0, 40.86 ps, 294 s | 0.0292, 0, 38.40 ps, 280 s |
+| 20 ps trap, one lap | 0.0292, 0.0181, +1.09 %, 27 s | 0.0332, 0.0230, +2.12 %, 23 s | 0.0268, 0.0221, +2.42 %, 27 s |
+| 20 ps trap, two laps | 0.0289, 0.0225, +1.09 %, 34 s | 0.0301, 0.0096, +2.11 %, 29 s | 0.0264, 0.0061, +2.42 %, 31 s |
+
+The one-lap run stays within 0.023 LSB of the 1 ps run on every bin at all three corners, under the 0.03 LSB that the plan allows, and costs about 80 % of a two-lap run, so the deck keeps 20 ps trap on one lap. The LSB reads up to 2.4 % long at this step, which the bins, each taken over the run's own LSB, do not see.
