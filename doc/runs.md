@@ -107,6 +107,21 @@ The model takes its parameters from three short decks (benches/model_lap.sp, mod
 
 The LSB rows without a note time the period between the second and third clka rises. The decks keep a 20 ps trapezoidal step for the lap and W runs (W 0.12 % above the 2.5 ps gear run, and W - 16 lap 0.530 against 0.528 ns) and 10 ps for the LSB, which is within 0.15 % of the converged figure at typical and 0.3 % at ff with 1.32 V and 0 C, where the LSB is shortest. The lap and width runs start from the operating point with arm at 1 ns, which gives the same lap as the uic start with its 10 ns of settling and costs less. The LSB run times the period between the second and third clka falls, because the first period after the enable edge is 0.8 % short (note on the first TDC period of the model's LSB run). The offset W - 16 lap is 0.53 ns at typical, so the step's error on the lap, which is the same in both runs, moves the offset by less than 0.1 ns.
 
+### On the tdc block
+
+The tdc block's LSB is 58 ps at typical and 38 ps at ff with 1.32 V and 0 C, so the LSB run was checked again on the decks that `make calibration` wrote (build/runs/calibration, tdc and sense_ring extracted), with the period between the second and third clka rises, since clka is low after the reset. Each run was made by hand with ngspice, four at a time beside other runs.
+
+| deck | step | LSB | CPU |
+|---|---|---|---|
+| typical, 1.2 V, 25 C | 1 ps gear | 57.514 ps | |
+| typical, 1.2 V, 25 C | 10 ps trap | 57.667 ps (+0.27 %) | 40.1 s |
+| typical, 1.2 V, 25 C | 8 ps trap | 57.609 ps (+0.17 %) | 45.2 s |
+| ff, 1.32 V, 0 C | 1 ps gear | 38.420 ps | 193.8 s |
+| ff, 1.32 V, 0 C | 10 ps trap | 38.646 ps (+0.59 %) | 30.5 s |
+| ff, 1.32 V, 0 C | 8 ps trap | 38.562 ps (+0.37 %) | 35.9 s |
+
+At 10 ps the LSB read 0.59 % long at ff, 1.32 V, 0 C, over the 0.5 % that figure runs may take, so the LSB run now uses 8 ps, which holds 0.37 %.
+
 ## Model of the five corners at three supplies
 
 `make calibration` (`python3 scripts/calibration_constants.py`) ran the model's block runs (bench model_blocks, without .noise, drawn blocks extracted) at the five corners of the lock, each at 1.08, 1.2 and 1.32 V, 15 runs of 8 decks, with `signoff sim -j 2` beside `make convergence` and other runs on the 8 cores. It took 2,872 CPU-seconds and 9.6 minutes of wall time, about 191 CPU-seconds a corner. It fitted the slopes on tt, ss and ff at 1.2 V and wrote rtl/calibration_constants.svh and the recorded runs tests/cases/model_parameters.json. It printed:

@@ -47,3 +47,7 @@ The input was lowered in copies of benches/layout_latch_bank.sp, each run with `
 The smallest input that every latch resolves at tt, ss and ff is 10 mV, and ff sets it. The schematic itself misses 10 mV at tt and ff, so the offset that remains belongs to the circuit rather than to the wiring. Note that its output latch loads outp with a 1.26 um NMOS (xm19) and outn with a 0.84 um one (xm14).
 
 The bench and the row in signoff/latch_bank.toml now apply 20 mV, and `signoff run signoff/latch_bank.toml` passes with DRC and LVS clean. With the new latch, the dnl bench at typical (`signoff sim signoff/thermometer.toml dnl --corner typical --samples 0`, tdc_ring and latch_bank extracted) gave freeze_errors 0, worst_lsb 0.049 and t_lsb_ps 74.17.
+
+## In the tdc block
+
+Each latch now stands upside down on the row's outer side of its own TDC cell in the tdc block, so its vdd rail meets the cell's. Its inputs rise from xm2 and xm3 on Metal4 through the slice, at mirrored places, straight to the cell's output columns, and the vss shields beside the old bottom exits are gone with those exits. Strobe, arm and q leave through the outer edge to a channel beyond the latch. The 20 mV check moved with it into signoff/thermometer.toml as the project row latch_resolution on the extracted block at typical, slow and fast, with the rails of the disabled cells set by sources on the block's p and n pins. Every latch returned the right sign at all three corners (`signoff sim signoff/thermometer.toml latch_resolve --corner typical,slow,fast --samples 0`).
