@@ -208,8 +208,9 @@ let tree_ps = mean(arrival - trunk) * 1e12
 * switching cell running on after its enable falls. make freeze (the record of the freeze sweep)
 * found no cell that crossed before its own enable fall and then latched wrong or stood short of full
 * swing at the strobe, so the early side only covers the error of a crossing time at this step. A
-* cell that is switching at the fall crosses up to 290 ps after it at typical and latches the
-* flipped state, so the late side is 450 ps.
+* cell that is switching at the fall crosses after it and latches the flipped state: on the tdc
+* block up to 91 ps at typical, 63 ps at fast and 46 ps at ff with 1.32 V and 0 C, and on the
+* earlier drawn blocks up to 290 ps at typical. The late side is 450 ps.
 let band_early_lsb = 0.25
 let band_late_ps = 450
 let band_early = band_early_lsb * lsb
