@@ -65,7 +65,7 @@ python -m fundelaythermometer.model --mode fine --corner slow --vdd 1.08
 
 It prepares the corner's netlists with `signoff sim` (bench model_blocks), so it needs the same tools as the simulations. An unknown corner or mode, a supply outside 1.08 to 1.32 V, or a missing kit or ngspice ends it with one line of error.
 
-`make test` builds the cell netlists and the co-simulated logic, runs the Python and Icarus tests, then `signoff run` on every configuration in `signoff/`.
+`make test` builds the cell netlists and the co-simulated logic, runs the Python and Icarus tests, then `signoff run` on every configuration in `signoff/`. CI needs 4 cores: a whole run costs more than 300 CPU-minutes in its own runs, about an hour and a half on 4 cores against CI's limit of 120 minutes, and over two hours on 2 (doc/runs.md).
 
 | target | what it runs |
 |---|---|

@@ -64,7 +64,7 @@ Each figure is the sum of the C lines on the rail in the extracted tdc block wit
 | 28 | 6.14 | 5.25 | 0.84 | 29 | 5.26 | 6.13 | 0.84 |
 | 30 | 6.14 | 5.25 | 0.84 | 31 | 5.90 | 6.23 | 1.16 |
 
-The turn links are p15 and n15, and the closing links p31 and n31. On an ordinary outp rail the largest neighbours are vss (2.42 fF), n4 (0.84 fF), vdd (0.76 fF), hp (0.32 fF) and a rail of the other row (0.22 fF).
+The turn links are p15 and n15, and the closing links p31 and n31. With these loads the dnl deck's worst bin at typical without mismatch is 0.029 LSB in a 1 ps gear run (`make dnl_step`, note on the time step of the dnl deck), against 0.049 LSB on the generator slice. On an ordinary outp rail the largest neighbours are vss (2.42 fF), n4 (0.84 fF), vdd (0.76 fF), hp (0.32 fF) and a rail of the other row (0.22 fF).
 
 ## Turn and closing links
 
