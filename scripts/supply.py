@@ -8,10 +8,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from fundelaythermometer import bench  # noqa: E402
 
-# The reading is about 16 laps over the LSB, so the lap comes from the model's lap run (20 ps
-# trapezoidal, 0.12 % above a 2.5 ps gear step) and the LSB from the resolution bench's TDC run (5 ps
-# step, within 0.4 % of a 1 ps run). The pulse former's offset is left out, and a whole width run at
-# each point cost four times as much. The dnl deck's 20 ps step reads the LSB 0.2 to 1.2 % long.
+# The reading is about 16 laps over the LSB, so both come from the model's block runs: the lap at a
+# 20 ps trapezoidal step (0.12 % above a 2.5 ps gear step) and the LSB over one steady period at 8 ps
+# (0.17 to 0.37 % above a 1 ps gear step). The pulse former's offset is left out. The width run and
+# the resolution bench's two-period LSB run at 5 ps cost four times as much at every point, and the
+# dnl deck's 20 ps step reads the LSB up to 2.4 % long.
 STEP_V = 0.06
 STEP_C = 5.0
 SUPPLY_MIN_V = 1.08
@@ -33,7 +34,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     lap_body = (root / "benches/model_lap.sp").read_text()
-    lsb_body = (root / "benches/tdc_lsb.sp").read_text()
+    lsb_body = (root / "benches/model_lsb.sp").read_text()
 
     runs = points(vdd, temp)
     decks = {}

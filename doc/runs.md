@@ -124,42 +124,42 @@ At 10 ps the LSB read 0.59 % long at ff, 1.32 V, 0 C, over the 0.5 % that figure
 
 ## Model of the five corners at three supplies
 
-`make calibration` (`python3 scripts/calibration_constants.py`) ran the model's block runs (bench model_blocks, without .noise, drawn blocks extracted) at the five corners of the lock, each at 1.08, 1.2 and 1.32 V, 15 runs of 8 decks, with `signoff sim -j 2` beside `make convergence` and other runs on the 8 cores. It took 2,872 CPU-seconds and 9.6 minutes of wall time, about 191 CPU-seconds a corner. It fitted the slopes on tt, ss and ff at 1.2 V and wrote rtl/calibration_constants.svh and the recorded runs tests/cases/model_parameters.json. It printed:
+`make calibration` (`python3 scripts/calibration_constants.py`) ran the model's block runs (bench model_blocks, without .noise, tdc and sense_ring extracted, the LSB run at 8 ps) at the five corners of the lock, each at 1.08, 1.2 and 1.32 V, 15 runs of 8 decks, beside `make corners` and other runs on the 8 cores. It fitted the slopes on tt, ss and ff at 1.2 V and wrote rtl/calibration_constants.svh and the recorded runs tests/cases/model_parameters.json. It printed:
 
 ```
-reference codes: SS 1092, TT 1353, FF 1689
-thresholds: SS below 1222, FF above 1521
-slope FF fast below: 4382
-slope FF fast above: 4324
-slope FF fine below: 4352
-slope FF fine above: 4298
-slope SS fast below: 4872
-slope SS fast above: 4569
-slope SS fine below: 4816
-slope SS fine above: 4549
-slope TT fast below: 4476
-slope TT fast above: 4319
-slope TT fine below: 4432
-slope TT fine above: 4312
+reference codes: SS 1404, TT 1735, FF 2160
+thresholds: SS below 1569, FF above 1947
+slope FF fast below: 4415
+slope FF fast above: 4339
+slope FF fine below: 4361
+slope FF fine above: 4324
+slope SS fast below: 4857
+slope SS fast above: 4658
+slope SS fine below: 4852
+slope SS fine above: 4598
+slope TT fast below: 4490
+slope TT fast above: 4372
+slope TT fine below: 4458
+slope TT fine above: 4336
 corner   vdd    class  reference  fast worst C  fine worst C
-typical  1.08   SS          1071         12.0          11.7
-slow     1.08   SS           840          8.3           8.7
-fast     1.08   TT          1371          6.1           6.6
-sf       1.08   SS          1094          9.9          10.0
-fs       1.08   SS          1044         12.3          12.1
-typical  1.20   TT          1353          0.3           0.2
-slow     1.20   SS          1092          0.4           0.5
-fast     1.20   FF          1689          0.3           0.1
-sf       1.20   TT          1382          2.4           1.9
-fs       1.20   TT          1322          0.5           0.7
-typical  1.32   FF          1627          6.3           5.9
-slow     1.32   TT          1339         10.0           9.7
-fast     1.32   FF          1997          5.8           5.6
-sf       1.32   FF          1660          8.4           8.1
-fs       1.32   FF          1595          5.3           5.2
+typical  1.08   SS          1376         12.6          11.9
+slow     1.08   SS          1081          8.9           8.5
+fast     1.08   TT          1754          6.7           6.5
+sf       1.08   SS          1401         11.3          10.5
+fs       1.08   SS          1342         12.6          12.0
+typical  1.20   TT          1735          0.3           0.2
+slow     1.20   SS          1404          0.6           0.5
+fast     1.20   FF          2160          0.3           0.1
+sf       1.20   TT          1770          1.7           1.9
+fs       1.20   TT          1697          0.3           0.2
+typical  1.32   FF          2085          6.2           6.0
+slow     1.32   TT          1720         10.3          10.3
+fast     1.32   FF          2553          5.5           5.5
+sf       1.32   FF          2126          8.4           8.0
+fs       1.32   FF          2044          5.8           5.7
 ```
 
-At 1.2 V the calibrated error is 2.4 C at most (sf, fast), against 3.5 C. Away from 1.2 V the reference code crosses the class thresholds and the relative rise changes, so the readings move by 5.2 to 12.3 C. The calibrated-error row is specified at 1.2 V, and these figures are for the datasheet. The fine to fast code-slope ratio over 0 to 100 C lies between 8.000 and 8.017 at every corner and supply of this run (tests/test_model.py holds it within 0.3 %).
+At 1.2 V the calibrated error is 1.9 C at most (sf, fine), against 3.5 C. Away from 1.2 V the reference code crosses the class thresholds and the relative rise changes, so the readings move by 5.5 to 12.6 C. The calibrated-error row is specified at 1.2 V, and these figures are for the datasheet. The faster TDC raised every reference code by about 28 %, and the thresholds moved with the class codes.
 
 ## Newcomer run of make typical
 

@@ -30,3 +30,7 @@ At the slow corner and 1.08 V the pulse of the width run ends at 114 ns and the 
 | typical, width run with the core's loads | 1.14, 1.26 V | 79.6817, 68.7920 | 82.426, 67.028 | 987.02, 1009.51 | +221.35 | 14.7 min |
 
 The figure still misses the stretch limit of 10 C/V for the reason in the note on supply sensitivity. CPU is the user time of the whole `signoff sim` run. The figure runs cost about four times as much as the old decks at typical, most of it in the 5 ps LSB runs, and the five corners of a CI run will cost in proportion.
+
+## Cost
+
+At four times the cost of the old decks, the five corners of a CI run would have spent about 70 CPU-minutes on a stretch row. The bench now takes both figures from the model's block runs, which are figure runs as well: the lap over two laps of the sensing ring at a 20 ps trapezoidal step (0.12 % above a 2.5 ps gear step) and the LSB over one steady TDC period at 8 ps (0.17 % at typical and 0.37 % at ff with 1.32 V and 0 C above a 1 ps gear step, doc/runs.md). The ratio is then 16 laps over the LSB, without the pulse former's offset of about half a nanosecond, which moves little with supply.
