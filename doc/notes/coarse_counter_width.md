@@ -31,3 +31,7 @@ The 11-bit conversion ran on commit f9afde0, and every other check on the change
 Both conversions ran with sense_ring, tdc_ring and latch_bank extracted. The CPU-seconds of the make target include the extraction, and the machine carried a different load during each run. For a fairer comparison, both run decks that `signoff sim` wrote were run again by hand with ngspice side by side, each with its own co-simulated logic. The 11-bit deck took 187.1 CPU-seconds and the 9-bit deck 180.5, which is 3.5 % less, close to the 3.7 % of the transistors that were taken out.
 
 The decoder and logic cases that named the largest code of the 11-bit counters (130,944 = 64 × 2046) now name the largest code of the 9-bit counters, 32,640 = 64 × 510. The old code can no longer come from the core, and the logic bench refused it as outside its range. The decoder bench checks every flip count from the largest valid code up to the last one before counter A wraps, and all of them are flagged.
+
+## On the tdc block
+
+The tdc block's LSB is 42 ps at ff, 1.32 V, 100 C in a function run, so the fine codes there are the largest of the design. `signoff sim signoff/thermometer.toml convert_fine --corner fast --samples 0` (tdc and sense_ring extracted) converted with raw code 13,233, done in order, 566 ns from start to done and registered 800 ns after start. Both counters then hold 206, and twice that, 412, stays below the wrap at 512, so 9 bits hold on the new block.
