@@ -1,6 +1,6 @@
 # Runs outside CI
 
-These are the make targets and single runs that stay outside CI. Each section says which design it ran on. The sections under "Earlier runs" ran on the first cut (capture two edges later, 28-device toggle flip-flops, nothing drawn) and are kept as they printed.
+These are the make targets and single runs that stay outside CI. Each section says which design it ran on. The sections under "Runs on the two drawn TDC blocks" ran before the tdc block, and those under "Earlier runs" on the first cut (capture two edges later, 28-device toggle flip-flops, nothing drawn) and are kept as they printed.
 
 ## CPU time of the last whole CI run
 
@@ -29,7 +29,7 @@ The model bench runs ten times, because the calibrated-error row is judged at 1.
 
 ## Step convergence
 
-`make convergence` runs benches/convert_step.sp, the whole core driven by the bench without the controller, at the truncation-controlled step of the function runs (cheap) and at a 2.5 ps gear step (fine), at 0, 25 and 100 C, at typical and slow. The core outputs are decoded by the decoder's Python reference. It ran on the drawn design (three drawn blocks extracted) at nice 10, beside the model's runs on the 8 cores, in 71 minutes of wall time and 237 CPU-minutes. Each fine run cost 31 to 45 CPU-minutes, and each cheap run about 3.
+`make convergence` runs benches/convert_step.sp, the whole core driven by the bench without the controller, at the truncation-controlled step of the function runs (cheap) and at a 2.5 ps gear step (fine), at 0, 25 and 100 C, at typical and slow. The core outputs are decoded by the decoder's Python reference. It ran on the drawn design before the tdc block (tdc_ring and latch_bank drawn apart, generator slice, LSB 74 ps at tt, three drawn blocks extracted) and was not run again on the tdc block, at nice 10, beside the model's runs on the 8 cores, in 71 minutes of wall time and 237 CPU-minutes. Each fine run cost 31 to 45 CPU-minutes, and each cheap run about 3.
 
 | corner | temperature | step | code | start to done | lap | TDC LSB |
 |---|---|---|---|---|---|---|
@@ -174,15 +174,57 @@ Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_inv_1, tdc_leaf, tdc_buf, nand
 
 `signoff sim` says "met on the schematic" because the run was not a sign-off, and it names the leaf cells that have no layout. sense_ring, tdc_ring and latch_bank were extracted from their GDS in this run.
 
-## Fine and reference conversions at ss, 1.08 V, 100 C
+## Corners on the tdc block
+
+`make corners MODE=fast JOBS=6` ran once on the tdc block (shared-diffusion slice, LSB 59 ps at tt, tdc and sense_ring extracted, the wires of the floorplan in the netlists): one fast conversion at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V, and at 0 to 100 C, 75 runs beside `make calibration`, the freeze sweep and other runs on the 8 cores. 74 runs converted with done in order. The run at sf, 1.08 V, 75 C stopped at 242.16 ns with `Timestep too small`, 3 ns after its pulse had ended, while the lap counter, which runs on with the sensing ring until arm falls, toggled its first two stages (note on the time step too small). The code rises with temperature in every row, by 45 LSB at least between neighbouring temperatures, and lies from 962 to 1662. The longest conversion is 123.6 ns from start to done (ss, 1.08 V, 100 C), and the code is registered 300 ns after start, or 400 ns where start to done is just over one clk period. Each cell gives the raw code and start to done.
+
+| tt | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 1067, 85.8 ns | 1121, 91.3 ns | 1197, 96.7 ns | 1280, 102.3 ns | 1361, 107.9 ns |
+| 1.20 V | 1151, 72.4 ns | 1215, 77.2 ns | 1286, 82.2 ns | 1362, 87.2 ns | 1438, 92.4 ns |
+| 1.32 V | 1223, 63.1 ns | 1288, 67.4 ns | 1356, 71.9 ns | 1426, 76.5 ns | 1497, 81.3 ns |
+
+| ss | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 962, 98.9 ns | 1024, 105.1 ns | 1080, 111.4 ns | 1125, 117.6 ns | 1191, 123.6 ns |
+| 1.20 V | 1057, 81.9 ns | 1115, 87.3 ns | 1166, 92.9 ns | 1222, 98.5 ns | 1288, 104.1 ns |
+| 1.32 V | 1135, 70.4 ns | 1186, 75.2 ns | 1238, 80.1 ns | 1296, 85.2 ns | 1356, 90.4 ns |
+
+| ff | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 1190, 74.7 ns | 1280, 79.6 ns | 1362, 84.6 ns | 1445, 89.6 ns | 1529, 94.7 ns |
+| 1.20 V | 1278, 64.0 ns | 1359, 68.4 ns | 1443, 72.9 ns | 1525, 77.6 ns | 1606, 82.3 ns |
+| 1.32 V | 1350, 56.6 ns | 1425, 60.5 ns | 1504, 64.6 ns | 1582, 68.8 ns | 1662, 73.1 ns |
+
+| sf | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 1074, 85.3 ns | 1140, 90.5 ns | 1215, 95.8 ns | stopped, time step too small | 1366, 106.8 ns |
+| 1.20 V | 1166, 71.9 ns | 1232, 76.5 ns | 1305, 81.4 ns | 1378, 86.4 ns | 1452, 91.4 ns |
+| 1.32 V | 1241, 62.7 ns | 1306, 66.9 ns | 1372, 71.2 ns | 1443, 75.7 ns | 1515, 80.4 ns |
+
+| fs | 0 C | 25 C | 50 C | 75 C | 100 C |
+|---|---|---|---|---|---|
+| 1.08 V | 1055, 86.7 ns | 1119, 92.3 ns | 1189, 98.0 ns | 1263, 103.6 ns | 1340, 109.3 ns |
+| 1.20 V | 1139, 73.0 ns | 1208, 78.0 ns | 1280, 83.1 ns | 1351, 88.3 ns | 1424, 93.6 ns |
+| 1.32 V | 1212, 63.6 ns | 1279, 68.0 ns | 1347, 72.6 ns | 1417, 77.4 ns | 1487, 82.3 ns |
+
+## Fine conversion at ff, 1.32 V, 100 C
+
+`signoff sim signoff/thermometer.toml convert_fine --corner fast --samples 0` on the tdc block converted with raw code 13,233, done in order, 566.5 ns from start to done and registered 800 ns after start. The TDC runs fastest here, so this is the largest fine code of the design, and each coarse counter holds 206, under half of the 512 at which a 9-bit counter wraps.
+
+## Runs on the two drawn TDC blocks
+
+These runs were made before the TDC ring and its latches became one block, with the generator slice of the TDC ring (LSB 74 ps at tt) and the latch bank drawn apart, and are kept as they printed.
+
+### Fine and reference conversions at ss, 1.08 V, 100 C
 
 `signoff sim signoff/thermometer.toml convert_fine --corner slow --at temp=100` on the schematic, with the 3 us window: converted with code 11343, 831.97 ns from start to done and 1099.9 ns from start to capture, done in order. It cost 18.1 CPU-minutes.
 
-## Reference conversion at ss, 1.08 V, 100 C
+### Reference conversion at ss, 1.08 V, 100 C
 
 `signoff sim signoff/thermometer.toml convert_ref --corner slow --at temp=100`, with all three drawn blocks extracted: converted with code 777, 203.8 ns from start to done and 499.9 ns from start to capture, done in order. The first attempt was voided, because the deck's lap measure found no edge of the sensing ring, which stays off in a reference conversion. The lap now reads 0 there, and the bench lists those two measures as allowed to fail.
 
-## Mismatch at the slow corner
+### Mismatch at the slow corner
 
 `signoff sim signoff/thermometer.toml convert --corner slow --samples 30`, the run of the mismatch_converts row, with all three drawn blocks extracted, four drivers on arm_core and the first clk edge at 40 ns (doc/notes/arm_first_edge.md). It ran with the latch bank of the one-row generator, before the compact latch slice. Every sample converted with done in order. The same run with one driver on arm_core had stopped in samples 12 and 18 at 40.7 ns.
 
@@ -198,7 +240,7 @@ Start to done is just over one clk period here, so the synchronised done is capt
 
 The same row in the whole CI run of 9d98456, with the compact latch slice, converted in all 30 samples with codes 764 to 772 (sigma 2.25 LSB) and 100.26 to 101.04 ns from start to done.
 
-## Crossings of the ranges
+### Crossings of the ranges
 
 `make crossings` ran once on the present design (compact latch slice, four arm drivers, drawn blocks extracted). It runs the convert, reference and dnl decks of signoff/thermometer.toml and each drawn block's own bench at ss with 1.32 V and 0 C, ff with 1.08 V and 100 C, and ff with 1.32 V and 0 C, where the TDC and its counters run fastest. Every run passed. The design has no passive device, so a crossing of passives against transistors does not arise.
 
@@ -213,7 +255,7 @@ The same row in the whole CI run of 9d98456, with the compact latch slice, conve
 
 The fastest TDC gives the largest reference code, 1942, well inside the 17-bit raw code. The TDC ring's period at ff, 1.08 V, 100 C is 0.08 ns under its row's maximum.
 
-## Corners
+### Corners
 
 `make corners MODE=fast` ran whole on the present design (compact latch slice, four arm drivers, drawn blocks extracted): one fast conversion at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V, and at 0 to 100 C, 75 runs. It was run in parts, so its runs sit in four output folders. The three ff runs at 100 C were stopped with their process by mistake and run again alone. The fs runs were run again after the fix of the start edge (doc/notes/start_uic_glitch.md), with the same codes and the conversion times below; every other run is unaffected, because its start edge was found at 140.1 ns.
 
@@ -249,7 +291,7 @@ Every run converted with done in order. The code rises with temperature in every
 | 1.20 V | 908, 74.1 ns | 963, 79.2 ns | 1019, 84.4 ns | 1073, 89.9 ns | 1129, 95.3 ns |
 | 1.32 V | 965, 64.5 ns | 1019, 69.0 ns | 1074, 73.8 ns | 1129, 78.6 ns | 1183, 83.7 ns |
 
-## Fine conversions at the corners
+### Fine conversions at the corners
 
 Every run of `make corners MODE=fine` was made on the drawn design (compact latch slice, four arm drivers, drawn blocks extracted, commit 838f174): one fine conversion at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V, and at 0 to 100 C, 75 runs. The target makes them in one `signoff sim` call; here they were made as `signoff sim signoff/thermometer.toml convert_fine` with one corner, supply and temperature each, eight at a time, the ten marked * first. Every run converted with done in order and was registered within the 3 us window, at most 1200 ns after start. The codes lie from 6094 to 10493, and the code rises with temperature in every row, by 362 LSB at least between neighbouring temperatures. The longest conversion is 972.1 ns from start to done (ss, 1.08 V, 100 C), against 4 us. Each cell gives the raw code and start to done. The TDC ring's turn lanes were drawn three other ways afterwards and left as they were (note on the wiring load of the drawn TDC ring), so these runs are on the design that CI runs.
 
@@ -283,7 +325,7 @@ Every run of `make corners MODE=fine` was made on the drawn design (compact latc
 | 1.20 V | 7213, 572.1 ns | 7655, 612.0 ns | 8106, 653.1 ns | 8545, 695.6 ns | 8972, 739.0 ns |
 | 1.32 V | 7672, 498.2 ns | 8102, 533.8 ns | 8542, 570.9 ns | 8981, 609.0 ns | 9411, 648.0 ns |
 
-## Fine conversions with mismatch
+### Fine conversions with mismatch
 
 `make mc_fine` ran three fixed-seed mismatch samples of a fine conversion at ss, 1.08 V, at 0 C and at 100 C, on the present design. All six converted with done in order.
 
