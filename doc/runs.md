@@ -176,7 +176,7 @@ Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_inv_1, tdc_leaf, tdc_buf, nand
 
 ## Corners on the tdc block
 
-`make corners MODE=fast JOBS=6` ran once on the tdc block (shared-diffusion slice, LSB 59 ps at tt, tdc and sense_ring extracted, the wires of the floorplan in the netlists): one fast conversion at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V, and at 0 to 100 C, 75 runs beside `make calibration`, the freeze sweep and other runs on the 8 cores. 74 runs converted with done in order. The run at sf, 1.08 V, 75 C stopped at 242.16 ns with `Timestep too small`, 3 ns after its pulse had ended, while the lap counter, which runs on with the sensing ring until arm falls, toggled its first two stages (note on the time step too small). The code rises with temperature in every row, by 45 LSB at least between neighbouring temperatures, and lies from 962 to 1662. The longest conversion is 123.6 ns from start to done (ss, 1.08 V, 100 C), and the code is registered 300 ns after start, or 400 ns where start to done is just over one clk period. Each cell gives the raw code and start to done.
+`make corners MODE=fast JOBS=6` ran once on the tdc block (shared-diffusion slice, LSB 59 ps at tt, tdc and sense_ring extracted, the wires of the floorplan in the netlists): one fast conversion at tt, ss, ff, sf and fs, at 1.08, 1.2 and 1.32 V, and at 0 to 100 C, 75 runs beside `make calibration`, the freeze sweep and other runs on the 8 cores. 74 runs converted with done in order. The run at sf, 1.08 V, 75 C stopped at 242.16 ns with `Timestep too small`, 3 ns after its pulse had ended, while the lap counter, which runs on with the sensing ring until arm falls, toggled its first two stages. Its deck run again by hand with the truncation tolerance at 6 in place of 7 converted with raw code 1281, 100.9 ns from start to done, done in order (note on the time step too small). The code rises with temperature in every row, by 45 LSB at least between neighbouring temperatures, and lies from 962 to 1662. The longest conversion is 123.6 ns from start to done (ss, 1.08 V, 100 C), and the code is registered 300 ns after start, or 400 ns where start to done is just over one clk period. Each cell gives the raw code and start to done.
 
 | tt | 0 C | 25 C | 50 C | 75 C | 100 C |
 |---|---|---|---|---|---|
