@@ -212,6 +212,20 @@ Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_inv_1, tdc_leaf, tdc_buf, nand
 
 `signoff sim signoff/thermometer.toml convert_fine --corner fast --samples 0` on the tdc block converted with raw code 13,233, done in order, 566.5 ns from start to done and registered 800 ns after start. The TDC runs fastest here, so this is the largest fine code of the design, and each coarse counter holds 206, under half of the 512 at which a 9-bit counter wraps.
 
+## Mismatch at the slow corner on the tdc block
+
+`make mc VDD=1.08` (`signoff sim signoff/thermometer.toml convert --corner slow --samples 30 --at vdd=1.08`) ran once on the tdc block, the same 30 fixed-seed samples as the row mismatch_converts. Every sample converted with done in order.
+
+| figure | nominal | 30 samples |
+|---|---|---|
+| raw code | 962 | 956 to 969 (sigma 3.59 LSB) |
+| start to done | 98.95 ns | 98.50 to 99.37 ns |
+| start to capture | 299.93 ns | 299.92 to 299.93 ns |
+| lap in the circuit | 5.907 ns | 5.88 to 5.93 ns |
+| TDC LSB in the circuit | 99.18 ps | 98.61 to 99.61 ps |
+
+Start to done is now just under one clk period at the slow corner, so the code is registered 300 ns after start. The lap and the LSB are those of the function step, which reads them long (section on step convergence).
+
 ## Runs on the two drawn TDC blocks
 
 These runs were made before the TDC ring and its latches became one block, with the generator slice of the TDC ring (LSB 74 ps at tt) and the latch bank drawn apart, and are kept as they printed.
