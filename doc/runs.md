@@ -226,6 +226,21 @@ Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_inv_1, tdc_leaf, tdc_buf, nand
 
 Start to done is now just under one clk period at the slow corner, so the code is registered 300 ns after start. The lap and the LSB are those of the function step, which reads them long (section on step convergence).
 
+## Crossings of the ranges on the tdc block
+
+`make crossings` ran once on the tdc block (tdc and sense_ring extracted). It runs the convert, reference, dnl and latch decks of signoff/thermometer.toml and each drawn block's own bench at ss with 1.32 V and 0 C, ff with 1.08 V and 100 C, and ff with 1.32 V and 0 C, where the TDC and its counters run fastest. Every run passed, and the target ended with exit 0. The design has no passive device, so a crossing of passives against transistors does not arise.
+
+| run | ss, 1.32 V, 0 C | ff, 1.08 V, 100 C | ff, 1.32 V, 0 C |
+|---|---|---|---|
+| convert: code, start to done, start to capture | 1135, 70.4 ns, 300 ns | 1529, 94.7 ns, 300 ns | 1350, 56.6 ns, 300 ns |
+| convert_ref: code, start to done, start to capture | 1653, 202.4 ns, 500 ns | 1666, 202.8 ns, 500 ns | 2468, 201.9 ns, 500 ns |
+| dnl: worst bin, freeze errors, period | 0.028 LSB, 0, 3.68 ns | 0.028 LSB, 0, 3.71 ns | 0.027 LSB, 0, 2.52 ns |
+| latch_resolve, latches right at 20 mV | 32 | 32 | 32 |
+| sense_ring lap (3 to 7.5 ns) | 4.02 ns | 5.45 ns | 3.24 ns |
+| tdc ring period, all cells enabled (1 to 3.97 ns) | 3.71 ns | 3.77 ns | 2.51 ns |
+
+The fastest TDC gives the largest reference code, 2468, well inside the 17-bit raw code. The ring's period at ff, 1.08 V, 100 C is 0.20 ns under its row's maximum.
+
 ## Runs on the two drawn TDC blocks
 
 These runs were made before the TDC ring and its latches became one block, with the generator slice of the TDC ring (LSB 74 ps at tt) and the latch bank drawn apart, and are kept as they printed.
