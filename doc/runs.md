@@ -4,28 +4,29 @@ These are the make targets and single runs that stay outside CI. Each section sa
 
 ## CPU time of the last whole CI run
 
-A whole `.ci/run` of 2c6bf8f on a clean clone beside ../shared, with CI=true and an empty HOME, took 2,492 s (2,489 s from the start of the tests) on 8 cores, with nothing else running on the machine. pytest ran 542 tests with none failed, the three drawn-block configurations ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN with the lock compared and passed. Every row that is built was met with the drawn blocks extracted, except model_agreement (0.800, 4.207 and 2.718 C at typical, slow and fast, against 1.0 C), and the four planted faults were caught. The rows that are not met or not built are on the pending list. The stretch row supply_sensitivity printed 150 to 341 C/V, missed against 10, and the stretch row fine_noise printed 0.0061 to 0.0103 C (model), met against 0.05. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process on the machine).
+A whole `.ci/run` of cbdf0e8 on a clean clone beside ../shared, with CI=true and an empty HOME, took 2,767 s (2,764 s from the start of the tests) on 8 cores, with nothing else running on the machine. pytest ran 562 tests with none failed, the configurations of sense_ring and of the tdc block ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN with the lock compared and passed. Every row that is built was met with the drawn blocks extracted, except model_agreement (5.294, 8.030 and 2.935 C at typical, slow and fast, against 1.0 C), and the four planted faults were caught. The rows that are not met or not built are on the pending list. The stretch row supply_sensitivity printed +172 to +314 C/V, missed against 10, and the stretch row fine_noise printed 0.0063 to 0.0108 C (model), met against 0.05. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process on the machine), with the budget of each bench from the plan.
 
 | bench | ngspice runs | CPU-minutes | budget |
 |---|---|---|---|
-| convert | 35 | 97.7 | 100 |
-| dnl | 158 | 87.3 | 40 |
-| sweep, whole conversions | 19 | 52.9 | 52 |
-| sweep, model block runs | 18 | 8.0 | 8 |
-| model | 102 | 26.8 | 15 |
-| supply | 42 | 15.1 | 10 |
-| resolution | 4 | 5.8 | 5 |
-| power | 1 | 3.8 | 4 |
-| faults | 1 | 0.6 | 6 |
-| other ngspice | 35 | 4.7 | |
-| latch_bank, sense_ring, tdc_ring configurations | 7 | 1.7 | |
-| KLayout | | 0.7 | |
+| convert | 35 | 115.6 | 100 |
+| dnl | 156 | 68.8 | 40 |
+| sweep, whole conversions | 18 | 64.6 | 52 |
+| sweep, model block runs | 18 | 8.7 | 8 |
+| model | 102 | 34.2 | 15 |
+| supply | 43 | 19.1 | 10 |
+| resolution | 4 | 4.5 | 5 |
+| power | 1 | 4.8 | 4 |
+| faults | 1 | 0.5 | 6 |
+| latch_resolve | 3 | 1.2 | |
+| other ngspice | 38 | 5.9 | |
+| tdc and sense_ring configurations | 7 | 2.2 | |
+| KLayout | | 0.4 | |
 | logic (Icarus) | | 0.0 | |
-| total | 422 | 305.0 | 240 |
+| total | 426 | 330.4 | 240 |
 
-The monitor names a bench by the folder that a tool runs in. The row "other ngspice" holds the runs outside the configuration's bench folders: the model's block runs of the planted lap-counter fault and of its clean run, which `signoff` makes in copies of the project, and the tests. The fault row holds the dnl run of the freeze fault. No bench added a whole conversion: the sweep's nineteenth ngspice run is a model block run that the monitor counted under the whole conversions, and the model takes its figures from block runs alone.
+The monitor names a bench by the folder that a tool runs in. The row "other ngspice" holds the runs outside the configuration's bench folders: the model's block runs of the planted lap-counter fault and of its clean run, which `signoff` makes in copies of the project, and the tests. The fault row holds the dnl run of the freeze fault.
 
-The model bench runs ten times, because the calibrated-error row is judged at 1.2 V at every corner: typical, sf and fs run twice at the same supply, and slow and fast once more at 1.2 V. Each run makes eight block runs and two .noise runs, 2.1 to 3.4 CPU-minutes, so five corners alone would cost about 14 CPU-minutes and the ten cost 26.8. The CI's own runs cost 1.3 times the budget (pending cpu_budget, doc/notes/run_cost.md). The run before it, of 439c904 with the same benches, cost 310.1 CPU-minutes (model 31.6), and the run of 8a8e235 before the model spent 335.1 with outside runs sharing the machine, so its convert and dnl lines (123.5 and 116.5) read higher.
+Against the run of 2c6bf8f (305.0 CPU-minutes) the tdc block moved three lines. The TDC's LSB fell from 74 to 59 ps, so every whole conversion simulates about a quarter more TDC transitions, and convert and the sweep's conversions rose from 97.7 and 52.9 to 115.6 and 64.6. The dnl run now times one lap and the first nine cells of the next, and dnl fell from 87.3 to 68.8. The model bench rose from 26.8 to 34.2 with the faster ring and the 8 ps step of its LSB run. The supply bench takes its figures from the model's block runs, about a quarter of what whole width runs and two-period LSB runs at 5 ps would have cost. The CI's own runs cost 1.38 times the budget (pending cpu_budget, doc/notes/run_cost.md).
 
 ## Step convergence
 

@@ -21,3 +21,7 @@ The model agrees with the whole circuit once the whole circuit is run at a conve
 ## Where it stands
 
 The model holds the converged whole circuit to 0.2 C, so the row's gap is the accuracy of the function runs, not the model. A step that holds the relative code within 0.2 C costs 2.5 to 3.5 times a function run on the core alone and far more with the controller's capture, and the sweep's 18 conversions already cost 62 CPU-minutes of the 240. The row stays on the pending list as unmet, with the sweep's figure from the whole CI run.
+
+## On the tdc block
+
+In the whole CI run of cbdf0e8, on the tdc block with its LSB of 59 ps, the sweep read 5.294 C at typical, 8.030 C at slow and 2.935 C at fast against 1.0 C. At typical the transistors read 1.35 C at 0 C and 105.24 C at 100 C where the model reads 0.18 and 99.95 C, and the function runs' reference codes were 6 to 9 % below the model's (1630, 985 and 2436 against 1735, 1081 and 2553), so both the scale and the relative rise of the function step moved further from the converged figures. The TDC now makes about a quarter more transitions in a conversion, each under the truncation-controlled step. `make convergence` has not been run on the tdc block, so whether the model still holds the 2.5 ps gear runs of the whole core within 0.21 C there is not shown. The row stays unmet with these figures.

@@ -13,6 +13,7 @@ A fast conversion of the core takes about 2,000 accepted time points while the r
 3. Block runs for figures. The resolution bench takes W and the LSB from four block runs in about 4 CPU-minutes instead of two whole conversions, and the dnl run times two laps instead of three.
 4. A coarser dnl step on the drawn ring. The extracted ring's LSB is 52 to 119 ps, so the convergence of the dnl deck was run again against 1 ps gear runs at all five corners. 20 ps with the trapezoidal rule keeps every bin within 0.019 LSB of them, and a run costs 28 to 60 CPU-seconds against 47 to 98 at 10 ps gear (note on the time step of the dnl deck). The supply bench, whose TDC runs are the dnl deck, gains the same.
 5. Integration settings of the whole conversion, tried and not taken. `rusage all` on the typical convert deck with the drawn blocks extracted gave 1,560 accepted and 233 rejected time points and 9,469 Newton iterations, 90 % of the 200 s in the device load, with about 1,250 of the points in the 80 ns that the rings run. The trapezoidal rule took 1,011 accepted and 278 rejected points but 9,259 iterations, so it cost the same, and its code was 898 against 976, a larger scale error. reltol 2e-3, with gear or trap, stopped on a time step too small. Each was one run with ngspice alone on a copy of the run deck that `signoff sim` wrote, with the fine conversions sharing the cores.
+6. Shorter runs on the tdc block. The dnl run times one lap and the first nine cells of the next, within 0.023 LSB of a 1 ps gear run on every bin at typical, fast and ff with 1.32 V and 0 C, at about 80 % of a two-lap run (note on the time step of the dnl deck). Both coarse counters are 9 bits wide, twice the largest converged count, which takes 88 devices out of every whole conversion (3.5 % of a typical run, note on the width of the coarse counters). The supply bench takes the lap and the LSB from the model's block runs. The TDC itself is sized for its LSB budget of 62 ps and not beyond (59 ps at tt), because each transition of the ring costs about one accepted time point in every whole conversion.
 
 ## Where the time goes
 
@@ -20,4 +21,4 @@ A fast conversion of the core takes about 2,000 accepted time points while the r
 
 ## Where it stands
 
-In the whole CI run of 8a8e235 the CI's own runs cost 335.1 CPU-minutes against 240: the whole conversions 185.7 (convert 123.5, sweep 62.2), the dnl runs 116.5 and the supply runs 17.5 (doc/runs.md). A whole conversion costs 2 to 3.5 CPU-minutes, against 3 asked for. The remaining levers are fewer devices: a counter stage smaller than the 22-device toggle flip-flop (29 stages), a latch with fewer than 21 devices (32 latches, half the devices of a dnl run), and none is in yet. The row stays on the pending list as cpu_budget.
+In the whole CI run of cbdf0e8 the CI's own runs cost 330.4 CPU-minutes against 240: the whole conversions 180.2 (convert 115.6, sweep 64.6), the dnl runs 68.8, the model bench 34.2 and the supply runs 19.1 (doc/runs.md). The faster TDC of the tdc block put about a quarter more transitions into every whole conversion, which the one-lap dnl run and the narrower counters only partly paid back. The remaining levers are fewer devices, a latch with fewer than 21 devices (32 latches, half the devices of a dnl run) or a counter stage smaller than the 22-device toggle flip-flop, and none is in yet. The row stays on the pending list as cpu_budget.
