@@ -136,7 +136,7 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - The wiring between the drawn blocks was modelled nowhere. The rails ran about 43 to 54 um from each TDC cell to its latch, clka and clkb had no load, and the enable leaves 2 fF on branches that span 124 um. 5 fF more on every rail moved the TDC period from 4.44 to 5.30 ns, which would have put the fast resolution near 0.52 to 0.58 C against 0.5.
      - serious
      - The TDC ring and its latches are one drawn block of slices, tdc, so every rail's path to its latch is extracted. Every net between a drawn block and a schematic block carries its floorplan length at 0.15 fF/um, in the subcircuits tdc_wires and sense_wires that the core and the block decks share (note on the wires between the drawn and the schematic blocks).
-     - The resolution bench and tdc_dnl on the new block with those loads, in the whole CI run (doc/runs.md).
+     - The resolution bench (0.3545 C per LSB) and tdc_dnl (worst bin 0.176 LSB over 150 mismatch runs) on the new block with those loads, in the whole CI run of cbdf0e8 (doc/runs.md).
    * - D2
      - The TDC cell's PMOS devices shared no diffusion, so the slice was 15.51 um wide and each rail carried about 13 fF of its own wiring against 8.6 fF of gates. The drawn LSB was 74 ps against 43 ps on the schematic.
      - serious
@@ -161,7 +161,7 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - The supply bench took the TDC LSB from the dnl deck, whose 20 ps trapezoidal step reads it 0.2 to 1.2 % long, stepped to 1.02 V at the slow corner and 1.38 V at the fast one, and printed the magnitude.
      - moderate
      - The lap and the LSB come from figure runs (the model's lap run and the resolution bench's TDC run) at two supplies inside 1.08 to 1.32 V and at the temperature +- 5 C, and the figure keeps its sign.
-     - The supply bench at five corners in the whole CI run, and tests/test_bench.py for the points and the sign.
+     - The supply bench at five corners (+172 to +314 C/V in the whole CI run of cbdf0e8), and tests/test_bench.py for the points and the sign.
    * - D7
      - The dummy slices stood across a 3.3 um turn lane, so no end cell had an abutting neighbour, and the latch bank had no dummies. The end cells also carried the turn loads (13.4 to 16.3 fF against 12.1 and 13.8).
      - moderate
@@ -186,14 +186,14 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - A whole conversion costs one time point per TDC transition, so the CPU of the whole run cannot reach the budget with every row in, and a faster TDC costs more.
      - moderate
      - cpu_budget stays pending with its analysis, no bench adds a whole conversion beyond its rows, the TDC is sized for its LSB budget and not beyond, the dnl run times one lap and the first nine cells of the next, and both coarse counters are 9 bits wide (twice the largest converged count of about 233 at a 55 ps LSB).
-     - ``make dnl_step`` (the one-lap run against a 1 ps gear run at typical, fast and ff with 1.32 V and 0 C), tests/test_decode.py and the logic bench at 9 bits, and the CPU table of the last whole CI run in doc/runs.md.
+     - ``make dnl_step`` (the one-lap run against a 1 ps gear run at typical, fast and ff with 1.32 V and 0 C), tests/test_decode.py and the logic bench at 9 bits, and the CPU table of the whole CI run of cbdf0e8 in doc/runs.md (330.4 CPU-minutes, dnl 68.8 against 87.3 on two laps).
    * - E1
      - The model's block runs at figure steps were left out of the run cost, and five corners of lap, W and LSB runs could cost 32 to 63 CPU-minutes.
      - serious
      - Short block runs (four laps, two TDC periods) at steps chosen from recorded convergence runs, and no .noise in the sweep.
-     - The CPU table of the whole CI run of 2c6bf8f in doc/runs.md: the sweep's model block runs cost 8.0 CPU-minutes at three corners, and the model bench 26.8 in ten runs, 2.1 to 3.4 a run, because the calibrated-error row adds a 1.2 V run at every corner.
+     - The CPU table of the whole CI run of cbdf0e8 in doc/runs.md: the sweep's model block runs cost 8.7 CPU-minutes at three corners, and the model bench 34.2 in ten runs, because the calibrated-error row adds a 1.2 V run at every corner.
    * - E3
      - model_agreement had no budget, and the step's non-uniformity was not resolved below 0.4 C with no 0 C point.
      - serious
      - The model's code is unquantised, the model's class serves both sides, and ``make convergence`` runs 0, 25 and 100 C.
-     - The sweep at typical, slow and fast (0.800, 4.207 and 2.718 C in the whole CI run of 2c6bf8f, unmet and pending), and the convergence record in doc/runs.md, which puts the function step's own error at up to 3.31 C and the model within 0.21 C of the converged whole core (doc/notes/model_agreement.md).
+     - The sweep at typical, slow and fast (5.294, 8.030 and 2.935 C in the whole CI run of cbdf0e8 on the tdc block, unmet and pending), and the convergence record in doc/runs.md, which on the earlier drawn blocks put the function step's own error at up to 3.31 C and the model within 0.21 C of the converged whole core (doc/notes/model_agreement.md).

@@ -20,29 +20,29 @@ A start edge launches a NAND-gated ring of long-channel sg13_lv inverters, and a
 
 sense_ring and the tdc block (the TDC ring with its latches) are drawn in Magic and every bench simulates them extracted (capacitance only). The other blocks and the leaf cells stay schematic, and every net between them and the drawn blocks carries its length in the floorplan at 0.15 fF/um (doc/notes/floorplan_wires.md). Figures marked "signoff sim" come from `signoff sim signoff/thermometer.toml BENCH --corner CORNER` on that design, unless the row says schematic. The table of the last whole CI run, with its CPU time per bench, is in doc/runs.md.
 
-The whole-circuit decks use the truncation-controlled step. `make convergence` showed that on the drawn design it reads codes 2.1 to 3.0 % low at typical and slow against a 2.5 ps gear step, and not uniformly: the relative code at 100 C reads 3.3 C high at slow. Every raw code and conversion time below carries that error. Resolution, the LSB, W and the model's parameters come from block runs within 0.4 % of converged steps.
+The whole-circuit decks use the truncation-controlled step. On the drawn blocks before the tdc block, `make convergence` showed that it reads codes 2.1 to 3.0 % low at typical and slow against a 2.5 ps gear step, and not uniformly, and on the tdc block the function runs' reference codes read 6 to 9 % below the model's. Every raw code and conversion time below carries that error. Resolution, the LSB, W and the model's parameters come from block runs within 0.4 % of converged steps.
 
 | figure | value | run |
 |---|---|---|
-| fast conversion at tt, 1.2 V, 25 C | raw code 976, 78.5 ns from start to done, code registered 300 ns after start | `make corners MODE=fast`, extracted |
-| fast conversions at 5 corners, 1.08 to 1.32 V, 0 to 100 C | all 75 converted, code rising by 45 LSB at least per 25 C, longest 125.8 ns (ss, 1.08 V, 100 C) | `make corners MODE=fast` (doc/runs.md), extracted |
-| fast conversion at ss, 1.08 V, 0 C, 30 mismatch samples | all converted, codes 764 to 772 (sigma 2.25 LSB), 100.3 to 101.0 ns | convert, whole CI run of 2c6bf8f, extracted |
-| crossings (ss at 1.32 V and 0 C, ff at 1.08 V and 100 C, ff at 1.32 V and 0 C) | every convert, reference, dnl and block run passed; largest reference code 1942 | `make crossings` (doc/runs.md), extracted |
-| fine conversions with mismatch at ss, 1.08 V, 3 samples at 0 and 100 C | all converted, codes 6106 to 6123 and 7719 to 7742, up to 974 ns | `make mc_fine`, extracted |
-| fast codes at 0 to 100 C, slow corner | all five converted, smallest rise 46 LSB, longest conversion 125.8 ns, reference code 792 | sweep, whole CI run of 2c6bf8f, extracted |
-| reference conversion at ss, 1.08 V, 100 C | code 777, 203.8 ns from start to done, registered 500 ns after start (latch bank of the one-row generator) | convert_ref, signoff sim, extracted |
-| fine conversions at tt, ss, ff, sf and fs, 1.08 to 1.32 V, 0 to 100 C (75 runs) | all converted, codes 6094 to 10493, rising 362 LSB at least per 25 C, longest 972 ns from start to done (ss, 1.08 V, 100 C) | the 75 runs of `make corners MODE=fine`, one `signoff sim` a point (doc/runs.md), extracted |
-| fast resolution at 25 C, typical | 0.4447 C per LSB (W 71.82 and 75.68 ns, LSB 73.61 and 74.16 ps at 15 and 35 C) | resolution, whole CI run of 2c6bf8f, extracted |
-| TDC period and worst bin at tt, no mismatch | 4.75 ns, 0.049 LSB, freeze word right; worst bin over 150 mismatch runs at five corners 0.108 LSB | dnl, whole CI run of 8a8e235, extracted |
-| drawn blocks | sense_ring lap 4.41 ns on its own supply straps (at most 0.89 mV at the far cell), tdc_ring period 4.44 ns, latch_bank resolves 10 mV at tt, ss and ff (row at 20 mV), all DRC and LVS clean | `signoff run signoff/BLOCK.toml` and `signoff sim`, extracted |
-| own rule measures on the GDS | LU.b worst 3.07 / 5.83 / 2.48 um (sense_ring, tdc_ring, latch_bank), no wide-line spacing error | `make rules` on the drawn GDS |
-| freeze sweep, five corners | every word right, latest crossing after a cell's own enable fall 3.3 LSB | `make freeze`, schematic (doc/freeze_sweep.md) |
-| model at five corners (fine resolution, fine conversion time, calibrated error at 1.2 V) | 0.052 to 0.067 C per LSB, at most 0.942 us (ss, 1.08 V), worst error per corner 0.3 to 2.4 C (sf, fast mode) | model bench, whole CI run of 2c6bf8f, model of the extracted blocks |
-| model against the sweep's transistor codes at 0 and 100 C (at most 1.0 C) | 0.800 C at typical, 4.207 C at slow, 2.718 C at fast; unmet, from the function step (doc/notes/model_agreement.md) | sweep, whole CI run of 2c6bf8f, extracted |
-| calibrated error of the model at 1.08 and 1.32 V | 5.2 to 12.3 C, because the supply moves the relative rise and the class | model of the extracted blocks, `make calibration` (doc/runs.md) |
-| fine reading noise (stretch row, at most 0.05 C) | 0.0061 to 0.0103 C rms over the five corners, an estimate from .noise of one stage of each ring, white noise only | model bench, whole CI run of 2c6bf8f, model of the extracted blocks |
-| logic bench and reset test | no failure and no unknown output bit over 115 conversions of the whole controller, kit clock gate included | logic, whole CI run of 2c6bf8f (RTL in Icarus) |
-| supply sensitivity at 25 C (stretch row, at most 10 C/V) | 157 to 341 C/V over the five corners, worst at ss; missed and printed | supply, `signoff sim` at every corner, extracted |
+| fast conversion at tt, 1.2 V, 25 C | raw code 1215, 77.2 ns from start to done, code registered 300 ns after start | `make corners MODE=fast`, extracted |
+| fast conversions at 5 corners, 1.08 to 1.32 V, 0 to 100 C | 74 of 75 converted with done in order, code rising by 45 LSB at least per 25 C, longest 123.6 ns (ss, 1.08 V, 100 C); the run at sf, 1.08 V, 75 C stopped on a time step too small and converted when run again with the truncation tolerance at 6 | `make corners MODE=fast` (doc/runs.md), extracted |
+| fast conversion at ss, 1.08 V, 0 C, 30 mismatch samples | all converted, codes 956 to 969 (sigma 3.59 LSB), 98.5 to 99.4 ns | `make mc VDD=1.08` and convert in the whole CI run of cbdf0e8, extracted |
+| crossings (ss at 1.32 V and 0 C, ff at 1.08 V and 100 C, ff at 1.32 V and 0 C) | every convert, reference, dnl, latch and block run passed; largest reference code 2468 | `make crossings` (doc/runs.md), extracted |
+| largest fine code (ff, 1.32 V, 100 C) | 13,233, 566 ns from start to done, 206 in each 9-bit counter | convert_fine, `signoff sim`, extracted |
+| fast codes at 0 to 100 C, slow corner | all five converted, smallest rise 45 LSB, longest conversion 123.6 ns, reference code 985 | sweep, whole CI run of cbdf0e8, extracted |
+| fast resolution at 25 C, typical | 0.3545 C per LSB (W 70.67 and 74.48 ns, LSB 57.40 and 57.84 ps at 15 and 35 C) | resolution, whole CI run of cbdf0e8, extracted |
+| TDC period and worst bin at tt, no mismatch | 3.72 ns, 0.029 LSB, freeze word right; worst bin over 150 mismatch runs at five corners 0.176 LSB (slow) | dnl, whole CI run of cbdf0e8, extracted |
+| dnl run's step | one lap at 20 ps trap within 0.023 LSB of a 1 ps gear run on every bin at typical, fast and ff with 1.32 V and 0 C | `make dnl_step` (note on the time step of the dnl deck), extracted |
+| drawn blocks | sense_ring lap 4.41 ns on its own supply straps (at most 0.89 mV at the far cell); tdc block period 3.76 ns at tt, every rail 5.3 to 6.2 fF with its drop to the latch, latches right at 20 mV at tt, ss and ff; all DRC and LVS clean | `signoff run signoff/BLOCK.toml` and latch_resolve in the whole CI run of cbdf0e8, extracted |
+| own rule measures on the GDS | LU.b worst 3.07 / 2.64 um (sense_ring, tdc), no wide-line spacing error | `make rules` on the drawn GDS |
+| freeze sweep at typical, fast and ff with 1.32 V and 0 C | every word right, latest crossing after a cell's own enable fall 91 ps | `make freeze` (doc/freeze_sweep.md), extracted |
+| model at five corners (fine resolution, fine conversion time, calibrated error at 1.2 V) | 0.041 to 0.053 C per LSB, at most 0.927 us (ss), worst error per corner 0.3 to 1.9 C (sf) | model bench, whole CI run of cbdf0e8, model of the extracted blocks |
+| model against the sweep's transistor codes at 0 and 100 C (at most 1.0 C) | 5.294 C at typical, 8.030 C at slow, 2.935 C at fast; unmet, from the function step (doc/notes/model_agreement.md) | sweep, whole CI run of cbdf0e8, extracted |
+| calibrated error of the model at 1.08 and 1.32 V | 5.5 to 12.6 C, because the supply moves the relative rise and the class | model of the extracted blocks, `make calibration` (doc/runs.md) |
+| fine reading noise (stretch row, at most 0.05 C) | 0.0063 to 0.0108 C rms over the five corners, an estimate from .noise of one stage of each ring, white noise only | model bench, whole CI run of cbdf0e8, model of the extracted blocks |
+| logic bench and reset test | no failure and no unknown output bit, kit clock gate included | logic, whole CI run of cbdf0e8 (RTL in Icarus) |
+| supply sensitivity at 25 C (stretch row, at most 10 C/V) | +172 to +314 C/V over the five corners, the reading rising with supply, worst at ss; missed and printed | supply, whole CI run of cbdf0e8, extracted |
+| core power, fast at 50 kS/s | 3.13 uW, and 0.24 uW in the clk buffer; the row waits for the routed controller | power, whole CI run of cbdf0e8, extracted |
 
 The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`. The power row and the flow rows wait for the routed controller, and model_agreement is unmet (doc/notes/model_agreement.md). The runs outside CI are recorded in doc/runs.md and doc/freeze_sweep.md.
 
@@ -106,10 +106,7 @@ The whole-circuit decks co-simulate only the sequencer and decoder, through a be
 
 | run | CPU time |
 |---|---|
-| whole `.ci/run` on 8 cores | 2,492 s wall, 305.0 CPU-minutes (whole CI run of 2c6bf8f, doc/runs.md) |
-| one fast conversion at typical, drawn blocks extracted | 179 s (signoff sim, with other runs beside it) |
-| one sweep at the slow corner (six conversions in parallel) | 20.8 CPU-minutes (signoff sim) |
-| one dnl run at typical / slow / fast, 20 ps trap | 38 / 60 / 34 s (ngspice on the deck that signoff sim wrote, eleven other runs on the eight cores), extracted |
-| resolution bench at typical | 6.1 CPU-minutes (signoff sim) |
-| model bench, one corner and supply, block runs and .noise | 2.1 to 3.4 CPU-minutes, ten runs in the whole CI run of 2c6bf8f (doc/runs.md) |
-| `make calibration`, 15 corners and supplies | 48 CPU-minutes, 9.6 minutes of wall time (model of the extracted blocks, doc/runs.md) |
+| whole `.ci/run` on 8 cores | 2,767 s wall, 330.4 CPU-minutes (whole CI run of cbdf0e8, doc/runs.md) |
+| one sweep at typical (five conversions and a reference one in parallel) | 24.3 CPU-minutes for its 12 ngspice runs (whole CI run of cbdf0e8) |
+| one dnl run at typical / fast / ff with 1.32 V and 0 C, one lap at 20 ps trap | 27 / 23 / 27 s (`make dnl_step`, other runs beside it), extracted |
+| model bench, ten runs over five corners | 34.2 CPU-minutes (whole CI run of cbdf0e8) |
