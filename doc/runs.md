@@ -164,16 +164,16 @@ At 1.2 V the calibrated error is 1.9 C at most (sf, fine), against 3.5 C. Away f
 
 ## Newcomer run of make typical
 
-`make typical MODE=fast TEMP=25` ran on a fresh clone of 380cdbd with an empty HOME (`env -i`, with PATH and PDK_ROOT only), beside the generator and `make convergence` on the same 8 cores. It built the cell netlists, the co-simulated logic and the three drawn blocks, then converted with raw code 976 and 78.484 ns from start to done, in 5 minutes 20 seconds of wall time and 213 CPU-seconds. It ran again on a fresh clone of 5df5fb7 with an empty HOME and nothing else on the machine, with the same code and time, in 2 minutes 29 seconds of wall time and 149 CPU-seconds. Its last lines were:
+`make typical MODE=fast TEMP=25` ran on a fresh clone of f5d091a with an empty HOME (`env -i`, with PATH and PDK_ROOT only) and nothing else on the machine. It built the cell netlists, the co-simulated logic and the two drawn blocks, then converted with raw code 1215 and 77.205 ns from start to done, in 3 minutes 28 seconds of wall time and 208 CPU-seconds. Its last lines were:
 
 ```
-convert typical temp=25.0: t_start=1.4011e-07, t_done=2.1859e-07, t_capture=4.4006e-07, close_first=1.4983e-07, close_last=1.8754e-07, clka_first=1.461e-07, clka_last=1.959e-07, done_at_start=1.0497e-07, t_pulse_end=2.167e-07, converted=1, raw_code=976, t_conv_ns=78.484, t_capture_ns=299.95, lap_ns=4.7138, t_lsb_ps=77.812, done_in_order=1
+convert typical temp=25.0: t_start=1.4011e-07, t_done=2.1731e-07, t_capture=4.4006e-07, close_first=1.4966e-07, close_last=1.8673e-07, clka_first=1.4499e-07, clka_last=1.8432e-07, done_at_start=1.0499e-07, t_pulse_end=2.1542e-07, converted=1, raw_code=1215, t_conv_ns=77.205, t_capture_ns=299.95, lap_ns=4.6341, t_lsb_ps=61.459, done_in_order=1
 row function_typical, met on the schematic: 1 (at least 1) at typical temp=25.0
 row function_corners, met on the schematic: 1 (at least 1) at typical temp=25.0
 Not a sign-off. Schematic of sg13g2_buf_2, sg13g2_inv_1, tdc_leaf, tdc_buf, nand2 and 6 more; runs in build/runs/typical/spec
 ```
 
-`signoff sim` says "met on the schematic" because the run was not a sign-off, and it names the leaf cells that have no layout. sense_ring, tdc_ring and latch_bank were extracted from their GDS in this run.
+`signoff sim` says "met on the schematic" because the run was not a sign-off, and it names the leaf cells that have no layout. sense_ring and the tdc block were extracted from their GDS in this run.
 
 ## Corners on the tdc block
 
