@@ -110,8 +110,8 @@ meas tran trunk when v(tdc_enable)=$&half rise=1 from=0.5n
 meas tran half_start when v(p0)=v(n0) cross=2 from=$&trunk
 meas tran half_end when v(p0)=v(n0) cross=3 from=$&trunk
 let period = 2 * (half_end - half_start)
-let lead = (laps eq 1) * 10 / 64
-let pulse_end = time[length(time) - 1] + (lead + draw) * period
+let run_on = (laps eq 1) * 10 / 64
+let pulse_end = time[length(time) - 1] + (run_on + draw) * period
 let pulse_edge = pulse_end + 20e-12
 alter @vsense[pwl] = [ 0 0 0.5n 0 0.52n $&rail $&pulse_end $&rail $&pulse_edge 0 ]
 delete all

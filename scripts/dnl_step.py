@@ -58,8 +58,10 @@ def run(folder, name, text, kit):
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
                                    env=dict(os.environ, PDK=kit))
-        _, _, usage = os.wait4(process.pid, 0)
-        process.returncode = 0
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if process.returncode:
+        raise StepError(f"{name}: ngspice exited with {process.returncode}")
     return log.read_text(), usage.ru_utime + usage.ru_stime
 
 
@@ -93,8 +95,11 @@ def main():
     args = parser.parse_args()
 
     jobs = []
+    labels = []
     for text in args.corner:
-        jobs += corner_runs(freeze_sweep.corner_of(text, corners), args, limits["kit"])
+        corner = freeze_sweep.corner_of(text, corners)
+        labels.append(corner["label"])
+        jobs += corner_runs(corner, args, limits["kit"])
     started = time.time()
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
         logs = list(pool.map(lambda job: run(job[2], job[1], job[3], limits["kit"]), jobs))
@@ -106,8 +111,7 @@ def main():
 
     print("corner variant worst_lsb largest_bin_difference_lsb t_lsb_ps lsb_against_reference cpu_s")
     failures = 0
-    for text in args.corner:
-        label = freeze_sweep.corner_of(text, corners)["label"]
+    for label in labels:
         reference, reference_figures, _ = results[label, REFERENCE]
         for name in VARIANTS:
             bins, figures, cpu = results[label, name]

@@ -34,7 +34,7 @@ The whole-circuit decks use the truncation-controlled step. On the drawn blocks 
 | TDC period and worst bin at tt, no mismatch | 3.72 ns, 0.029 LSB, freeze word right; worst bin over 150 mismatch runs at five corners 0.176 LSB (slow) | dnl, whole CI run of cbdf0e8, extracted |
 | dnl run's step | one lap at 20 ps trap within 0.023 LSB of a 1 ps gear run on every bin at typical, fast and ff with 1.32 V and 0 C | `make dnl_step` (note on the time step of the dnl deck), extracted |
 | drawn blocks | sense_ring lap 4.41 ns on its own supply straps (at most 0.89 mV at the far cell); tdc block period 3.76 ns at tt, every rail 5.3 to 6.2 fF with its drop to the latch, latches right at 20 mV at tt, ss and ff; all DRC and LVS clean | `signoff run signoff/BLOCK.toml` and latch_resolve in the whole CI run of cbdf0e8, extracted |
-| own rule measures on the GDS | LU.b worst 3.07 / 2.64 um (sense_ring, tdc), no wide-line spacing error | `make rules` on the drawn GDS |
+| own rule measures on the GDS | LU.b worst 3.07 / 2.64 um (sense_ring, tdc), no wide-line spacing error | `make rules` on the drawn GDS of f5d091a, layout |
 | freeze sweep at typical, fast and ff with 1.32 V and 0 C | every word right, latest crossing after a cell's own enable fall 91 ps | `make freeze` (doc/freeze_sweep.md), extracted |
 | model at five corners (fine resolution, fine conversion time, calibrated error at 1.2 V) | 0.041 to 0.053 C per LSB, at most 0.927 us (ss), worst error per corner 0.3 to 1.9 C (sf) | model bench, whole CI run of cbdf0e8, model of the extracted blocks |
 | model against the sweep's transistor codes at 0 and 100 C (at most 1.0 C) | 5.294 C at typical, 8.030 C at slow, 2.935 C at fast; unmet, from the function step (doc/notes/model_agreement.md) | sweep, whole CI run of cbdf0e8, extracted |

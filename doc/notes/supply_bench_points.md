@@ -10,7 +10,7 @@ The supply bench had three faults.
 
 ## Cause
 
-The bench was written before the resolution bench had its figure runs, and the supply step was not clipped to the specified range. The magnitude came from the helper that forms the figure.
+The bench was written before the resolution bench had its figure runs, and the supply step was not clipped to the specified range. The magnitude came from the function that forms the figure.
 
 ## Fix
 
