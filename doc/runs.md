@@ -4,29 +4,29 @@ These are the make targets and single runs that stay outside CI. Each section sa
 
 ## CPU time of the last whole CI run
 
-A whole `.ci/run` of cbdf0e8 on a clean clone beside ../shared, with CI=true and an empty HOME, took 2,767 s (2,764 s from the start of the tests) on 8 cores, with nothing else running on the machine. pytest ran 562 tests with none failed, the configurations of sense_ring and of the tdc block ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN with the lock compared and passed. Every row that is built was met with the drawn blocks extracted, except model_agreement (5.294, 8.030 and 2.935 C at typical, slow and fast, against 1.0 C), and the four planted faults were caught. The rows that are not met or not built are on the pending list. The stretch row supply_sensitivity printed +172 to +314 C/V, missed against 10, and the stretch row fine_noise printed 0.0063 to 0.0108 C (model), met against 0.05. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process on the machine), with the budget of each bench from the plan.
+A whole `.ci/run` of b21362a on a clean clone beside ../shared, with CI=true and an empty HOME, took 3,285 s (3,282 s from the start of the tests) on 8 cores. pytest ran 562 tests with none failed, the configurations of sense_ring and of the tdc block ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN with the lock compared and passed. Every row that is built was met with the drawn blocks extracted, except model_agreement (5.294, 8.030 and 2.935 C at typical, slow and fast, against 1.0 C), and the four planted faults were caught. The rows that are not met or not built are on the pending list. The stretch row supply_sensitivity printed +172 to +314 C/V, missed against 10, and the stretch row fine_noise printed 0.0063 to 0.0108 C (model), met against 0.05. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process on the machine), with the budget of each bench from the plan.
 
 | bench | ngspice runs | CPU-minutes | budget |
 |---|---|---|---|
-| convert | 35 | 115.6 | 100 |
-| dnl | 156 | 68.8 | 40 |
-| sweep, whole conversions | 18 | 64.6 | 52 |
-| sweep, model block runs | 18 | 8.7 | 8 |
-| model | 102 | 34.2 | 15 |
-| supply | 43 | 19.1 | 10 |
-| resolution | 4 | 4.5 | 5 |
-| power | 1 | 4.8 | 4 |
+| convert | 35 | 142.2 | 100 |
+| dnl | 155 | 79.8 | 40 |
+| sweep, whole conversions | 19 | 80.7 | 52 |
+| sweep, model block runs | 18 | 10.4 | 8 |
+| model | 103 | 38.3 | 15 |
+| supply | 44 | 20.0 | 10 |
+| resolution | 4 | 5.5 | 5 |
+| power | 1 | 5.1 | 4 |
 | faults | 1 | 0.5 | 6 |
-| latch_resolve | 3 | 1.2 | |
-| other ngspice | 38 | 5.9 | |
-| tdc and sense_ring configurations | 7 | 2.2 | |
-| KLayout | | 0.4 | |
+| latch_resolve | 3 | 1.3 | |
+| other ngspice | 41 | 7.8 | |
+| tdc and sense_ring configurations | 8 | 4.1 | |
+| KLayout | | 0.5 | |
 | logic (Icarus) | | 0.0 | |
-| total | 426 | 330.4 | 240 |
+| total | 432 | 396.1 | 240 |
 
 The monitor names a bench by the folder that a tool runs in. The row "other ngspice" holds the runs outside the configuration's bench folders: the model's block runs of the planted lap-counter fault and of its clean run, which `signoff` makes in copies of the project, and the tests. The fault row holds the dnl run of the freeze fault.
 
-Against the run of 2c6bf8f (305.0 CPU-minutes) the tdc block moved three lines. The TDC's LSB fell from 74 to 59 ps, so every whole conversion simulates about a quarter more TDC transitions, and convert and the sweep's conversions rose from 97.7 and 52.9 to 115.6 and 64.6. The dnl run now times one lap and the first nine cells of the next, and dnl fell from 87.3 to 68.8. The model bench rose from 26.8 to 34.2 with the faster ring and the 8 ps step of its LSB run. The supply bench takes its figures from the model's block runs, about a quarter of what whole width runs and two-period LSB runs at 5 ps would have cost. The CI's own runs cost 1.38 times the budget (pending cpu_budget, doc/notes/run_cost.md).
+The same runs in the whole CI run of cbdf0e8, one commit of names and a script earlier, cost 330.4 CPU-minutes in 2,767 s (convert 115.6, sweep 64.6, dnl 68.8, model 34.2, supply 19.1): every line of this run took about a fifth longer for the same work, so the machine ran slower, and the figures below compare the run of cbdf0e8. Against the run of 2c6bf8f (305.0 CPU-minutes) the tdc block moved three lines. The TDC's LSB fell from 74 to 59 ps, so every whole conversion simulates about a quarter more TDC transitions, and convert and the sweep's conversions rose from 97.7 and 52.9 to 115.6 and 64.6. The dnl run now times one lap and the first nine cells of the next, and dnl fell from 87.3 to 68.8. The model bench rose from 26.8 to 34.2 with the faster ring and the 8 ps step of its LSB run. The supply bench takes its figures from the model's block runs, about a quarter of what whole width runs and two-period LSB runs at 5 ps would have cost. The CI's own runs cost 1.38 to 1.65 times the budget (pending cpu_budget, doc/notes/run_cost.md).
 
 ## Step convergence
 
