@@ -106,7 +106,7 @@ The whole-circuit decks co-simulate only the sequencer and decoder, through a be
 
 | run | CPU time |
 |---|---|
-| whole `.ci/run` on 8 cores | 2,767 s wall, 330.4 CPU-minutes (whole CI run of cbdf0e8); 3,285 s and 396.1 CPU-minutes for the same runs in the final whole CI run of b21362a on a slower machine state (doc/runs.md) |
+| whole `.ci/run` on 8 cores | 2,767 s wall, 330.4 CPU-minutes (whole CI run of cbdf0e8); 3,285 s and 396.1 CPU-minutes for the same runs in the final whole CI run of b21362a (doc/runs.md) |
 | one sweep at typical (five conversions and a reference one in parallel) | 24.3 CPU-minutes for its 12 ngspice runs (whole CI run of cbdf0e8) |
 | one dnl run at typical / fast / ff with 1.32 V and 0 C, one lap at 20 ps trap | 27 / 23 / 27 s (`make dnl_step`, other runs beside it), extracted |
 | model bench, ten runs over five corners | 34.2 CPU-minutes (whole CI run of cbdf0e8) |

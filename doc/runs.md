@@ -26,7 +26,7 @@ A whole `.ci/run` of b21362a on a clean clone beside ../shared, with CI=true and
 
 The monitor names a bench by the folder that a tool runs in. The row "other ngspice" holds the runs outside the configuration's bench folders: the model's block runs of the planted lap-counter fault and of its clean run, which `signoff` makes in copies of the project, and the tests. The fault row holds the dnl run of the freeze fault.
 
-The same runs in the whole CI run of cbdf0e8, one commit of names and a script earlier, cost 330.4 CPU-minutes in 2,767 s (convert 115.6, sweep 64.6, dnl 68.8, model 34.2, supply 19.1): every line of this run took about a fifth longer for the same work, so the machine ran slower, and the figures below compare the run of cbdf0e8. Against the run of 2c6bf8f (305.0 CPU-minutes) the tdc block moved three lines. The TDC's LSB fell from 74 to 59 ps, so every whole conversion simulates about a quarter more TDC transitions, and convert and the sweep's conversions rose from 97.7 and 52.9 to 115.6 and 64.6. The dnl run now times one lap and the first nine cells of the next, and dnl fell from 87.3 to 68.8. The model bench rose from 26.8 to 34.2 with the faster ring and the 8 ps step of its LSB run. The supply bench takes its figures from the model's block runs, about a quarter of what whole width runs and two-period LSB runs at 5 ps would have cost. The CI's own runs cost 1.38 to 1.65 times the budget (pending cpu_budget, doc/notes/run_cost.md).
+The same runs in the whole CI run of cbdf0e8, one commit of names and a script earlier, cost 330.4 CPU-minutes in 2,767 s (convert 115.6, sweep 64.6, dnl 68.8, model 34.2, supply 19.1): every line of this run took about a fifth longer, although between the two commits only a variable name in the dnl deck changed and the dnl step script, which CI does not run. The figures below compare the run of cbdf0e8. Against the run of 2c6bf8f (305.0 CPU-minutes) the tdc block moved three lines. The TDC's LSB fell from 74 to 59 ps, so every whole conversion simulates about a quarter more TDC transitions, and convert and the sweep's conversions rose from 97.7 and 52.9 to 115.6 and 64.6. The dnl run now times one lap and the first nine cells of the next, and dnl fell from 87.3 to 68.8. The model bench rose from 26.8 to 34.2 with the faster ring and the 8 ps step of its LSB run. The supply bench takes its figures from the model's block runs, about a quarter of what whole width runs and two-period LSB runs at 5 ps would have cost. The CI's own runs cost 1.38 to 1.65 times the budget (pending cpu_budget, doc/notes/run_cost.md).
 
 ## Step convergence
 
