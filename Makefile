@@ -1,5 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 export PDK = ihp-sg13g2
 export TMPDIR = /tmp
 
@@ -18,7 +20,7 @@ SIM_JOBS = $(if $(JOBS),-j $(JOBS))
 CONVERT_BENCH = $(if $(filter fine,$(MODE)),convert_fine,$(if $(filter fast,$(MODE)),convert,$(error MODE is fast or fine)))
 PROCESS_CORNERS := typical,slow,fast,sf,fs
 
-.PHONY: all netlists cosim test typical corners mc mc_fine freeze dnl_step slope convergence crossings model calibration clean
+.PHONY: all netlists cosim test typical corners mc mc_fine freeze dnl_step slope convergence crossings model calibration flow clean
 
 all: netlists cosim
 
@@ -120,6 +122,11 @@ crossings: $(SIMULATION_INPUTS)
 	$(call crossing_runs,signoff/sense_ring.toml,lap,ss,ff) \
 	$(call crossing_runs,signoff/tdc.toml,ring,ss,ff) \
 	exit $$failed
+
+# The controller through the kit's stock OpenROAD flow, as the flow bench runs it. The flow's own make lvs
+# fails as installed, so it is not called.
+flow:
+	SIGNOFF_DIR=build/flow python3 scripts/flow.py
 
 clean:
 	rm -rf build

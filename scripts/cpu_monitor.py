@@ -10,7 +10,8 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
-TOOLS = {"ngspice", "klayout", "klayout.bin", "magic", "netgen", "vvp", "iverilog", "ivl"}
+TOOLS = {"ngspice", "klayout", "klayout.bin", "magic", "netgen", "vvp", "iverilog", "ivl", "yosys", "yosys-abc",
+         "openroad"}
 TICKS = os.sysconf("SC_CLK_TCK")
 BENCH_FOLDER = re.compile(r"/build/signoff/([^/]+)/spec/([^/]+)/")
 FAULT_FOLDER = re.compile(r"/faults?/")

@@ -6,14 +6,24 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from fundelaythermometer import bench  # noqa: E402
+from fundelaythermometer import bench, logic_power  # noqa: E402
 
 PERIOD_S = 20e-6
-CONTROLLER_POWER = Path("build/logic/power_uw.txt")  # written by make logic from the routed netlist
+FLOW_MINUTES = 60
+
+
+def controller_power(folder):
+    """The routed controller from the kit's stock flow, run here, on the same 50 kS/s workload."""
+    try:
+        results = logic_power.run_flow(folder / "orfs", "finish", FLOW_MINUTES * 60)
+        vcd = logic_power.simulate(results / "6_final.v", folder)
+        return logic_power.report_power(results / "6_final.odb", vcd, folder, spef=results / "6_final.spef")
+    except logic_power.PowerError as error:
+        raise bench.BenchError(f"controller: {error}") from None
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
     vdd = float(os.environ["SIGNOFF_VDD"])
     figures = bench.read_figures((folder / "run.log").read_text(),
                                  ("charge_pc", "idle_na", "window_ns", "clock_charge_pc", "clock_idle_na"))
@@ -25,13 +35,15 @@ def main():
     print(f"core_uw = {core_uw:.4f}")
     print(f"clock_uw = {clock_uw:.4f}")
 
-    # The controller's share comes from its routed netlist, so a missing flow stops the bench.
-    if not CONTROLLER_POWER.exists():
-        raise bench.BenchError(f"no controller power at {CONTROLLER_POWER}, so the total can't be formed")
-    controller_uw = float(CONTROLLER_POWER.read_text().split()[0])
-    total_uw = core_uw + clock_uw + controller_uw
+    # The controller's Liberty is the kit's typical one (1.2 V, 25 C), the corner of the power row.
+    if abs(vdd - 1.2) > 1e-6:
+        raise bench.BenchError(f"the controller's power is computed at 1.2 V only, not at {vdd} V")
+    power = controller_power(folder)
+    controller_uw = power["gated"]["total_uw"]
     print(f"controller_uw = {controller_uw:.4f}")
-    print(f"average_uw = {total_uw:.4f}")
+    print(f"controller_clock_uw = {power['gated']['clock_uw']:.4f}")
+    print(f"controller_ungated_uw = {power['ungated']['total_uw']:.4f}")
+    print(f"average_uw = {core_uw + clock_uw + controller_uw:.4f}")
     return 0
 
 

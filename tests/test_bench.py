@@ -171,42 +171,68 @@ def test_average_power_rejects_negative_charge():
         bench.average_power_uw(1.2, -1e-12, 1e-9, 1e-6, 20e-6, 0.0)
 
 
-def power_total(tmp_path, log, controller_uw=None):
+def load_power_total():
+    spec = importlib.util.spec_from_file_location("power_total", ROOT / "scripts" / "power_total.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def power_total(tmp_path, monkeypatch, capsys, log, controller_uw=None, vdd="1.2"):
+    """Run the power bench's post step on a log, with the controller's flow replaced by a figure."""
     (tmp_path / "run.log").write_text(log)
-    if controller_uw is not None:
-        (tmp_path / "build" / "logic").mkdir(parents=True)
-        (tmp_path / "build" / "logic" / "power_uw.txt").write_text(f"{controller_uw}\n")
-    script = ROOT / "scripts" / "power_total.py"
-    return subprocess.run([sys.executable, str(script)], cwd=tmp_path, capture_output=True, text=True,
-                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2"))
+    module = load_power_total()
+
+    def controller_power(folder):
+        if controller_uw is None:
+            raise bench.BenchError("controller: the flow stopped before cts")
+        return {"gated": {"total_uw": controller_uw, "clock_uw": 1.0}, "ungated": {"total_uw": 40.0}}
+
+    monkeypatch.setattr(module, "controller_power", controller_power)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    try:
+        code, error = module.main(), ""
+    except bench.BenchError as failure:
+        code, error = 1, str(failure)
+    return code, capsys.readouterr().out, error
 
 
 POWER_LOG = "charge_pc = 12\nidle_na = 100\nwindow_ns = 1000\nclock_charge_pc = 0.6\nclock_idle_na = 30\n"
 
 
-def test_power_total_adds_the_clk_buffer(tmp_path):
-    result = power_total(tmp_path, POWER_LOG, controller_uw=5.0)
-    assert result.returncode == 0, result.stderr
-    figures = bench.read_figures(result.stdout, ("core_uw", "clock_uw", "average_uw"))
+def test_power_total_adds_the_clk_buffer_and_the_controller(tmp_path, monkeypatch, capsys):
+    code, output, error = power_total(tmp_path, monkeypatch, capsys, POWER_LOG, controller_uw=5.0)
+    assert code == 0, error
+    figures = bench.read_figures(output, ("core_uw", "clock_uw", "controller_uw", "average_uw"))
     clock_uw = 1.2 * (0.6e-12 + 30e-9 * 19e-6) / 20e-6 * 1e6
     assert figures["core_uw"] == pytest.approx(0.834, abs=1e-3)
     assert figures["clock_uw"] == pytest.approx(clock_uw, abs=1e-4)
+    assert figures["controller_uw"] == pytest.approx(5.0)
     assert figures["average_uw"] == pytest.approx(0.834 + clock_uw + 5.0, abs=1e-3)
 
 
-def test_power_total_without_the_clk_figures_fails(tmp_path):
+def test_power_total_without_the_clk_figures_fails(tmp_path, monkeypatch, capsys):
     log = "charge_pc = 12\nidle_na = 100\nwindow_ns = 1000\n"
-    result = power_total(tmp_path, log, controller_uw=5.0)
-    assert result.returncode == 1
-    assert "clock_charge_pc" in result.stderr
-    assert "average_uw" not in result.stdout
+    code, output, error = power_total(tmp_path, monkeypatch, capsys, log, controller_uw=5.0)
+    assert code == 1
+    assert "clock_charge_pc" in error
+    assert "average_uw" not in output
 
 
-def test_power_total_without_the_controller_fails(tmp_path):
-    result = power_total(tmp_path, POWER_LOG)
-    assert result.returncode == 1
-    assert "clock_uw" in result.stdout
-    assert "average_uw" not in result.stdout
+def test_power_total_without_the_controller_fails(tmp_path, monkeypatch, capsys):
+    code, output, error = power_total(tmp_path, monkeypatch, capsys, POWER_LOG)
+    assert code == 1
+    assert "clock_uw" in output
+    assert "flow stopped" in error
+    assert "average_uw" not in output
+
+
+def test_power_total_only_at_the_row_supply(tmp_path, monkeypatch, capsys):
+    code, output, error = power_total(tmp_path, monkeypatch, capsys, POWER_LOG, controller_uw=5.0, vdd="1.08")
+    assert code == 1
+    assert "1.2 V" in error
+    assert "average_uw" not in output
 
 
 # SUPPLY

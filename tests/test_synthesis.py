@@ -14,7 +14,7 @@ LIBERTY = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.r
            / "sg13g2_stdcell_typ_1p20V_25C.lib")
 
 # Registers allowed on the free clk, by their flattened names
-FREE_RUNNING = {"state", "valid", "pace.count", "pace.period_fine", "sequence_control.state",
+FREE_RUNNING = {"state", "valid", "pace.prescale", "pace.period_fine", "sequence_control.state",
                 "sequence_control.arm", "sequence_control.start", "sequence_control.done_sync"}
 LATCH = re.compile(r"latch", re.IGNORECASE)
 FLOP = re.compile(r"^\$\w*dff\w*$")
@@ -61,10 +61,10 @@ def test_no_latch(synthesis):
     assert not latches
 
 
-def test_one_kit_clock_gate(synthesis):
+def test_two_kit_clock_gates(synthesis):
     folder, _ = synthesis
     cells = load(folder, "synthesised.json")["cells"].values()
-    assert [cell["type"] for cell in cells if cell["type"].startswith("sg13g2_")] == ["sg13g2_lgcp_1"]
+    assert [cell["type"] for cell in cells if cell["type"].startswith("sg13g2_")] == ["sg13g2_lgcp_1"] * 2
 
 
 def test_registers_behind_the_gate(synthesis):
@@ -75,17 +75,22 @@ def test_registers_behind_the_gate(synthesis):
         for bit in net["bits"]:
             names.setdefault(bit, set()).add(name)
     clk = module["ports"]["clk"]["bits"][0]
-    gate = next(cell for cell in module["cells"].values() if cell["type"] == "sg13g2_lgcp_1")
-    gated = gate["connections"]["GCLK"][0]
+    gates = {name: cell["connections"]["GCLK"][0] for name, cell in module["cells"].items()
+             if cell["type"] == "sg13g2_lgcp_1"}
+    gated = gates.pop("clock_gate")
+    turns = gates.pop("pace.count_gate")
+    assert not gates
 
-    free, behind, other = set(), set(), set()
+    free, behind, paced, other = set(), set(), set(), set()
     for cell in module["cells"].values():
         if not FLOP.match(cell["type"]):
             continue
         register = set().union(*(names.get(bit, set()) for bit in cell["connections"]["Q"]))
         clock = cell["connections"]["CLK"][0]
-        (free if clock == clk else behind if clock == gated else other).add(frozenset(register))
+        kind = free if clock == clk else behind if clock == gated else paced if clock == turns else other
+        kind.add(frozenset(register))
     assert not other
+    assert set().union(*paced) == {"pace.count"}
     assert behind
     assert all(register & FREE_RUNNING for register in free), sorted(map(sorted, free))
     assert set().union(*free) >= FREE_RUNNING
