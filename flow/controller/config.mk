@@ -1,9 +1,8 @@
-# The readout controller through the kit's stock OpenROAD flow (OpenROAD-flow-scripts, ihp-sg13g2).
-# scripts/flow.py runs it with PROJECT_ROOT set to the project's root and WORK_HOME in build/flow.
 export DESIGN_NAME     = controller
 export DESIGN_NICKNAME = controller
 export PLATFORM        = ihp-sg13g2
 
+# PROJECT_ROOT comes from scripts/flow.py and scripts/power_total.py.
 export SYNTH_HDL_FRONTEND  = slang
 export VERILOG_FILES       = $(addprefix $(PROJECT_ROOT)/rtl/,controller.sv calibration.sv timer.sv sequencer.sv decoder.sv)
 export VERILOG_INCLUDE_DIRS = $(PROJECT_ROOT)/rtl
@@ -14,8 +13,8 @@ export CORNERS        = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # Utilisation of a small block whose power ring needs room around the core.
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.65
+export CORE_UTILIZATION = 55
+export PLACE_DENSITY    = 0.70
 export CORE_MARGIN      = 20
 
 # The kit's Liberty caps fanout at 8, and that binds the clock tree's leaves too. At 10 MHz the

@@ -1,4 +1,3 @@
-# Timing of the readout controller: clk at 10 MHz, every port timed against it, 5 % derate.
 current_design controller
 
 set clk_period 100.0

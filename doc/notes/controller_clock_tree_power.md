@@ -25,3 +25,4 @@ Routed netlist, typical Liberty, routed parasitics, the workload bench of flow/c
 | stock tree of sg13g2_buf_16 | 49.2 uW | 29.2 uW | 251.3 uW |
 | small buffers, no insertion delay | 26.2 uW | 6.3 uW | 171.4 uW |
 | and the prescaled timer | 23.0 uW | 6.6 uW | 174.1 uW |
+| and 55 % utilisation in place of 35 % (die 330 um square, not 404) | 22.9 uW | 6.5 uW | 173.2 uW |
