@@ -2,7 +2,9 @@
 
 A time-domain temperature sensor macro for the die of an SG13G2 CMOS image sensor. It gives the readout controller temperature codes in steps of 0.1 C for dark-current and black-level correction, from 0 to 100 C, on a 1.08 to 1.32 V core supply.
 
-A start edge launches a NAND-gated ring of long-channel sg13_lv inverters, and a lap counter ends the pulse after 16 laps (fast mode) or 128 laps (fine mode). The pulse width therefore grows with temperature. A gated ring of short-channel pseudo-differential cells, whose delay hardly moves with temperature, measures the pulse in cell delays with sense-amplifier latches and two coarse counters. The raw code is the ratio of the two delays. A reference pulse of one clk period, cut from the clock, lets the controller tell the process corner. The controller is synthesisable SystemVerilog. At reset it stores the fast and fine codes at the die's temperature, taken as 25 C, picks a process class from the reference code, and forms four gains with a sequential divider. Each later code is mapped to temp_out in 0.1 C by the integer expression that the behavioural model evaluates too. A calibration conversion that fails raises error and is made again. The timer, the state registers, arm, start, the done synchroniser and valid run on the free clk, and every other register sits behind the kit clock gate sg13g2_lgcp_1, which opens at arm rising and shuts once temp_out is written and the divider has finished.
+A start edge launches a NAND-gated ring of long-channel sg13_lv inverters, and a lap counter ends the pulse after 16 laps (fast mode) or 128 laps (fine mode). The pulse width therefore grows with temperature. A gated ring of short-channel pseudo-differential cells, whose delay hardly moves with temperature, measures the pulse in cell delays with sense-amplifier latches and two coarse counters. The raw code is the ratio of the two delays. A reference pulse of one clk period, cut from the clock, lets the controller tell the process corner. The controller is synthesisable SystemVerilog. At reset it stores the fast and fine codes at the die's temperature, taken as 25 C, picks a process class from the reference code, and forms four gains with a sequential divider. Each later code is mapped to temp_out in 0.1 C by the integer expression that the behavioural model evaluates too. A calibration conversion that fails raises error and is made again. The timer's prescaler, the state registers, arm, start, the done synchroniser and valid run on the free clk, the timer's turn counter sits behind a clock gate of its own, and every other register sits behind the kit clock gate sg13g2_lgcp_1, which opens at arm rising and shuts once temp_out is written and the divider has finished.
+
+The datasheet, with the pins, the timing of a conversion, the electrical characteristics and the main curves, is doc/datasheet.md.
 
 ```
             start ──┬──────────────────────────────┐
@@ -42,15 +44,16 @@ The whole-circuit decks use the truncation-controlled step. On the drawn blocks 
 | fine reading noise (stretch row, at most 0.05 C) | 0.0063 to 0.0108 C rms over the five corners, an estimate from .noise of one stage of each ring, white noise only | model bench, whole CI run of cbdf0e8, model of the extracted blocks |
 | logic bench and reset test | no failure and no unknown output bit, kit clock gate included | logic, whole CI run of cbdf0e8 (RTL in Icarus) |
 | supply sensitivity at 25 C (stretch row, at most 10 C/V) | +172 to +314 C/V over the five corners, the reading rising with supply, worst at ss; missed and printed | supply, whole CI run of cbdf0e8, extracted |
-| core power, fast at 50 kS/s | 3.13 uW, and 0.24 uW in the clk buffer; the row waits for the routed controller | power, whole CI run of cbdf0e8, extracted |
+| power, fast at 50 kS/s, tt, 1.2 V, 25 C (at most 30 uW) | @POWER@ uW: core @CORE@, clk buffer @CLOCK@, controller @CONTROLLER@ with its clock gates (@UNGATED@ ungated) | power @CIRUN@, extracted core and routed controller |
+| controller through the kit's stock OpenROAD flow | @VIOLATIONS@ route violations, worst setup slack @SETUPMIN@ ns and hold slack @HOLDMIN@ ns at the slow and fast Liberty corners with a 5 % derate | flow @CIRUN@, routed |
 
-The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`. The power row and the flow rows wait for the routed controller, and model_agreement is unmet (doc/notes/model_agreement.md). The runs outside CI are recorded in doc/runs.md and doc/freeze_sweep.md.
+The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`. model_agreement is unmet (doc/notes/model_agreement.md). The runs outside CI are recorded in doc/runs.md and doc/freeze_sweep.md.
 
 ## Using it
 
 `signoff` is a tool the project needs: it is the project's sign-off command, installed on the design machines. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-On a fresh machine with the IHP SG13G2 PDK in `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog and signoff:
+On a fresh machine with the IHP SG13G2 PDK in `$PDK_ROOT`, ngspice 45, xschem, Icarus Verilog, Yosys with read_slang, OpenROAD, OpenROAD-flow-scripts in `$FLOW_HOME` (default /opt/orfs/flow) and signoff:
 
 ```
 make typical MODE=fast TEMP=25    # one whole-circuit conversion, prints the raw code and conversion time
@@ -84,6 +87,8 @@ It prepares the corner's netlists with `signoff sim` (bench model_blocks), so it
 | `make calibration` | the model at five corners and three supplies, and the calibration constants fitted at tt, ss and ff, 1.2 V |
 | `make layout` | the two drawn blocks into `build/layout` (Magic), and `make extract` their extracted netlists |
 | `make rules` on the drawn GDS | the project's own LU.b and wide-line spacing measures on every drawn GDS |
+| `make flow` | the controller through the kit's stock OpenROAD flow into `build/flow`, its slack at the slow and fast corners, and its power on the 50 kS/s workload; the flow's own `make lvs` fails as installed, so it is not called |
+| `make plots` | the datasheet's curves in `doc/plots` from the runs that the datasheet names |
 
 ## Layout of the repository
 
@@ -94,10 +99,11 @@ It prepares the corner's netlists with `signoff sim` (bench model_blocks), so it
 | `layout/` | the Magic Tcl drawing of sense_ring and the tdc block, and the make rules for layout and rule measures |
 | `benches/` | ngspice decks, the whole-circuit circuit and measures, the d_cosim wrapper |
 | `rtl/` | the controller in SystemVerilog: sequencer, decoder, calibration, timer, and the generated calibration constants |
-| `scripts/` | command benches (sweep, resolution, supply, slope, model, logic), the generator of the calibration constants, the freeze sweep and the power sum |
-| `fundelaythermometer/` | the behavioural model, the ring jitter, the Python reference of the decoder and the calibration arithmetic, and the bench arithmetic |
+| `flow/` | the controller's configuration, constraints and 50 kS/s workload bench for the kit's stock OpenROAD flow |
+| `scripts/` | command benches (sweep, resolution, supply, slope, model, logic, flow), the generator of the calibration constants, the freeze sweep, the power sum and the datasheet's plots |
+| `fundelaythermometer/` | the behavioural model, the ring jitter, the Python reference of the decoder and the calibration arithmetic, the bench arithmetic, and the controller's flow and gate-level power |
 | `tests/` | pytest and Icarus testbenches |
-| `doc/` | design review table and design notes |
+| `doc/` | datasheet and its plots, design review table and design notes |
 | `signoff/` | the configuration, the locked limits and the pending list |
 
 ## Run time
