@@ -191,6 +191,7 @@ while j lt 64
 end
 let lsb = mean(bins)
 let worst_lsb = maximum(abs(bins / lsb - 1))
+echo $&bins > dnl_bins.txt
 let period_ns = 64 * lsb * 1e9
 let t_lsb_ps = lsb * 1e12
 let skew_ps = (maximum(release) - minimum(release)) * 1e12
