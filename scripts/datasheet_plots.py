@@ -247,7 +247,7 @@ def plot_codes(codes, missing, path, source):
                       marker="o" if vdd == 1.2 else None, markersize=3)
     if missing:
         gaps = "; ".join(f"{point_name(run.process, run.vdd, run.temp)}" for run, _ in missing)
-        axes.text(0.98, 0.03, f"no code: {gaps}", transform=axes.transAxes, ha="right", fontsize=7)
+        axes.text(0.98, 0.03, f"left out, no code: {gaps}", transform=axes.transAxes, ha="right", fontsize=7)
     handles = [Line2D([], [], color=COLORS[process], marker="o", markersize=3, label=process) for process in PROCESSES]
     handles += [Line2D([], [], color="gray", linestyle=style, linewidth=width, label=f"{vdd:g} V")
                 for vdd, (style, width) in sorted(SUPPLY_STYLES.items())]
