@@ -18,7 +18,7 @@ SIM_JOBS = $(if $(JOBS),-j $(JOBS))
 CONVERT_BENCH = $(if $(filter fine,$(MODE)),convert_fine,$(if $(filter fast,$(MODE)),convert,$(error MODE is fast or fine)))
 PROCESS_CORNERS := typical,slow,fast,sf,fs
 
-.PHONY: all netlists cosim test typical corners mc mc_fine freeze dnl_step slope convergence crossings model calibration dnl_record plots clean
+.PHONY: all netlists cosim test typical corners mc mc_fine freeze dnl_step slope convergence crossings model calibration clean
 
 all: netlists cosim
 
@@ -104,6 +104,24 @@ model: $(SIMULATION_INPUTS)
 calibration: $(SIMULATION_INPUTS)
 	python3 scripts/calibration_constants.py --out build/runs/calibration
 
+# DATASHEET PLOTS
+# dnl_record runs 30 mismatch samples of the dnl deck at typical, each of which writes its 64 bin
+# widths to dnl_bins.txt. The plots reuse the corner runs and the dnl samples already in build/runs,
+# because the corner runs take hours. Remove their folders to make them again.
+# A corner run that stops can end signoff sim with an error, so the plots go on once the folder exists,
+# and the script lists every run that gave no code and fails on a run folder that it cannot read.
+CORNER_RUNS := build/runs/corners/spec/convert
+DNL_RUNS := build/runs/dnl_plot/spec/dnl
+.PHONY: dnl_record plots
+
+dnl_record: $(SIMULATION_INPUTS)
+	signoff sim $(CONFIG) dnl $(SIM_JOBS) --corner typical --samples 30 --out build/runs/dnl_plot
+
+plots: $(SIMULATION_INPUTS)
+	@test -d $(DNL_RUNS) || $(MAKE) --no-print-directory dnl_record
+	@test -d $(CORNER_RUNS) || $(MAKE) --no-print-directory corners MODE=fast || test -d $(CORNER_RUNS)
+	python3 scripts/datasheet_plots.py --corners $(CORNER_RUNS) --dnl $(DNL_RUNS) --out doc/plots
+
 # The crossings of the ranges beyond the locked corners: ss at 1.32 V and 0 C, ff at 1.08 V and 100 C,
 # and ff at 1.32 V and 0 C, where the TDC and its counters run fastest. Each run goes on after a
 # failure, and the target fails at the end if any run did.
@@ -120,21 +138,6 @@ crossings: $(SIMULATION_INPUTS)
 	$(call crossing_runs,signoff/sense_ring.toml,lap,ss,ff) \
 	$(call crossing_runs,signoff/tdc.toml,ring,ss,ff) \
 	exit $$failed
-
-# DATASHEET PLOTS
-# dnl_record runs 30 mismatch samples of the dnl deck at typical, each of which writes its 64 bin
-# widths to dnl_bins.txt. The plots reuse the corner runs and the dnl samples already in build/runs,
-# because the corner runs take hours. Remove their folders to make them again.
-CORNER_RUNS := build/runs/corners/spec/convert
-DNL_RUNS := build/runs/dnl_plot/spec/dnl
-
-dnl_record: $(SIMULATION_INPUTS)
-	signoff sim $(CONFIG) dnl $(SIM_JOBS) --corner typical --samples 30 --out build/runs/dnl_plot
-
-plots: $(SIMULATION_INPUTS)
-	@test -d $(DNL_RUNS) || $(MAKE) --no-print-directory dnl_record
-	@test -d $(CORNER_RUNS) || $(MAKE) --no-print-directory corners MODE=fast
-	python3 scripts/datasheet_plots.py --corners $(CORNER_RUNS) --dnl $(DNL_RUNS) --out doc/plots
 
 clean:
 	rm -rf build
