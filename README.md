@@ -88,7 +88,8 @@ It prepares the corner's netlists with `signoff sim` (bench model_blocks), so it
 | `make layout` | the two drawn blocks into `build/layout` (Magic), and `make extract` their extracted netlists |
 | `make rules` on the drawn GDS | the project's own LU.b and wide-line spacing measures on every drawn GDS |
 | `make flow` | the controller through the kit's stock OpenROAD flow into `build/flow`, its slack at the slow and fast corners, and its power on the 50 kS/s workload; the flow's own `make lvs` fails as installed, so it is not called |
-| `make plots` | the datasheet's curves in `doc/plots` from the runs that the datasheet names |
+| `make dnl_record` | 30 fixed-seed mismatch dnl runs at typical, whose bin widths the DNL plot reads |
+| `make plots` | the datasheet's curves in `doc/plots` from the corner record and `make dnl_record`, and the model's calibrated error |
 
 ## Layout of the repository
 
