@@ -10,8 +10,9 @@ import time
 from collections import defaultdict
 from pathlib import Path
 
+# OpenROAD runs as openroad.bin behind its wrapper script.
 TOOLS = {"ngspice", "klayout", "klayout.bin", "magic", "netgen", "vvp", "iverilog", "ivl", "yosys", "yosys-abc",
-         "openroad"}
+         "openroad", "openroad.bin"}
 TICKS = os.sysconf("SC_CLK_TCK")
 BENCH_FOLDER = re.compile(r"/build/signoff/([^/]+)/spec/([^/]+)/")
 FAULT_FOLDER = re.compile(r"/faults?/")

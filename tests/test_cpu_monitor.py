@@ -43,3 +43,9 @@ def test_read_process_of_this_process_and_of_a_gone_one():
     name, cpu, where = cpu_monitor.read_process(os.getpid())
     assert name.startswith("python") and cpu > 0 and os.getcwd() in where
     assert cpu_monitor.read_process(2 ** 22 + 7) is None
+
+
+def test_the_flow_tools_are_counted():
+    assert {"yosys", "yosys-abc", "openroad.bin"} <= cpu_monitor.TOOLS
+    folder = "/ci/main/build/signoff/thermometer/spec/flow/typical/orfs/"
+    assert cpu_monitor.bench_of("openroad.bin", f"{folder} openroad.bin -exit route.tcl") == "flow"

@@ -44,8 +44,8 @@ The whole-circuit decks use the truncation-controlled step. On the drawn blocks 
 | fine reading noise (stretch row, at most 0.05 C) | 0.0063 to 0.0108 C rms over the five corners, an estimate from .noise of one stage of each ring, white noise only | model bench, whole CI run of cbdf0e8, model of the extracted blocks |
 | logic bench and reset test | no failure and no unknown output bit, kit clock gate included | logic, whole CI run of cbdf0e8 (RTL in Icarus) |
 | supply sensitivity at 25 C (stretch row, at most 10 C/V) | +172 to +314 C/V over the five corners, the reading rising with supply, worst at ss; missed and printed | supply, whole CI run of cbdf0e8, extracted |
-| power, fast at 50 kS/s, tt, 1.2 V, 25 C (at most 30 uW) | @POWER@ uW: core @CORE@, clk buffer @CLOCK@, controller @CONTROLLER@ with its clock gates (@UNGATED@ ungated) | power @CIRUN@, extracted core and routed controller |
-| controller through the kit's stock OpenROAD flow | @VIOLATIONS@ route violations, worst setup slack @SETUPMIN@ ns and hold slack @HOLDMIN@ ns at the slow and fast Liberty corners with a 5 % derate | flow @CIRUN@, routed |
+| power, fast at 50 kS/s, tt, 1.2 V, 25 C (at most 30 uW) | 26.24 uW: core 3.13, clk buffer 0.24, controller 22.88 with its clock gates (173.2 ungated) | power in the whole CI run of 79c5ba8, extracted core and routed controller |
+| controller through the kit's stock OpenROAD flow | 0 route violations, worst setup slack 72.25 ns and hold slack 0.115 ns at the slow and fast Liberty corners with a 5 % derate | flow in the whole CI run of 79c5ba8, routed |
 
 The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`. model_agreement is unmet (doc/notes/model_agreement.md). The runs outside CI are recorded in doc/runs.md and doc/freeze_sweep.md.
 

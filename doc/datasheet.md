@@ -67,41 +67,41 @@ At 1.08 to 1.32 V and 0 to 100 C over the five process corners (tt, ss, ff, sf, 
 | clk frequency | | | 10 | | MHz | specification |
 | sample rate, fast / fine | | | 50 / 10 | | kS/s | timer |
 | fast conversion time, start to done | | 56.6 | 77.2 | 123.6 | ns | extracted, `make corners MODE=fast` |
-| fine conversion time, start to done | 0 to 100 C | | 697.7 | 926.5 | ns | model, model bench @CIRUN@ |
+| fine conversion time, start to done | 0 to 100 C | 555.5 (ff) | 697.7 (tt) | 926.5 (ss) | ns | model, model bench (whole CI run of 79c5ba8) |
 | latency, start to registered raw_code | fast mode | 3 | 3 | 4 | clk cycles | extracted, `make corners MODE=fast` with the co-simulated controller |
-| fast resolution | 25 C, tt, 1.2 V | | @FASTRES@ | 0.5 | C/LSB | extracted, resolution @CIRUN@ |
-| fine resolution | 0 to 100 C | 0.041 | 0.046 | 0.053 | C/LSB | model, model bench @CIRUN@ |
-| calibrated error, fast and fine | 1.2 V, 0 to 100 C | | 0.3 (tt) | 1.9 (sf) | C | model, model bench @CIRUN@ |
+| fast resolution | 25 C, tt, 1.2 V | | 0.3545 | 0.5 | C/LSB | extracted, resolution (whole CI run of 79c5ba8) |
+| fine resolution | 0 to 100 C | 0.041 | 0.046 | 0.053 | C/LSB | model, model bench (whole CI run of 79c5ba8) |
+| calibrated error, fast and fine | 1.2 V, 0 to 100 C | | 0.3 (tt) | 1.9 (sf) | C | model, model bench (whole CI run of 79c5ba8) |
 | calibrated error | 1.08 and 1.32 V | | | 12.6 | C | model, `make calibration` |
-| fine reading noise | | 0.0063 | 0.0079 (tt) | 0.0108 | C rms | model, .noise of the rings, @CIRUN@ |
-| supply sensitivity at 25 C | | +172 | +221 (tt) | +314 | C/V | extracted, supply @CIRUN@ |
-| TDC LSB | tt, 1.2 V, 25 C | | 59 | | ps | extracted, dnl @CIRUN@ |
-| TDC DNL, 30 mismatch samples | five corners | | | @DNL@ | LSB | extracted, dnl @CIRUN@ |
+| fine reading noise | | 0.0063 | 0.0079 (tt) | 0.0108 | C rms | model, .noise of the rings, (whole CI run of 79c5ba8) |
+| supply sensitivity at 25 C | | +172 | +221 (tt) | +314 | C/V | extracted, supply (whole CI run of 79c5ba8) |
+| TDC LSB | tt, 1.2 V, 25 C | | 58.1 | | ps | extracted, dnl without mismatch (whole CI run of 79c5ba8) |
+| TDC DNL, 30 mismatch samples | five corners | | | 0.176 | LSB | extracted, dnl (whole CI run of 79c5ba8) |
 | raw code spread, 30 mismatch samples | ss, 1.08 V, 0 C | 956 | 962 | 969 | LSB | extracted, `make mc VDD=1.08` |
-| average power, core and controller | fast, 50 kS/s, tt, 1.2 V, 25 C | | @POWER@ | 30 | uW | extracted core and routed controller, power @CIRUN@ |
-| core power | same | | @CORE@ | | uW | extracted, power @CIRUN@ |
-| clk input power | same | | @CLOCK@ | | uW | extracted, power @CIRUN@ |
-| controller power, clock-gated | same | | @CONTROLLER@ | | uW | routed, power @CIRUN@ |
-| controller power, same registers ungated | same | | @UNGATED@ | | uW | routed, power @CIRUN@ |
+| average power, core and controller | fast, 50 kS/s, tt, 1.2 V, 25 C | | 26.24 | 30 | uW | extracted core and routed controller, power (whole CI run of 79c5ba8) |
+| core power | same | | 3.13 | | uW | extracted, power (whole CI run of 79c5ba8) |
+| clk input power | same | | 0.24 | | uW | extracted, power (whole CI run of 79c5ba8) |
+| controller power, clock-gated | same | | 22.88 | | uW | routed, power (whole CI run of 79c5ba8) |
+| controller power, same registers ungated | same | | 173.2 | | uW | routed, power (whole CI run of 79c5ba8) |
 
 The calibrated error is specified at 1.2 V. The supply moves the relative rise of the code with temperature (24.8 % from 0 to 100 C at 1.08 V against 23.2 % at 1.2 V, tt), so slopes fitted at 1.2 V read up to 12.6 C wrong at the ends of the supply range. The supply sensitivity misses the stretch goal of 10 C/V for the same reason. The model's reading differs from the transistors' by up to 8.0 C at 0 and 100 C (doc/notes/model_agreement.md), so the model's error figures carry that uncertainty.
 
 ## Controller power
 
-Most of the controller's power is in its clock. Its registers and gates were placed and routed by the kit's stock OpenROAD flow, and the routed netlist ran the 50 kS/s fast-mode workload in Icarus (calibration, then four conversion periods of codes around 1215). OpenROAD's report_power read that activity with the routed parasitics at the typical Liberty (1.2 V, 25 C). The ungated figure comes from the same run, with every pin of the two gated clock trees given the free clk's activity.
+Most of the controller's power is drawn by its clock, in the clock pins of the 15 free-running register bits and in the clock network. Its registers and gates were placed and routed by the kit's stock OpenROAD flow, and the routed netlist ran the 50 kS/s fast-mode workload in Icarus (calibration, then four conversion periods of codes around 1215). OpenROAD's report_power read that activity with the routed parasitics at the typical Liberty (1.2 V, 25 C). The ungated figure comes from the same run, with every pin of the two gated clock trees given the free clk's activity.
 
 | figure | clock-gated | ungated | unit |
 |---|---|---|---|
-| controller total | @CONTROLLER@ | @UNGATED@ | uW |
-| of which clock network | @CONTROLLER_CLOCK@ | | uW |
+| controller total | 22.88 | 173.2 | uW |
+| of which clock network | 6.51 | | uW |
 
 The flow's slack at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, and its route violations, are in the table below.
 
 | figure | value | run |
 |---|---|---|
-| route violations | @VIOLATIONS@ | flow @CIRUN@ |
-| worst setup slack, slow / fast | @SETUP@ | flow @CIRUN@ |
-| worst hold slack, slow / fast | @HOLD@ | flow @CIRUN@ |
+| route violations | 0 | flow (whole CI run of 79c5ba8) |
+| worst setup slack, slow / fast | 72.25 / 76.53 ns | flow (whole CI run of 79c5ba8) |
+| worst hold slack, slow / fast | 0.352 / 0.115 ns | flow (whole CI run of 79c5ba8) |
 | controller cells and die | 3,969 cells after synthesis, 222 registers, 330.0 x 330.0 um at 55 % utilisation | flow (synthesis statistics and final DEF) |
 
 ## Curves
@@ -122,7 +122,7 @@ The same error at 1.08 and 1.32 V (model).
 
 ![TDC DNL](plots/tdc_dnl.png)
 
-DNL of the 64 TDC codes at typical over 30 mismatch samples (extracted, dnl bench at typical).
+DNL of the 64 TDC codes at typical over 30 mismatch samples and the run without mismatch (extracted, `make dnl_record`).
 
 ## Layout
 

@@ -242,6 +242,14 @@ Start to done is now just under one clk period at the slow corner, so the code i
 
 The fastest TDC gives the largest reference code, 2468, well inside the 17-bit raw code. The ring's period at ff, 1.08 V, 100 C is 0.20 ns under its row's maximum.
 
+## DNL record at typical on the tdc block
+
+`make dnl_record` (`signoff sim signoff/thermometer.toml dnl --corner typical --samples 30`, tdc extracted) ran the dnl deck for the 30 fixed-seed samples and the run without mismatch, with two jobs, in 7 min 48 s and 15.0 CPU-minutes. Every freeze word was right. The worst bin of a sample lay between 0.061 and 0.163 LSB (sample 13), and the run without mismatch gave 0.029 LSB. The DNL plot of the datasheet is drawn from these runs' bin widths.
+
+## Controller through the stock flow
+
+`make flow` and the flow bench run the same configuration (flow/controller), and with one seed they give the same figures. Before the whole CI run, the flow bench in `signoff sim signoff/thermometer.toml flow` at 35 % utilisation gave no route violation, 72.39 / 76.58 ns of setup slack and 0.343 / 0.114 ns of hold slack at the slow / fast Liberty corners, and 23.0 uW for the routed controller (174.1 uW ungated). The power bench at typical then gave 26.366 uW in all (core 3.128, clk buffer 0.239, controller 23.0). At 55 % utilisation the die is 330 um square in place of 404, with 72.25 / 76.53 ns and 0.352 / 0.115 ns and 22.88 uW (173.2 uW ungated) in the flow script run by hand. The whole CI run of 79c5ba8 gave the 55 % figures again in the flow bench (no route violation, 72.25 / 76.53 ns and 0.352 / 0.115 ns, 22.88 uW), and the power row read 26.24 uW (core 3.128, clk buffer 0.239, controller 22.88). That run's CPU table left out the flow's own processes, because OpenROAD runs as openroad.bin and the monitor did not know that name.
+
 ## Runs on the two drawn TDC blocks
 
 These runs were made before the TDC ring and its latches became one block, with the generator slice of the TDC ring (LSB 74 ps at tt) and the latch bank drawn apart, and are kept as they printed.
