@@ -141,6 +141,12 @@ crossings: $(SIMULATION_INPUTS)
 	$(call crossing_runs,signoff/tdc.toml,ring,ss,ff) \
 	exit $$failed
 
+# The routed controller's picture for the datasheet, from the GDS of make flow.
+FLOW_GDS := build/flow/orfs/results/ihp-sg13g2/controller/base/6_final.gds
+doc/controller_layout.png: layout/core_picture.py
+	@test -f $(FLOW_GDS) || $(MAKE) --no-print-directory flow
+	klayout -zz -r layout/core_picture.py -rd output=$@ -rd pixels=480 -rd gds=$(FLOW_GDS)
+
 # The controller through the kit's stock OpenROAD flow, as the flow bench runs it. The flow's own make lvs
 # fails as installed, so it is not called.
 flow:

@@ -31,7 +31,7 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - About 90 to 140 flip-flops clocked at 10 MHz cost 27 to 50 uW, above the power limit, while the transistor row reads a few uW.
      - serious
      - Clock gating of every register but the timer, the state and the synchroniser, and the timer's turn counter behind a gate of its own (see P1). The power figure adds the routed controller's power to the core's (see S2).
-     - The flow and power benches print the routed controller's power on the 50 kS/s workload, clock-gated and with the same registers ungated, from one gate-level run (22.88 uW gated and 173.2 uW ungated in the whole CI run of 79c5ba8), and the datasheet gives both. The logic bench checks that the main gate is shut while idle, and tests/test_synthesis.py which registers sit behind which gate.
+     - The flow and power benches print the routed controller's power on the 50 kS/s workload, clock-gated and with the same registers ungated, from one gate-level run (22.88 uW gated and 173.2 uW ungated in the whole CI run of 8c79ab4), and the datasheet gives both. The logic bench checks that the main gate is shut while idle, and tests/test_synthesis.py which registers sit behind which gate.
    * - R5
      - A done that is only the delayed strobe is high before start, so conversions are captured early. A one-shot done is too short for the synchroniser.
      - serious
@@ -61,7 +61,7 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - The power row measured the transistor core alone. An open clock gate in the controller adds about 22 uW that no row sees.
      - serious
      - The power bench adds the routed controller's power on the 50 kS/s workload to the core's, and fails when either part is missing.
-     - The power bench runs the kit's stock flow on the controller itself, runs the routed netlist on the workload in Icarus, and adds report_power's figure to the core's. It fails when the deck's figures, the flow, the workload run or a section of the power report is missing (tests/test_bench.py). In the whole CI run of 79c5ba8 the row read 26.24 uW: core 3.13, clk buffer 0.24 and controller 22.88.
+     - The power bench runs the kit's stock flow on the controller itself, runs the routed netlist on the workload in Icarus, and adds report_power's figure to the core's. It fails when the deck's figures, the flow, the workload run or a section of the power report is missing (tests/test_bench.py). In the whole CI run of 8c79ab4 the row read 26.24 uW: core 3.13, clk buffer 0.24 and controller 22.88.
    * - F1
      - The CI run cost about 430 CPU-minutes, 54 minutes on 8 cores and about 215 on 2, before the extracted blocks, the model, the flow and the faults were in.
      - serious
@@ -201,4 +201,4 @@ Findings R1 to R8 are the faults listed in the Design review of the architecture
      - The stock clock tree of the routed controller, sg13g2_buf_16 throughout with delay buffers that balance the free-running registers against the gated ones, drew 29 uW at 10 MHz, and the controller 49.2 uW with its registers gated. The synthesised netlist, which has no tree, read 22.2 uW, so a power row on it would have passed a macro that draws about 53 uW.
      - serious
      - The power row takes the routed controller. The clock trees are built of sg13g2_buf_2 and sg13g2_buf_4 with no insertion-delay balancing, and the timer counts turns of an 8-cycle prescaler behind a clock gate of its own, which leaves 15 free-running register bits of 227.
-     - The power and flow benches (whole CI run of 79c5ba8: 22.88 uW, 6.51 uW of it in the clock network) and the note on the clock power of the routed controller.
+     - The power and flow benches (whole CI run of 8c79ab4: 22.88 uW, 6.51 uW of it in the clock network) and the note on the clock power of the routed controller.

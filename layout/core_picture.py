@@ -2,7 +2,7 @@ import math
 
 import pya
 
-# Run as: klayout -zz -r layout/core_picture.py -rd output=FILE -rd gds="A.gds B.gds ..."
+# Run as: klayout -zz -r layout/core_picture.py -rd output=FILE -rd gds="A.gds B.gds ..." [-rd pixels=N]
 LAYERS = {
     (1, 0): ("#00cc66", "Activ"),
     (31, 0): ("#ffaa00", "NWell"),
@@ -111,8 +111,9 @@ view.max_hier()
 # A text's box is its origin, so the frame adds the height of the first name.
 frame = top.dbbox() + pya.DPoint(0.0, 1.2 * text_height)
 frame = frame.enlarged(text_height, text_height)
-height = round(IMAGE_WIDTH * frame.height() / frame.width())
+image_width = int(globals().get("pixels", IMAGE_WIDTH))
+height = round(image_width * frame.height() / frame.width())
 view.zoom_box(frame)
-view.save_image(output, IMAGE_WIDTH, height)
+view.save_image(output, image_width, height)
 names = ", ".join(cell.name for cell in cells)
-print(f"core_picture: {names}; {IMAGE_WIDTH} x {height} pixels, scale bar {length:g} um")
+print(f"core_picture: {names}; {image_width} x {height} pixels, scale bar {length:g} um")

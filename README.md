@@ -44,8 +44,8 @@ The whole-circuit decks use the truncation-controlled step. On the drawn blocks 
 | fine reading noise (stretch row, at most 0.05 C) | 0.0063 to 0.0108 C rms over the five corners, an estimate from .noise of one stage of each ring, white noise only | model bench, whole CI run of cbdf0e8, model of the extracted blocks |
 | logic bench and reset test | no failure and no unknown output bit, kit clock gate included | logic, whole CI run of cbdf0e8 (RTL in Icarus) |
 | supply sensitivity at 25 C (stretch row, at most 10 C/V) | +172 to +314 C/V over the five corners, the reading rising with supply, worst at ss; missed and printed | supply, whole CI run of cbdf0e8, extracted |
-| power, fast at 50 kS/s, tt, 1.2 V, 25 C (at most 30 uW) | 26.24 uW: core 3.13, clk buffer 0.24, controller 22.88 with its clock gates (173.2 ungated) | power in the whole CI run of 79c5ba8, extracted core and routed controller |
-| controller through the kit's stock OpenROAD flow | 0 route violations, worst setup slack 72.25 ns and hold slack 0.115 ns at the slow and fast Liberty corners with a 5 % derate | flow in the whole CI run of 79c5ba8, routed |
+| power, fast at 50 kS/s, tt, 1.2 V, 25 C (at most 30 uW) | 26.24 uW: core 3.13, clk buffer 0.24, controller 22.88 with its clock gates (173.2 ungated) | power in the whole CI run of 8c79ab4, extracted core and routed controller |
+| controller through the kit's stock OpenROAD flow | 0 route violations, worst setup slack 72.25 ns and hold slack 0.115 ns at the slow and fast Liberty corners with a 5 % derate | flow in the whole CI run of 8c79ab4, routed |
 
 The rows of the specification and their state are in `build/signoff/thermometer/spec/table.md` after a sign-off run. What is not met or not built yet is listed, with its reason, in `signoff/pending`. model_agreement is unmet (doc/notes/model_agreement.md). The runs outside CI are recorded in doc/runs.md and doc/freeze_sweep.md.
 
@@ -68,7 +68,7 @@ python -m fundelaythermometer.model --mode fine --corner slow --vdd 1.08
 
 It prepares the corner's netlists with `signoff sim` (bench model_blocks), so it needs the same tools as the simulations. An unknown corner or mode, a supply outside 1.08 to 1.32 V, or a missing kit or ngspice ends it with one line of error.
 
-`make test` builds the cell netlists and the co-simulated logic, runs the Python and Icarus tests, then `signoff run` on every configuration in `signoff/`. CI needs 4 cores: a whole run costs more than 300 CPU-minutes in its own runs, about an hour and a half on 4 cores against CI's limit of 120 minutes, and over two hours on 2 (doc/runs.md).
+`make test` builds the cell netlists and the co-simulated logic, runs the Python and Icarus tests, then `signoff run` on every configuration in `signoff/`. A whole run costs about 400 CPU-minutes in its own runs (doc/runs.md), 57 minutes on 8 cores. At that rate 4 cores need a little over 100 minutes against CI's limit of 120, so CI needs 4 cores at least, and 2 cores would take over three hours.
 
 | target | what it runs |
 |---|---|
@@ -113,7 +113,8 @@ The whole-circuit decks co-simulate only the sequencer and decoder, through a be
 
 | run | CPU time |
 |---|---|
-| whole `.ci/run` on 8 cores | 2,767 s wall, 330.4 CPU-minutes (whole CI run of cbdf0e8); 3,285 s and 396.1 CPU-minutes for the same runs in the final whole CI run of b21362a (doc/runs.md) |
+| whole `.ci/run` on 8 cores | 3,417 s wall, 406.2 CPU-minutes (final whole CI run of 8c79ab4, doc/runs.md) |
+| the controller's stock flow | about 12 CPU-minutes and 4 minutes of wall time on 8 threads, once in the flow bench and once in the power bench (whole CI run of 8c79ab4) |
 | one sweep at typical (five conversions and a reference one in parallel) | 24.3 CPU-minutes for its 12 ngspice runs (whole CI run of cbdf0e8) |
 | one dnl run at typical / fast / ff with 1.32 V and 0 C, one lap at 20 ps trap | 27 / 23 / 27 s (`make dnl_step`, other runs beside it), extracted |
 | model bench, ten runs over five corners | 34.2 CPU-minutes (whole CI run of cbdf0e8) |

@@ -67,22 +67,22 @@ At 1.08 to 1.32 V and 0 to 100 C over the five process corners (tt, ss, ff, sf, 
 | clk frequency | | | 10 | | MHz | specification |
 | sample rate, fast / fine | | | 50 / 10 | | kS/s | timer |
 | fast conversion time, start to done | | 56.6 | 77.2 | 123.6 | ns | extracted, `make corners MODE=fast` |
-| fine conversion time, start to done | 0 to 100 C | 555.5 (ff) | 697.7 (tt) | 926.5 (ss) | ns | model, model bench (whole CI run of 79c5ba8) |
+| fine conversion time, start to done | 0 to 100 C | 555.5 (ff) | 697.7 (tt) | 926.5 (ss) | ns | model, model bench (whole CI run of 8c79ab4) |
 | latency, start to registered raw_code | fast mode | 3 | 3 | 4 | clk cycles | extracted, `make corners MODE=fast` with the co-simulated controller |
-| fast resolution | 25 C, tt, 1.2 V | | 0.3545 | 0.5 | C/LSB | extracted, resolution (whole CI run of 79c5ba8) |
-| fine resolution | 0 to 100 C | 0.041 | 0.046 | 0.053 | C/LSB | model, model bench (whole CI run of 79c5ba8) |
-| calibrated error, fast and fine | 1.2 V, 0 to 100 C | | 0.3 (tt) | 1.9 (sf) | C | model, model bench (whole CI run of 79c5ba8) |
+| fast resolution | 25 C, tt, 1.2 V | | 0.3545 | 0.5 | C/LSB | extracted, resolution (whole CI run of 8c79ab4) |
+| fine resolution | 0 to 100 C | 0.041 | 0.046 | 0.053 | C/LSB | model, model bench (whole CI run of 8c79ab4) |
+| calibrated error, fast and fine | 1.2 V, 0 to 100 C | | 0.3 (tt) | 1.9 (sf) | C | model, model bench (whole CI run of 8c79ab4) |
 | calibrated error | 1.08 and 1.32 V | | | 12.6 | C | model, `make calibration` |
-| fine reading noise | | 0.0063 | 0.0079 (tt) | 0.0108 | C rms | model, .noise of the rings, (whole CI run of 79c5ba8) |
-| supply sensitivity at 25 C | | +172 | +221 (tt) | +314 | C/V | extracted, supply (whole CI run of 79c5ba8) |
-| TDC LSB | tt, 1.2 V, 25 C | | 58.1 | | ps | extracted, dnl without mismatch (whole CI run of 79c5ba8) |
-| TDC DNL, 30 mismatch samples | five corners | | | 0.176 | LSB | extracted, dnl (whole CI run of 79c5ba8) |
+| fine reading noise | | 0.0063 | 0.0079 (tt) | 0.0108 | C rms | model, .noise of the rings (whole CI run of 8c79ab4) |
+| supply sensitivity at 25 C | | +172 | +221 (tt) | +314 | C/V | extracted, supply (whole CI run of 8c79ab4) |
+| TDC LSB | tt, 1.2 V, 25 C | | 58.1 | | ps | extracted, dnl without mismatch (whole CI run of 8c79ab4) |
+| TDC DNL, 30 mismatch samples | five corners | | | 0.176 | LSB | extracted, dnl (whole CI run of 8c79ab4) |
 | raw code spread, 30 mismatch samples | ss, 1.08 V, 0 C | 956 | 962 | 969 | LSB | extracted, `make mc VDD=1.08` |
-| average power, core and controller | fast, 50 kS/s, tt, 1.2 V, 25 C | | 26.24 | 30 | uW | extracted core and routed controller, power (whole CI run of 79c5ba8) |
-| core power | same | | 3.13 | | uW | extracted, power (whole CI run of 79c5ba8) |
-| clk input power | same | | 0.24 | | uW | extracted, power (whole CI run of 79c5ba8) |
-| controller power, clock-gated | same | | 22.88 | | uW | routed, power (whole CI run of 79c5ba8) |
-| controller power, same registers ungated | same | | 173.2 | | uW | routed, power (whole CI run of 79c5ba8) |
+| average power, core and controller | fast, 50 kS/s, tt, 1.2 V, 25 C | | 26.24 | 30 | uW | extracted core and routed controller, power (whole CI run of 8c79ab4) |
+| core power | same | | 3.13 | | uW | extracted, power (whole CI run of 8c79ab4) |
+| clk input power | same | | 0.24 | | uW | extracted, power (whole CI run of 8c79ab4) |
+| controller power, clock-gated | same | | 22.88 | | uW | routed, power (whole CI run of 8c79ab4) |
+| controller power, same registers ungated | same | | 173.2 | | uW | routed, power (whole CI run of 8c79ab4) |
 
 The calibrated error is specified at 1.2 V. The supply moves the relative rise of the code with temperature (24.8 % from 0 to 100 C at 1.08 V against 23.2 % at 1.2 V, tt), so slopes fitted at 1.2 V read up to 12.6 C wrong at the ends of the supply range. The supply sensitivity misses the stretch goal of 10 C/V for the same reason. The model's reading differs from the transistors' by up to 8.0 C at 0 and 100 C (doc/notes/model_agreement.md), so the model's error figures carry that uncertainty.
 
@@ -93,15 +93,16 @@ Most of the controller's power is drawn by its clock, in the clock pins of the 1
 | figure | clock-gated | ungated | unit |
 |---|---|---|---|
 | controller total | 22.88 | 173.2 | uW |
-| of which clock network | 6.51 | | uW |
+
+Of the gated figure, 6.51 uW is drawn in the clock network (the two gates, the tree buffers and the clock wires) and most of the rest in the clock pins of the free-running registers.
 
 The flow's slack at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate, and its route violations, are in the table below.
 
 | figure | value | run |
 |---|---|---|
-| route violations | 0 | flow (whole CI run of 79c5ba8) |
-| worst setup slack, slow / fast | 72.25 / 76.53 ns | flow (whole CI run of 79c5ba8) |
-| worst hold slack, slow / fast | 0.352 / 0.115 ns | flow (whole CI run of 79c5ba8) |
+| route violations | 0 | flow (whole CI run of 8c79ab4) |
+| worst setup slack, slow / fast | 72.25 / 76.53 ns | flow (whole CI run of 8c79ab4) |
+| worst hold slack, slow / fast | 0.352 / 0.115 ns | flow (whole CI run of 8c79ab4) |
 | controller cells and die | 3,969 cells after synthesis, 222 registers, 330.0 x 330.0 um at 55 % utilisation | flow (synthesis statistics and final DEF) |
 
 ## Curves
@@ -128,4 +129,8 @@ DNL of the 64 TDC codes at typical over 30 mismatch samples and the run without 
 
 ![Layout of the drawn core blocks](core_layout.png)
 
-sense_ring and the tdc block are drawn in Magic from the kit's layers, and both are DRC and LVS clean in their own sign-off configurations. The other core blocks are schematic, and every net between them and the drawn blocks carries its floorplan length at 0.15 fF/um. The controller's GDS comes from the stock flow; the flow's own make lvs fails as installed, so it is not run.
+sense_ring and the tdc block are drawn in Magic from the kit's layers, and both are DRC and LVS clean in their own sign-off configurations. The other core blocks are schematic, and every net between them and the drawn blocks carries its floorplan length at 0.15 fF/um.
+
+![Layout of the routed controller](controller_layout.png)
+
+The controller is placed and routed by the kit's stock flow, 330 um square (flow bench in the whole CI run of 8c79ab4, picture from `make doc/controller_layout.png`). The flow's detailed route left no violation. Its own make lvs fails as installed, so it is not run, and no separate DRC or LVS of the controller's GDS has been run.

@@ -4,29 +4,30 @@ These are the make targets and single runs that stay outside CI. Each section sa
 
 ## CPU time of the last whole CI run
 
-A whole `.ci/run` of b21362a on a clean clone beside ../shared, with CI=true and an empty HOME, took 3,285 s (3,282 s from the start of the tests) on 8 cores. pytest ran 562 tests with none failed, the configurations of sense_ring and of the tdc block ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN with the lock compared and passed. Every row that is built was met with the drawn blocks extracted, except model_agreement (5.294, 8.030 and 2.935 C at typical, slow and fast, against 1.0 C), and the four planted faults were caught. The rows that are not met or not built are on the pending list. The stretch row supply_sensitivity printed +172 to +314 C/V, missed against 10, and the stretch row fine_noise printed 0.0063 to 0.0108 C (model), met against 0.05. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process on the machine), with the budget of each bench from the plan.
+A whole `.ci/run` of 8c79ab4 on a clean clone beside ../shared, with CI=true and an empty HOME, took 3,417 s from the start of the tests on 8 cores. pytest ran 582 tests with none failed, the configurations of sense_ring and of the tdc block ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN with the lock compared and passed. Every row was met with the drawn blocks extracted and the controller routed, except model_agreement (5.294, 8.030 and 2.935 C at typical, slow and fast, against 1.0 C), and the four planted faults were caught. The power row read 26.24 uW (core 3.128, clk buffer 0.239, routed controller 22.88), and the flow rows no route violation, 72.25 ns of setup slack and 0.115 ns of hold slack. The stretch row supply_sensitivity printed +172 to +314 C/V, missed against 10, and the stretch row fine_noise printed 0.0063 to 0.0108 C (model), met against 0.05. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process on the machine), with the budget of each bench from the plan.
 
 | bench | ngspice runs | CPU-minutes | budget |
 |---|---|---|---|
-| convert | 35 | 142.2 | 100 |
-| dnl | 155 | 79.8 | 40 |
-| sweep, whole conversions | 19 | 80.7 | 52 |
-| sweep, model block runs | 18 | 10.4 | 8 |
-| model | 103 | 38.3 | 15 |
-| supply | 44 | 20.0 | 10 |
-| resolution | 4 | 5.5 | 5 |
-| power | 1 | 5.1 | 4 |
+| convert | 35 | 129.7 | 100 |
+| dnl | 159 | 74.4 | 40 |
+| sweep, whole conversions | 19 | 80.1 | 52 |
+| sweep, model block runs | 18 | 11.3 | 8 |
+| model | 106 | 43.3 | 15 |
+| supply | 41 | 19.7 | 10 |
+| resolution | 4 | 6.2 | 5 |
+| power, with its own stock flow of the controller | 1 | 17.2 | 4 |
+| flow | | 12.6 | 8 (logic and flow) |
 | faults | 1 | 0.5 | 6 |
-| latch_resolve | 3 | 1.3 | |
-| other ngspice | 41 | 7.8 | |
-| tdc and sense_ring configurations | 8 | 4.1 | |
-| KLayout | | 0.5 | |
+| latch_resolve | 3 | 1.4 | |
+| other ngspice | 42 | 6.2 | |
+| tdc and sense_ring configurations | 7 | 2.7 | |
+| KLayout, ABC, Icarus | | 0.7 | |
 | logic (Icarus) | | 0.0 | |
-| total | 432 | 396.1 | 240 |
+| total | 436 | 406.2 | 240 |
 
-The monitor names a bench by the folder that a tool runs in. The row "other ngspice" holds the runs outside the configuration's bench folders: the model's block runs of the planted lap-counter fault and of its clean run, which `signoff` makes in copies of the project, and the tests. The fault row holds the dnl run of the freeze fault.
+The monitor names a bench by the folder that a tool runs in. The row "other ngspice" holds the runs outside the configuration's bench folders: the model's block runs of the planted lap-counter fault and of its clean run, which `signoff` makes in copies of the project, and the tests. The fault row holds the dnl run of the freeze fault. ABC runs in a temporary folder, so its share of the two flows is in the row with KLayout.
 
-The same runs in the whole CI run of cbdf0e8, one commit of names and a script earlier, cost 330.4 CPU-minutes in 2,767 s (convert 115.6, sweep 64.6, dnl 68.8, model 34.2, supply 19.1): every line of this run took about a fifth longer, although between the two commits only a variable name in the dnl deck changed and the dnl step script, which CI does not run. The figures below compare the run of cbdf0e8. Against the run of 2c6bf8f (305.0 CPU-minutes) the tdc block moved three lines. The TDC's LSB fell from 74 to 59 ps, so every whole conversion simulates about a quarter more TDC transitions, and convert and the sweep's conversions rose from 97.7 and 52.9 to 115.6 and 64.6. The dnl run now times one lap and the first nine cells of the next, and dnl fell from 87.3 to 68.8. The model bench rose from 26.8 to 34.2 with the faster ring and the 8 ps step of its LSB run. The supply bench takes its figures from the model's block runs, about a quarter of what whole width runs and two-period LSB runs at 5 ps would have cost. The CI's own runs cost 1.38 to 1.65 times the budget (pending cpu_budget, doc/notes/run_cost.md).
+The controller's stock flow costs about 12 CPU-minutes, most of it in the detailed route on 8 threads, and it runs twice: once in the flow bench and once in the power bench's post step, because the benches share no results. The whole CI run of 79c5ba8, one commit earlier, ran the same benches with the same figures, and its table (388.1 CPU-minutes in 3,491 s) left the flow's OpenROAD processes out, because OpenROAD runs as openroad.bin. Against the whole CI run of cbdf0e8 (330.4 CPU-minutes, before the controller's flow) the ngspice lines rose with no change in their decks: convert 115.6 to 129.7, sweep 64.6 to 80.1, dnl 68.8 to 74.4, model 34.2 to 43.3. The final run of b21362a had already shown that the same runs can cost a fifth more from one whole CI run to the next on this machine, and this run had the two flows beside them. The CI's own runs cost 1.69 times the budget (pending cpu_budget, doc/notes/run_cost.md).
 
 ## Step convergence
 
@@ -164,7 +165,7 @@ At 1.2 V the calibrated error is 1.9 C at most (sf, fine), against 3.5 C. Away f
 
 ## Newcomer run of make typical
 
-`make typical MODE=fast TEMP=25` ran on a fresh clone of f5d091a with an empty HOME (`env -i`, with PATH and PDK_ROOT only) and nothing else on the machine. It built the cell netlists, the co-simulated logic and the two drawn blocks, then converted with raw code 1215 and 77.205 ns from start to done, in 3 minutes 28 seconds of wall time and 208 CPU-seconds. Its last lines were:
+`make typical MODE=fast TEMP=25` ran on a fresh clone of 8c79ab4 with an empty HOME (`env -i`, with PATH and PDK_ROOT only) and nothing else on the machine. It built the cell netlists, the co-simulated logic and the two drawn blocks, then converted with raw code 1215 and 77.205 ns from start to done, in 3 minutes 47 seconds of wall time and 228 CPU-seconds. The same run on a fresh clone of f5d091a had taken 3 minutes 28 seconds with the same figures. Its last lines were:
 
 ```
 convert typical temp=25.0: t_start=1.4011e-07, t_done=2.1731e-07, t_capture=4.4006e-07, close_first=1.4966e-07, close_last=1.8673e-07, clka_first=1.4499e-07, clka_last=1.8432e-07, done_at_start=1.0499e-07, t_pulse_end=2.1542e-07, converted=1, raw_code=1215, t_conv_ns=77.205, t_capture_ns=299.95, lap_ns=4.6341, t_lsb_ps=61.459, done_in_order=1
