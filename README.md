@@ -68,7 +68,7 @@ python -m fundelaythermometer.model --mode fine --corner slow --vdd 1.08
 
 It prepares the corner's netlists with `signoff sim` (bench model_blocks), so it needs the same tools as the simulations. An unknown corner or mode, a supply outside 1.08 to 1.32 V, or a missing kit or ngspice ends it with one line of error.
 
-`make test` builds the cell netlists and the co-simulated logic, runs the Python and Icarus tests, then `signoff run` on every configuration in `signoff/`. A whole run costs about 400 CPU-minutes in its own runs (doc/runs.md), 57 minutes on 8 cores. At that rate 4 cores need a little over 100 minutes against CI's limit of 120, so CI needs 4 cores at least, and 2 cores would take over three hours.
+`make test` builds the cell netlists and the co-simulated logic, runs the Python and Icarus tests, then `signoff run` on every configuration in `signoff/`. A whole run costs 380 to 410 CPU-minutes in its own runs (doc/runs.md), 54 to 57 minutes on 8 cores. At that rate 4 cores need a little over 100 minutes against CI's limit of 120, so CI needs 4 cores at least, and 2 cores would take over three hours.
 
 | target | what it runs |
 |---|---|
@@ -113,7 +113,7 @@ The whole-circuit decks co-simulate only the sequencer and decoder, through a be
 
 | run | CPU time |
 |---|---|
-| whole `.ci/run` on 8 cores | 3,417 s wall, 406.2 CPU-minutes (final whole CI run of 8c79ab4, doc/runs.md) |
+| whole `.ci/run` on 8 cores | 3,213 s wall, 380.5 CPU-minutes (final whole CI run of f792e6f); 3,417 s and 406.2 CPU-minutes for the same runs in the whole CI run of 8c79ab4 (doc/runs.md) |
 | the controller's stock flow | about 12 CPU-minutes and 4 minutes of wall time on 8 threads, once in the flow bench and once in the power bench (whole CI run of 8c79ab4) |
 | one sweep at typical (five conversions and a reference one in parallel) | 24.3 CPU-minutes for its 12 ngspice runs (whole CI run of cbdf0e8) |
 | one dnl run at typical / fast / ff with 1.32 V and 0 C, one lap at 20 ps trap | 27 / 23 / 27 s (`make dnl_step`, other runs beside it), extracted |

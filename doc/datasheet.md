@@ -5,15 +5,16 @@ fundelaythermometer is a time-domain temperature sensor macro for the core suppl
 The macro has two parts. The core is analog: a sensing ring of long-channel inverters whose lap time grows with temperature, a lap counter that ends a pulse after 16 laps (fast) or 128 laps (fine), and a gated-ring TDC of 32 pseudo-differential cells with sense-amplifier latches and two 9-bit coarse counters, which measures the pulse in cell delays. A reference pulse of one clk period, cut from the clock, measures the TDC alone and tells the process corner. The controller is synthesised logic: it runs the conversions, decodes the TDC word into a raw code, and maps it to temperature with the gains that it forms at calibration.
 
 ```
-                    ┌───────────────────────── core (analog) ─────────────────────────┐
- start ──────────►  │ sense_ring ─► lap_counter ─► pulse_former ─┐                     │
- mode ───────────►  │                                            ├─► pulse_select ─► tdc (32 slices, latches) │
- ref ────────────►  │ ref_gate (one clk period) ─────────────────┘        counters A and B (9 bits)          │
- arm ────────────►  │                                                                  │                   │
-                    └──────────────────────────── done, phase[31:0], count_a, count_b ──┘
-                                                     │
- clk, rst_n ──►  controller: sequencer ─► decoder ─► calibration ─► temp_out[12:0], valid, locked, error
- enable, mode ─►             timer (50 or 10 kS/s)                  raw_code[16:0]
+           ┌──────────────────────────── core (analog) ─────────────────────────────┐
+ arm   ───►│  sense_ring ─► lap_counter ─► pulse_former ──┐                         │
+ start ───►│                 (16 or 128 laps)             ├─► pulse_select ─► tdc   │
+ mode  ───►│  ref_gate (one clk period) ──────────────────┘   32 slices, latches,   │
+ ref   ───►│                                                  counters A and B      │
+           └──────────────────────── done, phase[31:0], count_a[8:0], count_b[8:0] ─┘
+                ▲                                                  │
+                │ arm, start, mode, ref                            ▼
+ clk, rst_n ─►  controller: timer, sequencer, decoder, calibration ─► temp_out[12:0], valid,
+ enable, mode ─►                                                      locked, error, raw_code[16:0]
 ```
 
 ## Pins

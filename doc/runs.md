@@ -4,30 +4,30 @@ These are the make targets and single runs that stay outside CI. Each section sa
 
 ## CPU time of the last whole CI run
 
-A whole `.ci/run` of 8c79ab4 on a clean clone beside ../shared, with CI=true and an empty HOME, took 3,417 s from the start of the tests on 8 cores. pytest ran 582 tests with none failed, the configurations of sense_ring and of the tdc block ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN with the lock compared and passed. Every row was met with the drawn blocks extracted and the controller routed, except model_agreement (5.294, 8.030 and 2.935 C at typical, slow and fast, against 1.0 C), and the four planted faults were caught. The power row read 26.24 uW (core 3.128, clk buffer 0.239, routed controller 22.88), and the flow rows no route violation, 72.25 ns of setup slack and 0.115 ns of hold slack. The stretch row supply_sensitivity printed +172 to +314 C/V, missed against 10, and the stretch row fine_noise printed 0.0063 to 0.0108 C (model), met against 0.05. The table is what .ci/run printed (scripts/cpu_monitor.py, user and system time of each tool process on the machine), with the budget of each bench from the plan.
+A whole `.ci/run` of f792e6f on a clean clone beside ../shared, with CI=true and an empty HOME, took 3,213 s from the start of the tests on 8 cores. pytest ran 582 tests with none failed, the configurations of sense_ring and of the tdc block ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN with the lock compared and passed. Every row was met with the drawn blocks extracted and the controller routed, except model_agreement (5.294, 8.030 and 2.935 C at typical, slow and fast, against 1.0 C), and the four planted faults were caught. The power row read 26.24 uW (core 3.128, clk buffer 0.239, routed controller 22.88), and the flow rows no route violation, 72.25 ns of setup slack and 0.115 ns of hold slack. The stretch row supply_sensitivity printed +172 to +314 C/V, missed against 10, and the stretch row fine_noise printed 0.0063 to 0.0108 C (model), met against 0.05. The whole CI run of 8c79ab4, whose later commit changed only documents, a make rule for a picture and an option of the picture script, gave the same figures in 3,417 s and 406.2 CPU-minutes. The table is what .ci/run printed for f792e6f (scripts/cpu_monitor.py, user and system time of each tool process on the machine), with the budget of each bench from the plan.
 
 | bench | ngspice runs | CPU-minutes | budget |
 |---|---|---|---|
-| convert | 35 | 129.7 | 100 |
-| dnl | 159 | 74.4 | 40 |
-| sweep, whole conversions | 19 | 80.1 | 52 |
-| sweep, model block runs | 18 | 11.3 | 8 |
-| model | 106 | 43.3 | 15 |
-| supply | 41 | 19.7 | 10 |
-| resolution | 4 | 6.2 | 5 |
-| power, with its own stock flow of the controller | 1 | 17.2 | 4 |
-| flow | | 12.6 | 8 (logic and flow) |
-| faults | 1 | 0.5 | 6 |
-| latch_resolve | 3 | 1.4 | |
-| other ngspice | 42 | 6.2 | |
-| tdc and sense_ring configurations | 7 | 2.7 | |
-| KLayout, ABC, Icarus | | 0.7 | |
+| convert | 35 | 126.8 | 100 |
+| dnl | 155 | 69.3 | 40 |
+| sweep, whole conversions | 18 | 70.9 | 52 |
+| sweep, model block runs | 18 | 9.7 | 8 |
+| model | 103 | 37.6 | 15 |
+| supply | 41 | 18.4 | 10 |
+| resolution | 4 | 5.4 | 5 |
+| power, with its own stock flow of the controller | 1 | 17.4 | 4 |
+| flow | | 13.6 | 8 (logic and flow) |
+| faults | 1 | 0.4 | 6 |
+| latch_resolve | 3 | 1.2 | |
+| other ngspice | 40 | 6.8 | |
+| tdc and sense_ring configurations | 7 | 2.4 | |
+| KLayout, ABC, Icarus | | 0.5 | |
 | logic (Icarus) | | 0.0 | |
-| total | 436 | 406.2 | 240 |
+| total | 426 | 380.5 | 240 |
 
 The monitor names a bench by the folder that a tool runs in. The row "other ngspice" holds the runs outside the configuration's bench folders: the model's block runs of the planted lap-counter fault and of its clean run, which `signoff` makes in copies of the project, and the tests. The fault row holds the dnl run of the freeze fault. ABC runs in a temporary folder, so its share of the two flows is in the row with KLayout.
 
-The controller's stock flow costs about 12 CPU-minutes, most of it in the detailed route on 8 threads, and it runs twice: once in the flow bench and once in the power bench's post step, because the benches share no results. The whole CI run of 79c5ba8, one commit earlier, ran the same benches with the same figures, and its table (388.1 CPU-minutes in 3,491 s) left the flow's OpenROAD processes out, because OpenROAD runs as openroad.bin. Against the whole CI run of cbdf0e8 (330.4 CPU-minutes, before the controller's flow) the ngspice lines rose with no change in their decks: convert 115.6 to 129.7, sweep 64.6 to 80.1, dnl 68.8 to 74.4, model 34.2 to 43.3. The final run of b21362a had already shown that the same runs can cost a fifth more from one whole CI run to the next on this machine, and this run had the two flows beside them. The CI's own runs cost 1.69 times the budget (pending cpu_budget, doc/notes/run_cost.md).
+The controller's stock flow costs about 12 CPU-minutes, most of it in the detailed route on 8 threads, and it runs twice: once in the flow bench and once in the power bench's post step, because the benches share no results. The whole CI run of 79c5ba8, one commit before 8c79ab4, ran the same benches with the same figures, and its table (388.1 CPU-minutes in 3,491 s) left the flow's OpenROAD processes out, because OpenROAD runs as openroad.bin. Against the whole CI run of cbdf0e8 (330.4 CPU-minutes, before the controller's flow) the ngspice lines rose with no change in their decks: convert 115.6 to 126.8, sweep 64.6 to 70.9, dnl 68.8 to 69.3, model 34.2 to 37.6. The same runs cost up to a fifth more or less from one whole CI run to the next on this machine (b21362a, 8c79ab4), and this run had the two flows beside them. The CI's own runs cost 1.59 times the budget (pending cpu_budget, doc/notes/run_cost.md).
 
 ## Step convergence
 
