@@ -6,6 +6,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from .bench import BenchError
 from .decode import core_state
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,7 +36,7 @@ FAST_DONE_NS = 77
 IFNONE = re.compile(r"\bifnone\s*\([^;]*;")
 
 
-class PowerError(Exception):
+class PowerError(BenchError):
     pass
 
 
@@ -198,3 +199,15 @@ def parse_power(output):
         raise PowerError("no pin of the gated clock tree was found for the ungated figure")
     sections["tree_pins"] = int(pins.group(1))
     return sections
+
+
+def routed_power(results, folder):
+    """The routed controller of a finished flow on the workload, with its own parasitics."""
+    vcd = simulate(results / "6_final.v", folder)
+    return report_power(results / "6_final.odb", vcd, folder, spef=results / "6_final.spef")
+
+
+def print_power(power):
+    print(f"controller_uw = {power['gated']['total_uw']:.4f}")
+    print(f"controller_clock_uw = {power['gated']['clock_uw']:.4f}")
+    print(f"controller_ungated_uw = {power['ungated']['total_uw']:.4f}")

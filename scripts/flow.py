@@ -16,8 +16,8 @@ CORNERS = ("slow", "fast")
 PLATFORM_LIB = Path(os.environ.get("FLOW_HOME", "")) / "platforms" / "ihp-sg13g2" / "lib"
 LIBERTY = {"slow": "sg13g2_stdcell_slow_1p08V_125C.lib", "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib"}
 
-# Each corner is timed alone, because a session with both mixes their clock latencies. The
-# derate comes from the design's own constraints.
+# Each corner is timed in an OpenROAD run of its own, because one run with both mixes their clock
+# latencies. The derate comes from the design's own constraints.
 TIMING_SCRIPT = """\
 read_db {odb}
 read_liberty {liberty}
@@ -73,10 +73,7 @@ def timing(results, corner, folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "build/flow")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    try:
-        results = logic_power.run_flow(folder / "orfs", "finish", FLOW_MINUTES * 60)
-    except logic_power.PowerError as error:
-        raise BenchError(str(error)) from None
+    results = logic_power.run_flow(folder / "orfs", "finish", FLOW_MINUTES * 60)
     log = folder / "orfs" / "logs" / "ihp-sg13g2" / "controller" / "base" / "5_2_route.log"
     if not log.is_file():
         raise BenchError(f"no detailed route log {log}")
@@ -90,14 +87,8 @@ def main():
 
     # POWER
     # The routed netlist runs the workload, and its own wires load the nets.
-    try:
-        vcd = logic_power.simulate(results / "6_final.v", folder)
-        power = logic_power.report_power(results / "6_final.odb", vcd, folder, spef=results / "6_final.spef")
-    except logic_power.PowerError as error:
-        raise BenchError(str(error)) from None
-    print(f"controller_uw = {power['gated']['total_uw']:.4f}")
-    print(f"controller_clock_uw = {power['gated']['clock_uw']:.4f}")
-    print(f"controller_ungated_uw = {power['ungated']['total_uw']:.4f}")
+    power = logic_power.routed_power(results, folder)
+    logic_power.print_power(power)
     print(f"gated_tree_pins = {power['tree_pins']}")
 
     print(f"route_violations = {violations}")

@@ -14,12 +14,8 @@ FLOW_MINUTES = 60
 
 def controller_power(folder):
     """The routed controller from the kit's stock flow, run here, on the same 50 kS/s workload."""
-    try:
-        results = logic_power.run_flow(folder / "orfs", "finish", FLOW_MINUTES * 60)
-        vcd = logic_power.simulate(results / "6_final.v", folder)
-        return logic_power.report_power(results / "6_final.odb", vcd, folder, spef=results / "6_final.spef")
-    except logic_power.PowerError as error:
-        raise bench.BenchError(f"controller: {error}") from None
+    results = logic_power.run_flow(folder / "orfs", "finish", FLOW_MINUTES * 60)
+    return logic_power.routed_power(results, folder)
 
 
 def main():
@@ -39,11 +35,8 @@ def main():
     if abs(vdd - 1.2) > 1e-6:
         raise bench.BenchError(f"the controller's power is computed at 1.2 V only, not at {vdd} V")
     power = controller_power(folder)
-    controller_uw = power["gated"]["total_uw"]
-    print(f"controller_uw = {controller_uw:.4f}")
-    print(f"controller_clock_uw = {power['gated']['clock_uw']:.4f}")
-    print(f"controller_ungated_uw = {power['ungated']['total_uw']:.4f}")
-    print(f"average_uw = {core_uw + clock_uw + controller_uw:.4f}")
+    logic_power.print_power(power)
+    print(f"average_uw = {core_uw + clock_uw + power['gated']['total_uw']:.4f}")
     return 0
 
 
