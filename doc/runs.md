@@ -4,7 +4,7 @@ These are the make targets and single runs that stay outside CI. Each section sa
 
 ## CPU time of the last whole CI run
 
-A whole `.ci/run` of f792e6f on a clean clone beside ../shared, with CI=true and an empty HOME, took 3,213 s from the start of the tests on 8 cores. pytest ran 582 tests with none failed, the configurations of sense_ring and of the tdc block ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN with the lock compared and passed. Every row was met with the drawn blocks extracted and the controller routed, except model_agreement (5.294, 8.030 and 2.935 C at typical, slow and fast, against 1.0 C), and the four planted faults were caught. The power row read 26.24 uW (core 3.128, clk buffer 0.239, routed controller 22.88), and the flow rows no route violation, 72.25 ns of setup slack and 0.115 ns of hold slack. The stretch row supply_sensitivity printed +172 to +314 C/V, missed against 10, and the stretch row fine_noise printed 0.0063 to 0.0108 C (model), met against 0.05. The whole CI run of 8c79ab4, whose later commit changed only documents, a make rule for a picture and an option of the picture script, gave the same figures in 3,417 s and 406.2 CPU-minutes. The table is what .ci/run printed for f792e6f (scripts/cpu_monitor.py, user and system time of each tool process on the machine), with the budget of each bench from the plan.
+A whole `.ci/run` of f792e6f on a clean clone beside ../shared, with CI=true and an empty HOME, took 3,213 s from the start of the tests on 8 cores. pytest ran 582 tests with none failed, the configurations of sense_ring and of the tdc block ended SIGNOFF PASS, and the thermometer configuration ended SIGNOFF OPEN with the lock compared and passed. Every row was met with the drawn blocks extracted and the controller routed, except model_agreement (5.294, 8.030 and 2.935 C at typical, slow and fast, against 1.0 C), and the four planted faults were caught. The power row read 26.24 uW (core 3.128, clk buffer 0.239, routed controller 22.88), and the flow rows no route violation, 72.25 ns of setup slack and 0.115 ns of hold slack. The stretch row supply_sensitivity printed +172 to +314 C/V, missed against 10, and the stretch row fine_noise printed 0.0063 to 0.0108 C (model), met against 0.05. The whole CI run of 8c79ab4, whose later commit changed only documents, a make rule for a picture and an option of the picture script, gave the same figures in 3,417 s and 406.2 CPU-minutes. After that run, 36fb0ec gave the flow and power benches one shared routed-power step; `signoff sim` of the flow bench and of the power bench at typical on it printed the same figures (72.254 / 76.528 ns, 0.3517 / 0.1148 ns, no route violation, 22.878 uW, and 26.2447 uW in all). The table is what .ci/run printed for f792e6f (scripts/cpu_monitor.py, user and system time of each tool process on the machine), with the budget of each bench from the plan.
 
 | bench | ngspice runs | CPU-minutes | budget |
 |---|---|---|---|
